@@ -1,0 +1,36 @@
+# Shared helpers for the project's Tcl scripts.
+
+# die: print a clear error naming the problem and exit non-zero.
+proc die {msg} { puts stderr "error: $msg"; exit 2 }
+
+# read_file: the whole text of a file.
+proc read_file {f} { set h [open $f r]; set t [read $h]; close $h; return $t }
+
+# write_file: replace a file's text (only ever used under build/).
+proc write_file {f txt} { file mkdir [file dirname $f]; set h [open $f w]; puts -nonewline $h $txt; close $h }
+
+# need_pdk: stop with a clear error when $PDK_ROOT or the sky130A kit is missing.
+proc need_pdk {} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} { die "PDK_ROOT is not set (it must point at the folder holding sky130A)" }
+    if {![file isdirectory [file join $::env(PDK_ROOT) sky130A]]} { die "PDK_ROOT=$::env(PDK_ROOT) holds no sky130A kit" }
+}
+
+# pdk_file: path of a file inside the sky130A kit.
+proc pdk_file {rel} { return [file join $::env(PDK_ROOT) sky130A $rel] }
+
+# Known process corners, supplies and temperatures of the project.
+set ::CORNERS    {tt ss ff sf fs}
+set ::MM_CORNERS {tt_mm ss_mm ff_mm sf_mm fs_mm}
+set ::TEMPS      {-40 27 85}
+set ::SUPPLIES   {1.6 1.8}
+set ::TRIM_CODES {0 1 2 3}
+
+# check_corner: error unless c is a known corner (plain or mismatch).
+proc check_corner {c} {
+    if {$c ni $::CORNERS && $c ni $::MM_CORNERS} { die "unknown corner '$c' (known: $::CORNERS $::MM_CORNERS)" }
+}
+
+# check_trim: error unless t is a trim code 0..3.
+proc check_trim {t} {
+    if {![string is integer -strict $t] || $t < 0 || $t > 3} { die "trim code '$t' out of range (0 to 3)" }
+}

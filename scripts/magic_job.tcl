@@ -1,0 +1,66 @@
+# Magic-side job run by scripts/signoff.tcl: DRC, LVS extraction or parasitic extraction.
+# Inputs come from the environment: MJ_JOB (drc|lvs|pexc|pexrc), MJ_TOP (cell name),
+# MJ_PATHS (search path list), MJ_OUT (output folder, also the working folder).
+set job   $env(MJ_JOB)
+set top   $env(MJ_TOP)
+set out   $env(MJ_OUT)
+foreach p $env(MJ_PATHS) { addpath $p }
+cd $out
+load $top -dereference
+select top cell
+expand
+
+# drc_count: run the full kit deck on the whole cell and write every error with its reason.
+proc drc_count {top out} {
+    drc style drc(full)
+    drc on
+    select top cell
+    drc check
+    drc catchup
+    set n 0
+    set f [open [file join $out $top.drc.txt] w]
+    foreach {why boxes} [drc listall why] {
+        incr n [llength $boxes]
+        puts $f "[llength $boxes] : $why"
+        foreach b $boxes { puts $f "    $b" }
+    }
+    puts $f "DRC_ERRORS $n"
+    close $f
+    puts "DRC_ERRORS $n"
+}
+
+# ext_lvs: write the device-level netlist that netgen compares (no parasitics).
+proc ext_lvs {top} {
+    extract path extfiles
+    extract all
+    ext2spice lvs
+    ext2spice -p extfiles -o $top.lvs.spice
+}
+
+# ext_pex: write an extracted netlist with coupling C (and R when withR is 1).
+proc ext_pex {top withR} {
+    extract path extfiles
+    extract all
+    ext2spice lvs
+    ext2spice cthresh 0
+    ext2spice rthresh 0
+    if {$withR} {
+        extract do resistance
+        extract all
+        extresist all
+        ext2spice extresist on
+        ext2spice -p extfiles -o $top.pexrc.spice
+    } else {
+        ext2spice -p extfiles -o $top.pexc.spice
+    }
+}
+
+file mkdir extfiles
+switch $job {
+    drc   { drc_count $top $out }
+    lvs   { ext_lvs $top }
+    pexc  { ext_pex $top 0 }
+    pexrc { ext_pex $top 1 }
+    default { puts stderr "magic_job: unknown job $job"; exit 2 }
+}
+quit -noprompt

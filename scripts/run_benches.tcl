@@ -1,0 +1,83 @@
+#!/usr/bin/env tclsh
+# Runs every bench (or the ones named) in the short CI form or the full sign-off form.
+# The coverage of a bench (corners, supplies, temperatures, views) comes from the spec rows it feeds;
+# a bench that feeds no row runs at the five corners, both supplies, 27 C. Trim codes come from `*@codes`.
+#   tclsh scripts/run_benches.tcl -profile short|signoff [-benches {a.spice b.spice}] [-views {sch ext}]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts common.tcl]
+source [file join $root spec spec.tcl]
+
+# header_list: the words after a `*@key` line of a bench, or a default.
+proc header_list {bench key default} {
+    foreach l [split [read_file $bench] \n] {
+        if {[regexp "^\\*@$key\\s+(.*)$" $l -> v]} { return [string trim $v] }
+    }
+    return $default
+}
+
+# bench_rows: the spec rows measured by a bench (matched on its path relative to the root).
+proc bench_rows {rel} {
+    set out {}
+    foreach row $::SPEC { if {[string first $rel [dict get $row bench]] >= 0} { lappend out $row } }
+    return $out
+}
+
+# union: the sorted union of several lists.
+proc union {args} { return [lsort -unique [concat {*}$args]] }
+
+# plan: list of {corners vdds temps} groups for a bench in a profile.
+proc plan {rel profile} {
+    set rows [bench_rows $rel]
+    if {![llength $rows]} {
+        set rows [list [dict create id none corners {tt ss ff sf fs} vdds {1.6 1.8} temps {27} xtemp 27]]
+    }
+    set groups {}
+    foreach row $rows {
+        set c [dict get $row corners]; set v [dict get $row vdds]; set t [dict get $row temps]
+        if {$profile eq "signoff"} { lappend groups [list $c $v $t]; continue }
+        set x [dict get $row xtemp]
+        foreach {cc vv tt} [list tt 1.8 27 ss 1.6 $x ff 1.8 $x ss_mm 1.6 $x fs_mm 1.6 $x] {
+            if {$cc in $c && $vv in $v && $tt in $t} { lappend groups [list $cc $vv $tt] }
+        }
+        if {[dict get $row id] in {cycle_write cycle_read}} { lappend groups [list ss 1.6 $x] }
+    }
+    return [lsort -unique $groups]
+}
+
+array set opt {-profile short -benches {} -views {sch ext}}
+foreach {k v} $argv {
+    if {![info exists opt($k)]} { die "unknown option '$k'" }
+    set opt($k) $v
+}
+if {$opt(-profile) ni {short signoff}} { die "unknown profile '$opt(-profile)' (short or signoff)" }
+need_pdk
+set benches $opt(-benches)
+if {![llength $benches]} {
+    set benches [lsort [concat [glob -nocomplain [file join $root cells * bench *.spice]] \
+                              [glob -nocomplain [file join $root bench *.spice]]]]
+}
+set rc 0
+foreach b $benches {
+    set b [file normalize $b]
+    set rel [string range $b [string length $root/] end]
+    set name [file rootname [file tail $b]]
+    if {[regexp {cells/([^/]+)/bench/} $rel -> cell]} { set name ${cell}__$name }
+    set codes [header_list $b codes -]
+    set views $opt(-views)
+    set onlyv [header_list $b views ""]
+    if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
+    set all {}
+    set i 0
+    foreach g [plan $rel $opt(-profile)] {
+        lassign $g c v t
+        set part [file join $root build results parts $name.[incr i].txt]
+        if {[catch {exec tclsh [file join $root scripts sweep.tcl] -bench $b -corners $c -vdd $v -temps $t \
+                       -codes $codes -views $views -out $part 2>@1} msg]} {
+            puts $msg; set rc 1
+        } else { puts $msg }
+        if {[file exists $part]} { append all [read_file $part] }
+    }
+    write_file [file join $root build results $name.txt] $all
+}
+exit $rc

@@ -1,0 +1,82 @@
+#!/usr/bin/env tclsh
+# The CI short form: proves the checkers on planted inputs, signs off every layout, runs every bench's
+# short form, holds the results against the spec, plants the faults; ends with "N passed, N failed".
+# Lists of layout tops come from the Makefile (DRC_TOPS, LVS_PAIRS, PEX_TOPS in the environment).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts common.tcl]
+cd $root
+set PASS 0; set FAIL 0; set PENDING {}
+set T0 [clock seconds]
+
+# check: record one test; expect is 0 (must succeed) or 1 (must fail); prints the verdict and detail.
+proc check {name expect cmd {grepfor ""}} {
+    set t [clock milliseconds]
+    set failed [catch {exec {*}$cmd 2>@1} out]
+    set ok [expr {$failed == $expect}]
+    if {$ok && $grepfor ne "" && ![regexp -- $grepfor $out]} { set ok 0; set out "expected message /$grepfor/ not seen\n$out" }
+    set dt [format %.1f [expr {([clock milliseconds]-$t)/1000.0}]]
+    if {$ok} { incr ::PASS; puts "PASS  $name (${dt} s)" } else {
+        incr ::FAIL; puts "FAIL  $name (${dt} s)"
+        foreach l [lrange [split $out \n] end-15 end] { puts "      $l" }
+    }
+    return $out
+}
+
+# env_list: a whitespace list from the environment, or empty.
+proc env_list {k} { expr {[info exists ::env($k)] ? $::env($k) : ""} }
+
+puts "== spec checker on tests/cases"
+check "spec check accepts tests/cases/spec_pass" 0 [list tclsh scripts/spec_check.tcl -profile short -results tests/cases/spec_pass]
+foreach d [lsort [glob -type d tests/cases/spec_fail_*]] {
+    check "spec check rejects $d" 1 [list tclsh scripts/spec_check.tcl -profile short -results $d] {FAIL}
+}
+
+puts "== bad input gets a clear error"
+set good tests/cases/bad_inputs/good.spice
+check "sweep runs a good bench" 0 [list tclsh scripts/sweep.tcl -bench $good -out build/test/good.txt] {1 figures}
+check "unknown corner is refused" 1 [list tclsh scripts/sweep.tcl -bench $good -corners xx -out build/test/x.txt] {unknown corner 'xx'}
+check "trim code out of range is refused" 1 [list tclsh scripts/sweep.tcl -bench $good -codes 4 -out build/test/x.txt] {trim code '4' out of range}
+check "missing PDK_ROOT is refused" 1 [list env PDK_ROOT= tclsh scripts/sweep.tcl -bench $good -out build/test/x.txt] {PDK_ROOT is not set}
+check "bench rejected by ngspice is an error" 1 [list tclsh scripts/sweep.tcl -bench tests/cases/bad_inputs/rejected.spice -out build/test/x.txt] {rejected by ngspice}
+check "cell without a schematic is refused" 1 [list tclsh scripts/sweep.tcl -bench tests/cases/bad_inputs/no_schematic.spice -out build/test/x.txt] {has no schematic}
+check "LVS without a schematic is refused" 1 [list tclsh scripts/signoff.tcl lvs any_cell] {needs a schematic}
+check "unknown spec profile is refused" 1 [list tclsh scripts/spec_check.tcl -profile fast] {unknown profile}
+
+puts "== layout sign-off"
+foreach t [env_list DRC_TOPS] { check "DRC $t" 0 [list tclsh scripts/signoff.tcl drc $t] {PASS} }
+foreach p [env_list LVS_PAIRS] {
+    set top [lindex [split $p :] 0]; set schs [split [lindex [split $p :] 1] ,]
+    check "LVS $top" 0 [concat [list tclsh scripts/signoff.tcl lvs $top] $schs] {PASS}
+}
+foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl pex $t] {PEX} }
+
+puts "== benches, short form"
+file delete -force build/results
+foreach b [lsort [concat [glob -nocomplain cells/*/bench/*.spice] [glob -nocomplain bench/*.spice]]] {
+    check "bench $b" 0 [list tclsh scripts/run_benches.tcl -profile short -benches $b]
+}
+
+puts "== spec check, short form (tt 1.8 V 27 C, ss 1.6 V and ff 1.8 V at each row's extreme temperature)"
+catch {exec tclsh scripts/spec_check.tcl -profile short -out build/spec_check_short.txt 2>@1} out
+puts $out
+source spec/spec.tcl
+foreach l [split $out \n] {
+    if {![regexp {^(\S+)\s} $l -> id]} continue
+    set row [lsearch -inline -index 1 $::SPEC $id]
+    if {$row eq ""} continue
+    set row [lindex $::SPEC [lsearch -exact [lmap r $::SPEC {dict get $r id}] $id]]
+    set bench [lindex [dict get $row bench] 0]
+    if {[string match "*PASS*" $l]} { incr PASS; continue }
+    if {![file exists $bench]} { lappend PENDING "$id (bench $bench not built yet)"; continue }
+    incr FAIL; puts "FAIL  spec row $id"
+}
+foreach p $PENDING { puts "PENDING spec row $p" }
+
+if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
+    puts "== planted faults"
+    check "planted faults are all caught" 0 [list tclsh scripts/faults.tcl] {all caught}
+}
+puts "test time [expr {[clock seconds]-$T0}] s; [llength $PENDING] spec rows pending (their bench does not exist yet)"
+puts "$PASS passed, $FAIL failed"
+exit [expr {$FAIL ? 1 : 0}]

@@ -1,0 +1,116 @@
+# The specification table: the single source of every limit of the project.
+# Fixed at milestone 1 (issue 2) from the hand analysis in spec/hand_analysis.md; no limit changes after it.
+#
+# spec_row id {
+#   brief   "the brief's row name"          figure_b "the brief's figure, printed beside ours"
+#   figure  results-file figure name        op min|max   limit (SI)   unit (display)   scale (SI -> display)
+#   bench   the bench(es) that measure it   corners/vdds/temps: sign-off coverage ('-' = not corner dependent)
+#   xtemp   the temperature of the short CI form at the extreme corners (ss 1.6 V, ff 1.8 V), with why
+#   views   sch ext      reason  why our limit or coverage differs from the brief (empty when it does not)
+# }
+# Rows marked derived="row" hold a figure that the brief row needs to be meaningful (e.g. the alpha window of
+# the write row); they never replace the brief's row.
+
+set SPEC {}
+# spec_row: add one row to the table.
+proc spec_row {id fields} {
+    set fields [string map [list {$ALLC} "{$::ALLC}" {$ALLV} "{$::ALLV}" {$ALLT} "{$::ALLT}"] $fields]
+    lappend ::SPEC [dict merge [dict create id $id derived "" reason "" code -] $fields]
+}
+
+set ALLC {tt ss ff sf fs}
+set ALLV {1.6 1.8}
+set ALLT {-40 27 85}
+
+spec_row supply {
+    brief "Supply" figure_b "1.8 V, 1.6 V minimum"
+    figure pattern_errors op max limit 0 unit "errors" scale 1
+    bench "bench/pattern.spice" corners {tt ss ff} vdds {1.6 1.8} temps {-40 27 85} xtemp 85
+    views {sch ext}
+    reason "held as: the pattern test reads back every bit at 1.6 V and 1.8 V"
+}
+spec_row precharge {
+    brief "Precharge level" figure_b "VDD-VTH within 50 mV of hand analysis"
+    figure precharge_err op max limit 0.050 unit mV scale 1000
+    bench "cells/precharge_nload/bench/precharge.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    views {sch ext}
+    reason "level read at the time named in the hand analysis (nMOS load creeps in subthreshold)"
+}
+spec_row write {
+    brief "Write success" figure_b "every trim code at ss, ff, sf and fs"
+    figure write_ok op min limit 1 unit "ok" scale 1
+    bench "cells/bitcell_ls/bench/write_alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    views {sch ext} code {0 1 2 3}
+}
+spec_row write_alpha_lo {
+    brief "Write success" derived "alpha window" figure_b "alpha 0.15 to 0.30 V"
+    figure alpha op min limit 0.150 unit mV scale 1000
+    bench "cells/wdrv_alpha/bench/alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    views {sch ext} code {0 1 2 3}
+    reason "lowest code must still pull the bitline at least 0.15 V at every corner"
+}
+spec_row write_nodestroy {
+    brief "Write success" derived "alpha = 0 keeps data" figure_b "(implied: writes not destructive)"
+    figure nowrite_alpha0 op min limit 1 unit "ok" scale 1
+    bench "cells/bitcell_ls/bench/write_alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp 85
+    views {sch ext}
+}
+spec_row write_mc {
+    brief "Write success" derived "Monte Carlo, lowest code" figure_b "40 fixed-seed runs keep the window open"
+    figure write_ok_mc op min limit 1 unit "ok" scale 1
+    bench "cells/bitcell_ls/bench/mc_write.spice" corners {ss_mm fs_mm} vdds {1.6} temps {27} xtemp 27
+    views {sch ext}
+}
+spec_row cycle_write {
+    brief "Write and read cycle" derived "write cycle" figure_b "at most 10 ns at ss, 1.6 V"
+    figure write_cycle op max limit 10e-9 unit ns scale 1e9
+    bench "bench/cycle.spice" corners {ss} vdds {1.6} temps {-40 85} xtemp 85
+    views {sch ext}
+    reason "read strictly: the write cycle and the read cycle each fit in 10 ns"
+}
+spec_row cycle_read {
+    brief "Write and read cycle" derived "read cycle" figure_b "at most 10 ns at ss, 1.6 V"
+    figure read_cycle op max limit 10e-9 unit ns scale 1e9
+    bench "bench/cycle.spice" corners {ss} vdds {1.6} temps {-40 85} xtemp 85
+    views {sch ext}
+    reason "read strictly: the write cycle and the read cycle each fit in 10 ns"
+}
+spec_row sa_offset {
+    brief "Write and read cycle" derived "sense margin" figure_b "(implied by the read cycle)"
+    figure sa_margin op min limit 0 unit mV scale 1000
+    bench "cells/sense_latch/bench/offset_mc.spice" corners {ss_mm fs_mm} vdds {1.6} temps {27} xtemp 27
+    views {sch ext}
+    reason "read differential at sense time minus the worst 40-run latch offset must stay positive"
+}
+spec_row hold_snm {
+    brief "Hold SNM" figure_b "at least 150 mV"
+    figure hold_snm op min limit 0.150 unit mV scale 1000
+    bench "cells/bitcell_ls/bench/hold_snm.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp 85
+    views {sch ext}
+}
+spec_row read_snm {
+    brief "Read SNM, switch closed" figure_b "at least 70 mV"
+    figure read_snm op min limit 0.070 unit mV scale 1000
+    bench "cells/bitcell_ls/bench/read_snm.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp 85
+    views {sch ext}
+}
+spec_row retention {
+    brief "Floating-node retention" figure_b "no flip over twice the pulse width"
+    figure retention_ratio op min limit 2 unit "x pulse" scale 1
+    bench "cells/bitcell_ls/bench/retention.spice" corners {ff fs sf} vdds $ALLV temps {27 85} xtemp 85
+    views {sch ext}
+    reason "leakage is the threat, so the leaky corners and hot temperatures are the sign-off points"
+}
+spec_row energy {
+    brief "Energy per write-read cycle" figure_b "at most half of the baseline column"
+    figure energy_ratio op max limit 0.5 unit "x baseline" scale 1
+    bench "bench/energy.spice" corners $ALLC vdds $ALLV temps {27} xtemp 27
+    views {sch ext}
+    reason "the paper's one-fifth is printed for comparison only"
+}
+spec_row cell_area {
+    brief "Cell area" figure_b "at most 9 um2"
+    figure cell_area op max limit 9e-12 unit um2 scale 1e12
+    bench "cells/bitcell_ls/bench/area (from the layout)" corners {-} vdds {-} temps {-} xtemp -
+    views {ext}
+}

@@ -1,0 +1,44 @@
+# memwrite-swing-tile
+
+A low-swing-bitline SRAM test tile on SKY130 1.8 V devices (sky130A, nfet_01v8 / pfet_01v8, ordinary logic
+rules): a 7T cell (6T plus an nMOS switch in the common source of the pull-down drivers), nMOS-load
+precharge to VDD-VTH, an alpha-trimmed write driver (0.15 to 0.30 V in four codes), a source-switch driver
+with a trimmed delay, decoder, 2:1 column mux, sense latch, an analog mux to a sky130_fd_io analog pad, a
+full-swing baseline column built from the same leaves, and a specification table held by benches at corners,
+Monte Carlo and after extraction. The brief is ../shared/BRIEF.md; the reference paper is listed in
+../shared/references/INDEX.md.
+
+## Two commands on a fresh machine
+
+```
+make          # build and sign off everything that exists (DRC, LVS, extraction, benches), spec check, datasheet
+make test     # the CI short form (called by .ci/run); ends with "N passed, N failed"
+```
+`make test` first runs `make setup`, which installs what a fresh machine lacks with apt-get (gnuplot-nox, for
+the datasheet plots). The tools magic, netgen, ngspice, klayout, tclsh and the kit in `$PDK_ROOT` (sky130A)
+are expected where the machine has them; `make check-env` names whichever is missing. `make help` lists every
+target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
+
+## Where things are
+| folder | what |
+|---|---|
+| spec/spec.tcl | the specification table, the single source of limits (brief figure beside ours) |
+| spec/hand_analysis.md | first-order analysis of every row, with a verdict (milestone 1) |
+| cells/NAME/ | one leaf cell: NAME.spice (schematic), NAME.mag (layout), NAME_draw.tcl (Magic Tcl that paints it), bench/*.spice, cell.mk |
+| cells/devices/ | device-data benches (VTH with body effect, Ion, Ioff, slope, C per um, mismatch sigma) |
+| tile/ | Magic Tcl that tiles the leaves, the tile schematic generator |
+| bench/ | tile-level benches |
+| scripts/ | Tcl drivers: signoff.tcl (DRC/LVS/PEX), sweep.tcl (one bench over corners, in parallel), run_benches.tcl, spec_check.tcl, test.tcl |
+| tests/cases/ | inputs the project writes: spec-check results that must pass and must fail, bad inputs, fault recipes |
+| docs/ | conventions.md (cell, bench and results formats), measurement plan, datasheet |
+| build/ | everything generated (ignored by git) |
+
+## Checks and their pitfalls
+- DRC is Magic's `drc(full)` style, errors counted from `drc listall why` (the fast style misses tap rules).
+- LVS passes only on "Circuits match uniquely" with no property errors, no pin-matching failure.
+- The spec check fails a row that lacks a measurement at any required corner, supply, temperature, view or code.
+- While cells are still being built, `make test` lists spec rows whose bench does not exist yet as PENDING
+  (neither passed nor failed); `make spec-check` fails them as "no measurement".
+
+## Tools
+All named tools are served on this machine; none is substituted.
