@@ -6,13 +6,14 @@ CELLS :=
 DRC_TOPS :=
 LVS_PAIRS :=
 PEX_TOPS :=
+AREA_TOPS :=
 BENCHES :=
 -include $(sort $(wildcard cells/*/cell.mk))
 -include tile/tile.mk
 
 .PHONY: all help setup check-env layout device-data drc lvs pex sim mc spec-check faults datasheet test clean
 
-all: check-env drc lvs pex sim spec-check datasheet ## build and sign off everything, write the datasheet
+all: check-env drc lvs pex area sim spec-check datasheet ## build and sign off everything, write the datasheet
 
 help: ## list the targets
 	@grep -hE '^[a-z-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | column -t -s $$'\t'
@@ -40,6 +41,9 @@ lvs: check-env ## netgen LVS of every leaf and the tile (pins, sizes, no propert
 pex: check-env ## R+C extracted netlists of every leaf and the tile
 	@rc=0; for t in $(PEX_TOPS); do $(TCL) scripts/signoff.tcl pex $$t || rc=1; done; exit $$rc
 
+area: check-env ## repeated-unit area of the cells the spec's area row measures
+	@rc=0; for t in $(AREA_TOPS); do $(TCL) scripts/signoff.tcl area $$t || rc=1; done; exit $$rc
+
 sim: check-env ## every bench over the full sign-off coverage, schematic and extracted views
 	$(TCL) scripts/run_benches.tcl -profile signoff
 
@@ -56,7 +60,7 @@ datasheet: ## write docs/datasheet.md from the results in build/
 	$(TCL) scripts/datasheet.tcl
 
 test: setup check-env ## CI short form: checker cases, DRC/LVS/PEX, short benches, spec check, faults
-	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" $(TCL) scripts/test.tcl
+	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" $(TCL) scripts/test.tcl
 
 clean: ## remove build/
 	rm -rf build

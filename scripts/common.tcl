@@ -34,3 +34,9 @@ proc check_corner {c} {
 proc check_trim {t} {
     if {![string is integer -strict $t] || $t < 0 || $t > 3} { die "trim code '$t' out of range (0 to 3)" }
 }
+
+# results_dir: where results files go (build/results, or the planted fault's own folder).
+proc results_dir {root} {
+    if {[info exists ::env(FAULT_DIR)]} { return [file join $::env(FAULT_DIR) results] }
+    return [file join $root build results]
+}

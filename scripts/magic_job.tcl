@@ -55,8 +55,22 @@ proc ext_pex {top withR} {
     }
 }
 
+# cell_area: the repeated-unit area of a cell (its FIXED_BBOX when set, else its bounding box), in m2.
+proc cell_area {top out} {
+    set bb [property FIXED_BBOX]
+    set src FIXED_BBOX
+    if {$bb eq ""} { set bb [box values]; set src bbox }
+    lassign $bb x1 y1 x2 y2
+    set um [cif scale out]
+    set w [expr {($x2-$x1)*$um}]; set h [expr {($y2-$y1)*$um}]
+    set f [open [file join $out $top.area.txt] w]
+    puts $f "AREA $w $h [expr {$w*$h*1e-12}] $src"
+    close $f
+}
+
 file mkdir extfiles
 switch $job {
+    area  { select top cell; cell_area $top $out }
     drc   { drc_count $top $out }
     lvs   { ext_lvs $top }
     pexc  { ext_pex $top 0 }

@@ -71,13 +71,13 @@ foreach b $benches {
     set i 0
     foreach g [plan $rel $opt(-profile)] {
         lassign $g c v t
-        set part [file join $root build results parts $name.[incr i].txt]
+        set part [file join [results_dir $root] parts $name.[incr i].txt]
         if {[catch {exec tclsh [file join $root scripts sweep.tcl] -bench $b -corners $c -vdd $v -temps $t \
                        -codes $codes -views $views -out $part 2>@1} msg]} {
             puts $msg; set rc 1
         } else { puts $msg }
         if {[file exists $part]} { append all [read_file $part] }
     }
-    write_file [file join $root build results $name.txt] $all
+    write_file [file join [results_dir $root] $name.txt] $all
 }
 exit $rc

@@ -4,6 +4,7 @@
 #   tclsh scripts/signoff.tcl drc   <top>
 #   tclsh scripts/signoff.tcl lvs   <top> <schematic.spice>... [-schtop name]
 #   tclsh scripts/signoff.tcl pex   <top> [-c]      (R+C by default, -c for C only)
+#   tclsh scripts/signoff.tcl area  <top>           (repeated-unit area -> build/results/<top>__area.txt)
 # Layout cells are looked up in cells/*/, tile/ and build/tile/. Exit 0 only on a clean result.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -14,7 +15,15 @@ proc mag_paths {root} {
     set p [lsort [glob -nocomplain -type d [file join $root cells *]]]
     lappend p [file join $root tile] [file join $root build tile] [file join $root build faults]
     if {[info exists ::env(MJ_EXTRA_PATH)]} { set p [concat $::env(MJ_EXTRA_PATH) $p] }
+    # a planted fault works on copies: FAULT_DIR/mag holds the edited layouts, searched first
+    if {[info exists ::env(FAULT_DIR)]} { set p [concat [file join $::env(FAULT_DIR) mag] $p] }
     return $p
+}
+
+# signoff_root: where sign-off outputs go (build/signoff, or the fault's own folder).
+proc signoff_root {root} {
+    if {[info exists ::env(FAULT_DIR)]} { return [file join $::env(FAULT_DIR) signoff] }
+    return [file join $root build signoff]
 }
 
 # find_mag: the .mag file of a cell, or a clear error.
@@ -29,7 +38,7 @@ proc find_mag {root top} {
 # run_magic: run one Magic job (drc, lvs, pexc, pexrc) on a cell; returns the job folder.
 proc run_magic {root job top} {
     find_mag $root $top
-    set out [file join $root build signoff $top]
+    set out [file join [signoff_root $root] $top]
     file mkdir $out
     set ::env(MJ_JOB) $job
     set ::env(MJ_TOP) $top
@@ -104,6 +113,17 @@ proc do_pex {root top withR} {
     puts "PEX $top: $net"
 }
 
+# do_area: the cell-area figure of a layout cell, written as a results file for the spec check.
+proc do_area {root top} {
+    set out [run_magic $root area $top]
+    set rep [file join $out $top.area.txt]
+    if {![file exists $rep] || ![regexp {AREA (\S+) (\S+) (\S+) (\S+)} [read_file $rep] -> w h a src]} {
+        die "area of $top not measured (see $out/area.magic.log)"
+    }
+    write_file [file join [results_dir $root] ${top}__area.txt] "cell_area - - - ext - $a\n"
+    puts [format "AREA %s: %.3f x %.3f um = %.3f um2 (%s)" $top $w $h [expr {$a*1e12}] $src]
+}
+
 set argv [lassign $argv cmd top]
 if {$cmd eq "" || $top eq ""} { die "usage: signoff.tcl drc|lvs|pex <top> ..." }
 need_pdk
@@ -118,6 +138,7 @@ switch $cmd {
         if {![llength $schs]} { die "LVS of $top needs a schematic netlist (cell without a schematic)" }
         do_lvs $root $top $schs $schtop
     }
+    area { do_area $root $top }
     pex { do_pex $root $top [expr {[lindex $argv 0] ne "-c"}] }
     default { die "unknown sign-off command '$cmd' (drc, lvs or pex)" }
 }

@@ -43,16 +43,17 @@ check "cell without a schematic is refused" 1 [list tclsh scripts/sweep.tcl -ben
 check "LVS without a schematic is refused" 1 [list tclsh scripts/signoff.tcl lvs any_cell] {needs a schematic}
 check "unknown spec profile is refused" 1 [list tclsh scripts/spec_check.tcl -profile fast] {unknown profile}
 
+file delete -force build/results
 puts "== layout sign-off"
 foreach t [env_list DRC_TOPS] { check "DRC $t" 0 [list tclsh scripts/signoff.tcl drc $t] {PASS} }
 foreach p [env_list LVS_PAIRS] {
     set top [lindex [split $p :] 0]; set schs [split [lindex [split $p :] 1] ,]
     check "LVS $top" 0 [concat [list tclsh scripts/signoff.tcl lvs $top] $schs] {PASS}
 }
+foreach t [env_list AREA_TOPS] { check "area $t" 0 [list tclsh scripts/signoff.tcl area $t] {AREA} }
 foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl pex $t] {PEX} }
 
 puts "== benches, short form"
-file delete -force build/results
 foreach b [lsort [concat [glob -nocomplain cells/*/bench/*.spice] [glob -nocomplain bench/*.spice]]] {
     check "bench $b" 0 [list tclsh scripts/run_benches.tcl -profile short -benches $b]
 }
@@ -66,9 +67,9 @@ foreach l [split $out \n] {
     set row [lsearch -inline -index 1 $::SPEC $id]
     if {$row eq ""} continue
     set row [lindex $::SPEC [lsearch -exact [lmap r $::SPEC {dict get $r id}] $id]]
-    set bench [lindex [dict get $row bench] 0]
     if {[string match "*PASS*" $l]} { incr PASS; continue }
-    if {![file exists $bench]} { lappend PENDING "$id (bench $bench not built yet)"; continue }
+    set absent [lmap w [dict get $row bench] { if {[string first / $w] >= 0 && ![file exists $w]} { set w } else continue }]
+    if {[llength $absent]} { lappend PENDING "$id ($absent not built yet)"; continue }
     incr FAIL; puts "FAIL  spec row $id"
 }
 foreach p $PENDING { puts "PENDING spec row $p" }

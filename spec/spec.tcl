@@ -111,6 +111,6 @@ spec_row energy {
 spec_row cell_area {
     brief "Cell area" figure_b "at most 9 um2"
     figure cell_area op max limit 9e-12 unit um2 scale 1e12
-    bench "cells/bitcell_ls/bench/area (from the layout)" corners {-} vdds {-} temps {-} xtemp -
+    bench "scripts/signoff.tcl area on cells/bitcell_ls/bitcell_ls.mag" corners {-} vdds {-} temps {-} xtemp -
     views {ext}
 }

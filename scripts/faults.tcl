@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Planted faults: applies each recipe of tests/cases/faults/*.tcl to copies under build/faults/<id>/
+# (never to sources) and proves that every check the recipe names catches it.
+#   tclsh scripts/faults.tcl [recipe.tcl ...]
+# A recipe sets:
+#   fault(title)   what is planted
+#   fault(mag)     {cell {magic commands}}  edits of a copy of cells/<cell>/<cell>.mag (optional)
+#   fault(sch)     {cell {regsub-pattern replacement}}  edit of a copy of the cell's schematic (optional)
+#   fault(checks)  list of checks that must FAIL: {drc TOP} {lvs TOP sch.spice...} {pex TOP}
+#                  {bench BENCH ROWID} (runs the short form of BENCH on the copies, then row ROWID must fail)
+#                  A check may be preceded by "setup:" to run it without expecting a failure (e.g. pex).
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts common.tcl]
+cd $root
+
+# copy_mags: copy every committed leaf layout into the fault's mag folder, so the hierarchy resolves there.
+proc copy_mags {dir} {
+    file mkdir $dir
+    foreach f [glob -nocomplain cells/*/*.mag tile/*.mag build/tile/*.mag] { file copy -force $f $dir }
+}
+
+# edit_mag: apply Magic commands to the copy of one cell and save it in place (the copy only).
+proc edit_mag {dir cell cmds} {
+    set tcl [file join $dir edit_$cell.tcl]
+    write_file $tcl "addpath [list $dir]\ncd [list $dir]\nload $cell -force\nbox values 0 0 0 0\n$cmds\nsave $cell\nquit -noprompt\n"
+    exec magic -dnull -noconsole -rcfile [pdk_file libs.tech/magic/sky130A.magicrc] $tcl < /dev/null > $tcl.log 2>@1
+}
+
+# edit_sch: apply a regsub to a copy of a cell's schematic; error if the pattern does not occur.
+proc edit_sch {dir cell pat rep} {
+    set src cells/$cell/$cell.spice
+    set txt [read_file $src]
+    if {![regsub -all -- $pat $txt $rep new]} { die "fault recipe: pattern '$pat' not found in $src" }
+    write_file [file join $dir $cell.spice] $new
+}
+
+# run_check: run one check on the fault's copies; returns {caught message}.
+proc run_check {chk} {
+    set args [lassign $chk kind]
+    switch $kind {
+        drc - lvs - pex - area { set cmd [concat [list tclsh scripts/signoff.tcl $kind] $args] }
+        bench {
+            lassign $args bench row
+            catch {exec tclsh scripts/run_benches.tcl -profile short -benches $bench 2>@1} o1
+            catch {exec tclsh scripts/spec_check.tcl -profile short -results [file join $::env(FAULT_DIR) results] 2>@1} o2
+            set line [lsearch -inline -regexp [split $o2 \n] "^$row\\s"]
+            return [list [string match *FAIL* $line] [string trim [regsub -all {\s+} $line " "]]]
+        }
+        default { die "fault recipe: unknown check '$kind'" }
+    }
+    set failed [catch {exec {*}$cmd 2>@1} out]
+    set msg [lsearch -inline -regexp [split $out \n] {FAIL|error|PASS}]
+    return [list $failed [string trim $msg]]
+}
+
+set recipes $argv
+if {![llength $recipes]} { set recipes [lsort [glob -nocomplain tests/cases/faults/*.tcl]] }
+if {![llength $recipes]} { die "no fault recipes in tests/cases/faults" }
+need_pdk
+set missed 0
+set table {}
+foreach r $recipes {
+    array unset fault
+    array set fault {mag {} sch {} checks {}}
+    source $r
+    set id [file rootname [file tail $r]]
+    set dir [file normalize [file join build faults $id]]
+    file delete -force $dir
+    set ::env(FAULT_DIR) $dir
+    copy_mags [file join $dir mag]
+    foreach {cell cmds} $fault(mag) { edit_mag [file join $dir mag] $cell $cmds }
+    foreach {cell sub} $fault(sch) { edit_sch [file join $dir sch] $cell {*}$sub }
+    foreach chk $fault(checks) {
+        set setup [string match "setup:*" [lindex $chk 0]]
+        if {$setup} { set chk [lrange $chk 1 end] }
+        lassign [run_check $chk] caught msg
+        if {$setup} {
+            if {$caught} { lappend table [list $id "setup [lindex $chk 0]" ERROR $msg]; incr missed }
+            continue
+        }
+        lappend table [list $id [lrange $chk 0 1] [expr {$caught ? "caught" : "MISSED"}] $msg]
+        if {!$caught} { incr missed }
+    }
+    unset ::env(FAULT_DIR)
+}
+puts [format "%-24s %-34s %-8s %s" fault check verdict message]
+foreach t $table { puts [format "%-24s %-34s %-8s %s" {*}$t] }
+if {$missed} { puts "planted faults: $missed check(s) missed their fault"; exit 1 }
+puts "planted faults: all caught"
