@@ -31,6 +31,7 @@ layout: ## designer step: redraw every leaf layout from its cells/*/*_draw.tcl (
 
 device-data: check-env ## device figures for the hand analysis (build/devices/device_table.md)
 	$(TCL) cells/devices/device_data.tcl
+	$(TCL) scripts/splice_device_table.tcl
 
 drc: check-env ## Magic drc(full) on every leaf context and the tile
 	@rc=0; for t in $(DRC_TOPS); do $(TCL) scripts/signoff.tcl drc $$t || rc=1; done; exit $$rc

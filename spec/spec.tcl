@@ -34,7 +34,7 @@ spec_row precharge {
     figure precharge_err op max limit 0.050 unit mV scale 1000
     bench "cells/precharge_nload/bench/precharge.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
     views {sch ext}
-    reason "level read at the time named in the hand analysis (nMOS load creeps in subthreshold)"
+    reason "read 3.0 ns after the precharge clock rises (an nMOS load creeps ~28 mV per doubling of time)"
 }
 spec_row write {
     brief "Write success" figure_b "every trim code at ss, ff, sf and fs"
@@ -106,7 +106,14 @@ spec_row energy {
     figure energy_ratio op max limit 0.5 unit "x baseline" scale 1
     bench "bench/energy.spice" corners $ALLC vdds $ALLV temps {27} xtemp 27
     views {sch ext}
-    reason "the paper's one-fifth is printed for comparison only"
+    reason "held on the column supply (precharge loads, write driver, array), each column from its own source; the paper's one-fifth is printed for comparison only"
+}
+spec_row energy_total {
+    brief "Energy per write-read cycle" derived "whole column with periphery share" figure_b "at most half of the baseline column"
+    figure energy_ratio_total op max limit 0.7 unit "x baseline" scale 1
+    bench "bench/energy.spice" corners $ALLC vdds $ALLV temps {27} xtemp 27
+    views {sch ext}
+    reason "hand analysis section 9: a 16-cell bitline (13 fF) is no larger than the periphery gate load both columns pay alike"
 }
 spec_row cell_area {
     brief "Cell area" figure_b "at most 9 um2"

@@ -1,0 +1,92 @@
+#!/usr/bin/env tclsh
+# Writes docs/datasheet.md from what the benches and sign-off wrote under build/ (no figure is typed in).
+#   tclsh scripts/datasheet.tcl [-out docs/datasheet.md]
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root scripts common.tcl]
+source [file join $root spec spec.tcl]
+cd $root
+
+# results_of: every results line (as a list) of one figure across build/results.
+proc results_of {fig} {
+    set out {}
+    foreach f [glob -nocomplain build/results/*.txt] {
+        foreach l [split [read_file $f] \n] { if {[lindex $l 0] eq $fig} { lappend out $l } }
+    }
+    return $out
+}
+
+# trim_table: a markdown table of one figure per code (columns) per corner/supply/temp/view (rows).
+proc trim_table {fig scale unit} {
+    set rows {}; set codes {}
+    foreach l [results_of $fig] {
+        lassign $l f c v t view code val
+        set key "$c $v $t $view"
+        dict set rows $key $code [format %.1f [expr {$val*$scale}]]
+        if {$code ni $codes} { lappend codes $code }
+    }
+    if {![dict size $rows]} { return "_no measurement of $fig in build/results_\n" }
+    set codes [lsort $codes]
+    set s "| corner | VDD | T (C) | view | [join [lmap c $codes {set _ "code $c ($unit)"}] { | }] |\n"
+    append s "|[string repeat ---| [expr {4+[llength $codes]}]]\n"
+    foreach key [lsort [dict keys $rows]] {
+        lassign $key c v t view
+        append s "| $c | $v | $t | $view | [join [lmap cd $codes {expr {[dict exists $rows $key $cd] ? [dict get $rows $key $cd] : "-"}}] { | }] |\n"
+    }
+    return $s
+}
+
+# mc_stats: count, mean, sigma, min, max of one Monte Carlo figure per corner and view.
+proc mc_stats {fig scale unit} {
+    set groups {}
+    foreach l [results_of $fig] { dict lappend groups "[lindex $l 1] [lindex $l 4]" [expr {[lindex $l 6]*$scale}] }
+    if {![dict size $groups]} { return "_no measurement of $fig_\n" }
+    set s "| corner | view | runs | mean ($unit) | sigma ($unit) | min | max |\n|---|---|---|---|---|---|---|\n"
+    foreach k [lsort [dict keys $groups]] {
+        set xs [dict get $groups $k]; set n [llength $xs]
+        set m [expr {[tcl::mathop::+ {*}$xs]/double($n)}]
+        set sd 0; foreach x $xs { set sd [expr {$sd+($x-$m)**2}] }; set sd [expr {$n>1 ? sqrt($sd/($n-1)) : 0}]
+        append s [format "| %s | %s | %d | %.3g | %.3g | %.3g | %.3g |\n" {*}$k $n $m $sd [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    return $s
+}
+
+# signoff_status: DRC and LVS verdicts of every cell signed off under build/signoff.
+proc signoff_status {} {
+    set s "| cell | DRC (drc(full)) | LVS (netgen) | area (um) |\n|---|---|---|---|\n"
+    foreach d [lsort [glob -nocomplain -type d build/signoff/*]] {
+        set top [file tail $d]
+        set drc -; set lvs -; set area -
+        if {[file exists $d/$top.drc.txt] && [regexp {DRC_ERRORS (\d+)} [read_file $d/$top.drc.txt] -> n]} { set drc "$n errors" }
+        if {[file exists $d/$top.lvs.txt]} {
+            set t [read_file $d/$top.lvs.txt]
+            set lvs [expr {[string first "Circuits match uniquely." $t] >= 0 && [string first "Property errors" $t] < 0 ? "match" : "MISMATCH"}]
+        }
+        if {[file exists $d/$top.area.txt] && [regexp {AREA (\S+) (\S+)} [read_file $d/$top.area.txt] -> w h]} { set area [format "%.2f x %.2f" $w $h] }
+        append s "| $top | $drc | $lvs | $area |\n"
+    }
+    return $s
+}
+
+# plots: the list of plots gnuplot made under build/plots.
+proc plots {} {
+    set s ""
+    foreach p [lsort [glob -nocomplain build/plots/*.png]] { append s "- [file tail $p]: ../$p\n" }
+    return [expr {$s eq "" ? "_no plots (run make sim, gnuplot needed)_\n" : $s}]
+}
+
+array set opt [list -out docs/datasheet.md]
+foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k'" }; set opt($k) $v }
+set spec "_run make spec-check first_"
+if {[file exists build/spec_check.txt]} { set spec "```\n[string trimright [read_file build/spec_check.txt]]\n```" }
+if {[file exists scripts/plots.tcl]} { catch {exec tclsh scripts/plots.tcl 2>@1} }
+set d "# memwrite-swing-tile datasheet\n\n"
+append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by `make datasheet` (scripts/datasheet.tcl) from build/ after `make`. Every figure below comes from a bench or sign-off run.\n\n"
+append d "## Specification table (brief figure beside ours; worst case over the sign-off coverage)\n\n$spec\n\n"
+append d "## Sign-off status and leaf areas\n\n[signoff_status]\n"
+append d "## Alpha per trim code\n\n[trim_table alpha 1000 mV]\n"
+append d "## Switch-to-word-line delay per code\n\n[trim_table ssw_delay 1e12 ps]\n"
+append d "## Monte Carlo\n\nWrite margin at the lowest code:\n\n[mc_stats write_margin_mc 1000 mV]\nSense-latch offset:\n\n[mc_stats sa_offset 1000 mV]\n"
+append d "## Plots\n\n[plots]"
+write_file $opt(-out) $d
+puts "datasheet: $opt(-out)"
