@@ -10,6 +10,7 @@ AREA_TOPS :=
 BENCHES :=
 -include $(sort $(wildcard cells/*/cell.mk))
 -include tile/tile.mk
+PEX_TOPS += $(CELLS)
 
 .PHONY: all help setup check-env layout device-data drc lvs pex sim mc spec-check faults datasheet test clean
 
