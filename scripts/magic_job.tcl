@@ -49,6 +49,10 @@ proc ext_pex {top withR} {
         extract all
         extresist all
         ext2spice extresist on
+        # flat output: hierarchical extresist netlists export well nodes as extra subcell ports
+        # and tie some of them to the wrong parent net (seen on row_decoder)
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
         ext2spice -p extfiles -o $top.pexrc.spice
     } else {
         ext2spice -p extfiles -o $top.pexc.spice

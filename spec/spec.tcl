@@ -32,7 +32,7 @@ spec_row supply {
 spec_row precharge {
     brief "Precharge level" figure_b "VDD-VTH within 50 mV of hand analysis"
     figure precharge_err op max limit 0.050 unit mV scale 1000
-    bench "cells/precharge_nload/bench/precharge.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    bench "cells/precharge_nload/bench/precharge_level.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
     views {sch ext}
     reason "read 3.0 ns after the precharge clock rises (an nMOS load creeps ~28 mV per doubling of time)"
 }
@@ -45,7 +45,7 @@ spec_row write {
 spec_row write_alpha_lo {
     brief "Write success" derived "alpha window" figure_b "alpha 0.15 to 0.30 V"
     figure alpha op min limit 0.150 unit mV scale 1000
-    bench "cells/wdrv_alpha/bench/alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    bench "cells/wdrv_alpha/bench/write_alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
     views {sch ext} code {0 1 2 3}
     reason "lowest code must still pull the bitline at least 0.15 V at every corner"
 }

@@ -1,0 +1,45 @@
+* precharge_level: nMOS-load precharge level of one column, read at a stated time.
+*@cells  precharge_nload
+*@figures precharge_level precharge_vth_pred precharge_err precharge_eq_diff precharge_vth_bsim_pred
+* Clocked, not static: the load gate is PCH (high only during the precharge phase). A static load
+* (gate at VDD) would fight the write driver while it lowers a bitline by alpha, and it would pull
+* the lowered bitline back up during the word-line pulse, so the written difference would decay.
+* Cycle: bitlines start from a write state (BL at 0.6 V, BLB at 0.9 V, both below VDD-VTH);
+* PCH rises at 0.2 ns (50 ps edge) and stays high for a 3 ns precharge phase.
+* LEVEL IS READ AT t = 3.2 ns (the end of the 3 ns precharge phase), because an nMOS load never settles.
+* Prediction (hand model): VDD - VTH, with VTH the constant-current threshold (Id = 100 nA * W/L, the
+* usual foundry definition, fixed beforehand, not fitted) of a bench-owned copy XREF of the load device
+* (same W/L), diode-connected and fed 100 nA*W/L, whose source follows v(BL) through an ideal buffer,
+* so VTH includes the body effect at the level: VTH = v(gref) - v(BL).  For comparison the BSIM
+* vth (@m[vth], a strong-inversion threshold) of XREF2 is printed as precharge_vth_bsim_pred; the
+* load sits about 150 mV into subthreshold at the read time, so that figure runs ~150 mV low.
+.param cbl=30f wld=1.2
+VDD vdd 0 {vdd}
+VPCH pch 0 PULSE(0 {vdd} 0.2n 50p 50p 3n 20n)
+XPC pch bl blb vdd 0 precharge_nload
+CBL bl 0 {cbl}
+CBLB blb 0 {cbl}
+EREF blcopy 0 bl 0 1
+IREF vdd gref {100n*wld/0.15}
+XREF gref gref blcopy 0 sky130_fd_pr__nfet_01v8 W={wld} L=0.15
+XREF2 vdd vdd blcopy 0 sky130_fd_pr__nfet_01v8 W={wld} L=0.15
+.ic v(bl)=0.6 v(blb)=0.9
+.control
+set noaskquit
+save v(bl) v(blb) v(gref) @m.xref2.msky130_fd_pr__nfet_01v8[vth]
+tran 5p 3.25n uic
+meas tran lvl find v(bl) at=3.2n
+meas tran lvlb find v(blb) at=3.2n
+meas tran vthb find @m.xref2.msky130_fd_pr__nfet_01v8[vth] at=3.2n
+meas tran vg find v(gref) at=3.2n
+let vth = vg - lvl
+let pred = vdd - vth
+let predb = vdd - vthb
+let err = abs(lvl - pred)
+let eqd = abs(lvl - lvlb)
+echo "RESULT precharge_level $&lvl"
+echo "RESULT precharge_vth_pred $&pred"
+echo "RESULT precharge_err $&err"
+echo "RESULT precharge_vth_bsim_pred $&predb"
+echo "RESULT precharge_eq_diff $&eqd"
+.endc
