@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # Spec check: holds every measured figure in build/results/*.txt against spec/spec.tcl.
-#   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE]
+#   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}]
+# (-views narrows the required views, used by the planted-fault runs that simulate one view only)
 # A row with a missing measurement (any required corner/supply/temperature/view/code) fails.
 # Prints one table, the brief's figure beside ours, and ends with "N passed, N failed".
 
@@ -60,7 +61,12 @@ proc required_points {row profile} {
         # rows held at one corner only (cycle time: ss 1.6 V) keep that point
         if {![llength $cvt]} { lappend cvt [list [lindex $corners 0] [lindex $vdds 0] $x] }
     }
-    foreach p $cvt { foreach view [dict get $row views] { foreach code $codes { lappend pts [concat $p $view $code] } } }
+    foreach p $cvt {
+        foreach view [dict get $row views] {
+            if {$::VIEWS ne "" && $view ni $::VIEWS} continue
+            foreach code $codes { lappend pts [concat $p $view $code] }
+        }
+    }
     return $pts
 }
 
@@ -124,11 +130,12 @@ proc check_row {row results profile} {
     return [list $status [fmt $row $worst] $where [fmt $row $margin] $note]
 }
 
-array set opt [list -results [file join $root build results] -profile signoff -out ""]
+array set opt [list -results [file join $root build results] -profile signoff -out "" -views ""]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option '$k'" }
     set opt($k) $v
 }
+set ::VIEWS $opt(-views)
 if {$opt(-profile) ni {signoff short}} { die "unknown profile '$opt(-profile)' (signoff or short)" }
 set results [load_results $opt(-results)]
 set pass 0; set fail 0

@@ -44,6 +44,13 @@ check "LVS without a schematic is refused" 1 [list tclsh scripts/signoff.tcl lvs
 check "unknown spec profile is refused" 1 [list tclsh scripts/spec_check.tcl -profile fast] {unknown profile}
 
 file delete -force build/results
+set leaves {bitcell_ls precharge_nload precharge_pfull wdrv_alpha wdrv_full colmux2 sense_latch amux_pad row_decoder ssw_delay}
+set absent [lmap l $leaves { if {![file exists cells/$l/$l.spice]} { set l } else continue }]
+if {[llength $absent]} {
+    lappend PENDING "tile schematic (leaves without a schematic yet: $absent)"
+} else {
+    check "tile schematic generated from the leaves" 0 [list tclsh tile/gen_tile_spice.tcl] {instances}
+}
 puts "== layout sign-off"
 foreach t [env_list DRC_TOPS] { check "DRC $t" 0 [list tclsh scripts/signoff.tcl drc $t] {PASS} }
 foreach p [env_list LVS_PAIRS] {

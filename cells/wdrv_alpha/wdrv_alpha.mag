@@ -1,16 +1,16 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797387191
+timestamp 1797388766
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
 << nmos >>
 rect 117 1660 147 1860
 rect 429 1660 459 1860
 rect 357 1280 387 1480
-rect 117 520 147 920
-rect 203 520 241 920
-rect 297 520 387 920
+rect 117 630 147 920
+rect 203 630 241 920
+rect 297 630 387 920
 rect 117 160 147 244
 << ndiff >>
 rect 60 1848 117 1860
@@ -34,21 +34,21 @@ rect 387 1292 398 1468
 rect 432 1292 444 1468
 rect 387 1280 444 1292
 rect 60 908 117 920
-rect 60 532 72 908
-rect 106 532 117 908
-rect 60 520 117 532
+rect 60 642 72 908
+rect 106 642 117 908
+rect 60 630 117 642
 rect 147 908 203 920
-rect 147 532 158 908
-rect 192 532 203 908
-rect 147 520 203 532
+rect 147 642 158 908
+rect 192 642 203 908
+rect 147 630 203 642
 rect 241 908 297 920
-rect 241 532 252 908
-rect 286 532 297 908
-rect 241 520 297 532
+rect 241 642 252 908
+rect 286 642 297 908
+rect 241 630 297 642
 rect 387 908 444 920
-rect 387 532 398 908
-rect 432 532 444 908
-rect 387 520 444 532
+rect 387 642 398 908
+rect 432 642 444 908
+rect 387 630 444 642
 rect 60 232 117 244
 rect 60 172 72 232
 rect 106 172 117 232
@@ -63,10 +63,10 @@ rect 271 1672 305 1848
 rect 470 1672 504 1848
 rect 312 1292 346 1468
 rect 398 1292 432 1468
-rect 72 532 106 908
-rect 158 532 192 908
-rect 252 532 286 908
-rect 398 532 432 908
+rect 72 642 106 908
+rect 158 642 192 908
+rect 252 642 286 908
+rect 398 642 432 908
 rect 72 172 106 232
 rect 218 172 252 232
 << psubdiff >>
@@ -111,9 +111,9 @@ rect 105 958 159 974
 rect 117 920 147 958
 rect 203 920 241 1058
 rect 297 920 387 1148
-rect 117 494 147 520
-rect 203 494 241 520
-rect 297 494 387 520
+rect 117 604 147 630
+rect 203 604 241 630
+rect 297 604 387 630
 rect 105 332 159 348
 rect 105 298 115 332
 rect 149 298 159 332
@@ -151,13 +151,13 @@ rect 201 1058 235 1074
 rect 115 1008 149 1024
 rect 115 958 149 974
 rect 72 908 106 924
-rect 72 484 106 532
+rect 72 484 106 642
 rect 158 908 192 924
-rect 158 484 192 532
+rect 158 484 192 642
 rect 252 908 286 924
-rect 252 484 286 532
+rect 252 484 286 642
 rect 398 908 432 1292
-rect 398 484 432 532
+rect 398 484 432 642
 rect 72 450 432 484
 rect 115 332 149 348
 rect 115 282 149 298

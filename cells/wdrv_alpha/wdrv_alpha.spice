@@ -2,9 +2,9 @@
 * PCH high: XRST empties the charge node CN to VSS (bitlines precharge meanwhile).
 * Write: D (or DB) selects BL (or BLB) through XSEL (XSELB); the WE pulse closes XWE and the chosen
 * bitline shares its charge with CN: alpha ~ Vpre*Cs/(Cs+Cbl), Cs = the channel capacitance of the
-* charge-sink pull-down devices XPD0..XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.45
+* charge-sink pull-down devices XPD0..XPD2 (gate = plate, channel = CN; inverted because the gate is at
 * VDD and CN stays below VDD-VTH) plus the junctions on CN.
-*   XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
+*   XPD0 always on (gate VDD); XPD1 on when T0=1; XPD2 on when T1=1 (gate low = no channel = ~no cap).
 * The pull-downs are the devices whose size sets how much charge leaves the bitline: cut to
 * W=0.42 they absorb a small fraction of the charge and alpha drops below 0.15 V at every code.
 .subckt wdrv_alpha BL BLB D DB WE T0 T1 PCH VDD VSS
@@ -12,7 +12,7 @@ XSEL  BL  D   X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XSELB BLB DB  X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XWE   X   WE  CN  VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XRST  CN  PCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
-XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.19
-XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.45
+XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.15
+XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.19
+XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.45
 .ends wdrv_alpha

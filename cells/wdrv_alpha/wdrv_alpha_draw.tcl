@@ -5,7 +5,7 @@
 #   0.19-0.49 VSS rail + substrate tap
 #   row R 0.80-1.22  XRST (W 0.42): VSS | PCH | CN          PCH rail 1.43-1.72
 #   li bar 2.25-2.42 joins every CN contact
-#   row C 2.60-4.60  XPD0..2 (W 2.0): CN | VDD | CN | T0 | CN | T1 | CN
+#   row C 3.15-4.60  XPD0..2 (W 1.45): CN | VDD | CN | T0 | CN | T1 | CN
 #                    VDD rail 4.81-5.10, T0 rail 5.31-5.60, T1 rail 5.76-6.05
 #   row A 6.40-7.40  XWE (W 1.0): X | WE | CN              WE rail 7.61-7.90
 #   row B 8.30-9.30  XSEL, XSELB (W 1.0): BL | D | X | DB | BLB   D rail 9.51-9.80, DB rail 9.96-10.25
@@ -31,8 +31,8 @@ proc draw_wdrv_alpha {} {
     gate_pc $xpch 0.15 1.35 1.49
     R li $xcnr 0.78 [expr {$xcnr+0.17}] 2.42
     # row C: charge-sink pull-downs (MOS channel capacitors on CN)
-    lassign [mos_row n 0.30 2.60 2.0 {c {g 0.15} c {g 0.19} c {g 0.45} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
-    foreach xc [list $xc1 $xc2 $xc3 $xc4] { R li $xc 2.25 [expr {$xc+0.17}] 2.70 }
+    lassign [mos_row n 0.30 3.15 1.45 {c {g 0.15} c {g 0.19} c {g 0.45} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
+    foreach xc [list $xc1 $xc2 $xc3 $xc4] { R li $xc 2.25 [expr {$xc+0.17}] 3.25 }
     R li $xc1 2.25 [expr {$xc4+0.17}] 2.42
     gate_pc $xg0 0.15 4.73 4.87
     gate_pc $xg1 0.19 4.73 5.37

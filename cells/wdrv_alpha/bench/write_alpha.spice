@@ -1,17 +1,18 @@
 * write_alpha: alpha of the low-swing write driver per trim code, with the nMOS-load precharge.
 *@cells  precharge_nload wdrv_alpha
 *@figures precharge_level alpha bl_written blb_disturb
+*@codes 0 1 2 3
 * Cycle: PCH high 0.2..3.25 ns (precharge level read at 3.2 ns, as in precharge_level.spice);
 * PCH low at 3.25 ns; D=1 (write BL low), DB=0; WE pulse at 3.6 ns, width tpw (50 ps edges).
 * alpha = v(BL) at 3.55 ns (just before WE) - v(BL) at 3.6 ns + tpw + 0.5 ns (BL floats after WE).
 * Bitline load cbl per bitline (the 16-cell column + wire, until an extracted column exists).
 * Mechanism (hand analysis): charge sharing, alpha = Vpre*Cs/(Cs+cbl), Cs = channel capacitance of the
 * code-selected charge-sink pull-downs XPD0..2 + CN parasitics; corner-robust (Cox geometry), scales
-* with Vpre (about -20 % from 1.8 V to 1.6 V). Sized so code 0 >= 0.15 V at ss/fs 1.6 V with cbl = 30 fF;
-* alpha depends on cbl: re-size XPD0..2 when the extracted column replaces 30 fF (the spec notes ~13 fF).
+* with Vpre (about -20 % from 1.8 V to 1.6 V). Sized so code 0 >= 0.15 V at ss/fs 1.6 V with cbl = 18 fF (20 fF with the precharge and driver junctions);
+* alpha depends on cbl: 18 fF is the column estimate (16 junctions of W=1.0 access, 50 um met2, mux, amux).
 * WE pulse tpw = 0.4 ns: the transfer is complete (a 3 ns pulse gives the same alpha within 2 mV).
-* Planted fault: XPD0..2 at W = 0.42 -> alpha < 0.15 V at every code (sch worst 0.117 V, ff 1.8 V).
-.param cbl=30f tpw=0.4n
+* Planted fault: XPD0..2 at W = 0.42 -> alpha < 0.15 V at every code.
+.param cbl=18f tpw=0.4n
 .csparam tpw={tpw}
 .param t1v={code>1.5 ? vdd : 0}
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
