@@ -4,6 +4,7 @@
 #   tclsh scripts/signoff.tcl drc   <top>
 #   tclsh scripts/signoff.tcl lvs   <top> <schematic.spice>... [-schtop name]
 #   tclsh scripts/signoff.tcl pex   <top> [-c]      (R+C by default, -c for C only)
+#   tclsh scripts/signoff.tcl klayout <top>         (KLayout deck on build/tile/<top>.gds)
 #   tclsh scripts/signoff.tcl area  <top>           (repeated-unit area -> build/results/<top>__area.txt)
 # Layout cells are looked up in cells/*/, tile/ and build/tile/. Exit 0 only on a clean result.
 
@@ -124,6 +125,34 @@ proc do_area {root top} {
     puts [format "AREA %s: %.3f x %.3f um = %.3f um2 (%s)" $top $w $h [expr {$a*1e12}] $src]
 }
 
+# do_klayout: the kit's KLayout deck (feol and beol on) on a GDS under build/tile; density/fill counted apart.
+proc do_klayout {root top} {
+    set gds [file join $root build tile $top.gds]
+    if {![file exists $gds]} { die "no GDS for '$top' ($gds): build the tile layout first" }
+    set out [file join [signoff_root $root] $top]
+    file mkdir $out
+    set rep [file join $out $top.klayout.lyrdb]
+    file delete -force $rep
+    catch {exec klayout -b -r [pdk_file libs.tech/klayout/drc/sky130A_mr.drc] -rd input=$gds -rd top_cell=$top \
+               -rd report=$rep -rd feol=1 -rd beol=1 < /dev/null > [file join $out klayout.log] 2>@1}
+    if {![file exists $rep]} { die "KLayout wrote no report for $top (see $out/klayout.log)" }
+    set txt [read_file $rep]
+    set n 0; set dens 0; array set per {}
+    foreach {- cat} [regexp -all -inline {<item>\s*<tags>[^<]*</tags>\s*<category>([^<]*)</category>} $txt] {
+        set cat [string trim $cat ']
+        if {[regexp -nocase {dens|fill} $cat]} { incr dens } else { incr n; incr per($cat) }
+    }
+    # an item the pattern above could not read still counts
+    set items [regexp -all {<item>} $txt]
+    if {$items > $n + $dens} { incr n [expr {$items - $n - $dens}] }
+    if {$n} {
+        puts "KLAYOUT DRC $top: FAIL, $n errors (density/fill $dens)"
+        foreach c [array names per] { puts "    $per($c) : $c" }
+        exit 1
+    }
+    puts "KLAYOUT DRC $top: PASS, 0 errors (sky130A_mr.drc feol beol; density/fill items $dens)"
+}
+
 set argv [lassign $argv cmd top]
 if {$cmd eq "" || $top eq ""} { die "usage: signoff.tcl drc|lvs|pex <top> ..." }
 need_pdk
@@ -139,6 +168,7 @@ switch $cmd {
         do_lvs $root $top $schs $schtop
     }
     area { do_area $root $top }
+    klayout { do_klayout $root $top }
     pex { do_pex $root $top [expr {[lindex $argv 0] ne "-c"}] }
     default { die "unknown sign-off command '$cmd' (drc, lvs or pex)" }
 }

@@ -1,0 +1,10 @@
+CELLS += bitcell_ls
+DRC_TOPS += bitcell_ls_2x2
+LVS_PAIRS += bitcell_ls:cells/bitcell_ls/bitcell_ls.spice
+LVS_PAIRS += bitcell_ls_2x2:cells/bitcell_ls/bitcell_ls.spice,cells/bitcell_ls/bitcell_ls_2x2.spice
+AREA_TOPS += bitcell_ls
+BENCHES += cells/bitcell_ls/bench/write_alpha.spice
+BENCHES += cells/bitcell_ls/bench/hold_snm.spice
+BENCHES += cells/bitcell_ls/bench/read_snm.spice
+BENCHES += cells/bitcell_ls/bench/retention.spice
+BENCHES += cells/bitcell_ls/bench/mc_write.spice
