@@ -115,6 +115,13 @@ spec_row energy_total {
     views {sch ext}
     reason "hand analysis section 9: a 16-cell bitline (13 fF) is no larger than the periphery gate load both columns pay alike"
 }
+spec_row calibration {
+    brief "(measurement plan)" derived "alpha from pad readings" figure_b "(not in the brief table)"
+    figure alpha_cal_err op max limit 0.010 unit mV scale 1000
+    bench "bench/calibration.spice" corners {tt ss ff} vdds $ALLV temps {27} xtemp 27
+    views {sch ext} code {0 1 2 3}
+    reason "alpha inferred from pad readings by the plan's formula must match the bitline within 10 mV"
+}
 spec_row cell_area {
     brief "Cell area" figure_b "at most 9 um2"
     figure cell_area op max limit 9e-12 unit um2 scale 1e12
