@@ -7,6 +7,7 @@ DRC_TOPS :=
 LVS_PAIRS :=
 PEX_TOPS :=
 AREA_TOPS :=
+KLAYOUT_TOPS :=
 BENCHES :=
 -include $(sort $(wildcard cells/*/cell.mk))
 -include tile/tile.mk
@@ -35,7 +36,8 @@ device-data: check-env ## device figures for the hand analysis (build/devices/de
 	$(TCL) scripts/splice_device_table.tcl
 
 drc: check-env ## Magic drc(full) on every leaf context and the tile
-	@rc=0; for t in $(DRC_TOPS); do $(TCL) scripts/signoff.tcl drc $$t || rc=1; done; exit $$rc
+	@rc=0; for t in $(DRC_TOPS); do $(TCL) scripts/signoff.tcl drc $$t || rc=1; done; \
+	for t in $(KLAYOUT_TOPS); do $(TCL) scripts/signoff.tcl klayout $$t || rc=1; done; exit $$rc
 
 lvs: check-env ## netgen LVS of every leaf and the tile (pins, sizes, no property errors)
 	@rc=0; for p in $(LVS_PAIRS); do top=$${p%%:*}; schs=$${p#*:}; $(TCL) scripts/signoff.tcl lvs $$top $${schs//,/ } || rc=1; done; exit $$rc
@@ -62,7 +64,7 @@ datasheet: ## write docs/datasheet.md from the results in build/
 	$(TCL) scripts/datasheet.tcl
 
 test: setup check-env ## CI short form: checker cases, DRC/LVS/PEX, short benches, spec check, faults
-	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" $(TCL) scripts/test.tcl
+	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" KLAYOUT_TOPS="$(KLAYOUT_TOPS)" $(TCL) scripts/test.tcl
 
 clean: ## remove build/
 	rm -rf build

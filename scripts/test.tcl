@@ -50,6 +50,11 @@ if {[llength $absent]} {
     lappend PENDING "tile schematic (leaves without a schematic yet: $absent)"
 } else {
     check "tile schematic generated from the leaves" 0 [list tclsh tile/gen_tile_spice.tcl] {instances}
+    if {[file exists tile/tile.tcl]} {
+        check "tile layout placed (16 x 16)" 0 [list tclsh tile/tile.tcl -size 16] {TILE N=16}
+        check "tile layout placed (32 x 32, next tile)" 0 [list tclsh tile/tile.tcl -size 32] {TILE N=32}
+        check "DRC tile_32" 0 [list tclsh scripts/signoff.tcl drc tile_32] {PASS}
+    }
 }
 puts "== layout sign-off"
 foreach t [env_list DRC_TOPS] { check "DRC $t" 0 [list tclsh scripts/signoff.tcl drc $t] {PASS} }
@@ -57,6 +62,7 @@ foreach p [env_list LVS_PAIRS] {
     set top [lindex [split $p :] 0]; set schs [split [lindex [split $p :] 1] ,]
     check "LVS $top" 0 [concat [list tclsh scripts/signoff.tcl lvs $top] $schs] {PASS}
 }
+foreach t [env_list KLAYOUT_TOPS] { check "KLayout DRC $t" 0 [list tclsh scripts/signoff.tcl klayout $t] {PASS} }
 foreach t [env_list AREA_TOPS] { check "area $t" 0 [list tclsh scripts/signoff.tcl area $t] {AREA} }
 foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl pex $t] {PEX} }
 

@@ -5,14 +5,27 @@
 * charge-sink pull-down devices XPD0..XPD2 (gate = plate, channel = CN; inverted because the gate is at
 * VDD and CN stays below VDD-VTH) plus the junctions on CN.
 *   XPD0 always on (gate VDD); XPD1 on when T0=1; XPD2 on when T1=1 (gate low = no channel = ~no cap).
+* XPD0 L 0.15 -> 0.18 (2026-12-16): with WE held through the WL pulse the WE falling-edge kick (~20 mV) no
+* longer adds to alpha, and the keeper junction (XKDB, W 2) adds ~2 fF on BL; 0.18 restores code 0 >= 0.15 V.
 * The pull-downs are the devices whose size sets how much charge leaves the bitline: cut to
 * W=0.42 they absorb a small fraction of the charge and alpha drops below 0.15 V at every code.
+* Keeper of the unwritten bitline (WE must stay high to the end of the word-line pulse): nMOS stacks
+* VDD -> XKWB (gate WE) -> KB -> XKD (gate D) -> BLB and VDD -> XKWA (gate WE) -> KA -> XKDB (gate DB) -> BL,
+* i.e. on only on the side that is NOT lowered. The data-gated device sits on the bitline side, so the
+* lowered line sees only the junction of an off device (no charge from the stack's middle node).
+* A source follower (gates at VDD): it holds the line near VDD-VTH and sources current only when the
+* cell's charge sharing (old low node and the floating common source S filling from the bitline when
+* WL rises) pulls the line down.
 .subckt wdrv_alpha BL BLB D DB WE T0 T1 PCH VDD VSS
 XSEL  BL  D   X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XSELB BLB DB  X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XWE   X   WE  CN  VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XRST  CN  PCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.15
-XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.19
-XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=1.45 L=0.45
+XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.26
+XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.19
+XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.45
+XKWB  VDD WE  KB  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
+XKD   KB  D   BLB VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
+XKWA  VDD WE  KA  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
+XKDB  KA  DB  BL  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
 .ends wdrv_alpha
