@@ -9,7 +9,7 @@
 #   A0..A3            row address                WEN DLY0 DLY1  write strobe, switch-to-word-line delay code
 #   PCH PCHB          precharge clock (nMOS loads, active high) and baseline pMOS precharge (active low)
 #   WE0 WE1           write enable of the even / odd column of every pair (the column-select of a write)
-#   T0 T1             alpha trim code            CS CSB      read column select (CS high: even column)
+#   T0 T1             alpha trim code            CS CSB      read column select (CS low: even column)
 #   SAE               sense enable               D<k> DB<k>  write data of pair k (k = 0..COLS/2-1)
 #   Q<k> QB<k>        sense outputs of pair k
 #   DX DBX WEX QX QBX baseline column write data, write enable, sense outputs

@@ -1,0 +1,60 @@
+# tile: layout of the low-swing test tile
+
+`tile/tile.tcl` places the hand-drawn leaves (cells/*) into the 16 x 16 low-swing array, one full-swing baseline
+column and all periphery, paints the routing, straps and pins, and writes `build/tile/tile.mag` and
+`build/tile/tile.gds` (never anything under cells/ or tile/).
+
+    make tile-layout                     # = tclsh tile/tile.tcl -size 16 (after tile-spice)
+    tclsh tile/tile.tcl -size 32         # build/tile/tile_32.mag/.gds: DRC only (decoder and schematic stop at 16 rows)
+    tclsh scripts/signoff.tcl drc tile
+    tclsh scripts/signoff.tcl lvs tile build/tile/tile.spice
+    tclsh scripts/signoff.tcl pex tile   # build/signoff/tile/tile.pexrc.spice
+    tclsh scripts/signoff.tcl klayout tile   # the kit's sky130A_mr.drc (feol, beol) on build/tile/tile.gds
+
+The script reads every leaf pin position it needs from the leaves' port labels (`leaf_pins`), the bitcell pitch
+from bitcell_ls.mag, the tap width from bitcell_tap.mag and the decoder row pitch from row_decoder.mag, so it
+follows leaf edits without changes as long as the leaves keep their pin names and edge conventions.
+The pin order (port indices) is read from build/tile/tile.spice (`.subckt tile ...`), so the extracted netlist has
+the schematic's pin order. The timer's delay-code pin names are taken from the schematic's XTIMER line.
+
+## Floorplan (size 16; um, origin at the bottom of the array / left of the decoder)
+
+| x | what |
+|---|---|
+| 0 - 29.8 | row_decoder (instance XDEC) and, under it, ssw_delay (XTIMER) |
+| 30.4 - 31 | routing channel: one met2 jog per row line (WL, SW) from decoder pitch (3.09) to bitcell pitch (3.10) |
+| 31.3 / 32.2 / 33.1 | met2 straps VDD (periphery), VSS, VDDA (array rows only) |
+| 33.9 | met3->met1 via stacks of the row lines (array rows), PCH strap (periphery rows) |
+| then | bitcell_tap column, 8 bit columns (2.88), tap column, 8 bit columns, tap column |
+| + 2.0 | gap (n-well spacing VDDA / VDDAX), baseline column, its tap column, VDDAX strap |
+
+| y | what |
+|---|---|
+| 50.2 - 57.6 | amux_pad row (17 slices; PAD_BL/PAD_BLB buses, SEL/SELB pins at the top edge) |
+| 0 - 49.6 | 16 rows of bitcell_ls, odd rows mirrored in y (shared VSS / VDD rails) |
+| -5.1 - -0.8 | precharge_nload (baseline: precharge_pfull) |
+| -15.5 - -5.1 | wdrv_alpha (baseline: wdrv_full at the top of the band, its bitlines extended down) |
+| -23.0 - -15.5 | colmux2 (one per pair; baseline: its own colmux2, both inputs on BLX/BLBX, CS=VDD, CSB=VSS) |
+| -33.8 - -23.4 | sense_latch (0.4 um gap: sense n-well vs mux p-tap) |
+
+Tile size: 92.1 x 91.4 um (size 16; changes a little with the leaves). Size 32: 141.8 x 141.0 um.
+
+## Routing and supplies
+- Row lines: decoder output (met1) -> via1 -> met2 jog on a channel track -> via2 -> met3 -> via stack at x=33.9
+  -> met1 (with a short L so the met1 pad keeps 0.14 um from the rail) -> tap column -> array. met1 and met3
+  horizontals never meet, so any pitch difference between decoder and bitcell routes (size 32: 3 tracks).
+- Array: bitcell_tap columns (0.96-1.2 um, from the bitcell designer) at both edges and after every 8 columns
+  (worst tap distance ~12 um < 15 um). WL and SW pass through the taps; the array SW ends at the last array tap;
+  the baseline cells' SW is tied to VDDAX right of the baseline tap column (switch always closed).
+- VSS rails -> VSS strap; VDDA rails -> VDDA strap (left); VDDAX rails -> VDDAX strap (right of the baseline).
+- Periphery full-width rails are bridged across the tap-column gaps (and their n-wells joined); they run left to
+  the VDD / VSS / PCH straps where the rail-only pins are labelled (T0 T1 CS CSB SAE PAD_BL PAD_BLB VPCL).
+- WE0 / WE1: via1+via2 from each write driver's WE at x+0.96 onto two met3 buses over the write-driver row.
+- D<k>/DB<k>: met1 joined across the two columns of pair k (pin there). Q<k>/QB<k>: sense-latch met2 at the bottom edge.
+- Timer OPEN/WLEN to the decoder's met2 inputs through two met1 lanes under the decoder; decoder supply straps
+  dropped onto the timer rails; timer VSS rail inside the precharge VSS rail, timer VDD rail to the VDD strap.
+
+## Status (see the last report for numbers)
+DRC (Magic drc(full)) 0, LVS unique match with no property errors, PEX written, KLayout sky130A_mr (feol+beol) 0.
+Open: pins are on the leaves' own metal inside the tile (D/DB/DX/DBX/WEX/PCHB/VPCX, A0-A3, WEN, timer code), not
+brought to the tile edge; size 32 builds two stacked 16-row decoders of which only the first is wired (DRC only).
