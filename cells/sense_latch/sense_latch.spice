@@ -1,25 +1,40 @@
-* sense_latch: StrongARM latch sense amplifier (pitch 5.76 um), nMOS input pair.
-* SAE=0: ON/OP precharged to VDD, Q=QB=0. SAE=1: tail on, latch resolves;
-* DL > DLB gives Q=1, QB=0. Outputs valid while SAE stays high.
+* sense_latch: isolated cross-coupled-inverter sense latch (pitch 5.76 um); input common mode 0.65-1.2 V.
+* SAE=0: transmission gates join the latch nodes A/B to DL/DLB (the nodes track the data lines);
+*   latch head (H) and tail (S) switches off; Q=QB=0 (reset nMOS on SAEB, output pMOS sources on the
+*   floating head node H).
+* SAE=1: gates open (A/B isolated), head and tail on, the low-VT latch regenerates the captured
+*   difference from any common mode; DL > DLB gives A=1, B=0, Q=1, QB=0. Outputs valid while SAE stays high.
+* Low-VT devices in the latch rows: at ss -40 C, 1.6 V the standard devices have VTn+|VTp| > VDD, so a
+* standard latch starting at 0.65-0.72 V barely conducts (0.8 ns+); the lvt pair resolves in ~0.3 ns.
 .subckt sense_latch DL DLB SAE Q QB VDD VSS
-* tail, two fingers
-XT0 T SAE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-XT1 T SAE VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15
-* input pair
-XI1 X DL  T VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
-XI2 Y DLB T VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5
-* cross-coupled nMOS
-XN3 ON OP X VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-XN4 OP ON Y VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15
-* cross-coupled pMOS
-XP5 ON OP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XP6 OP ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-* precharge
-XP7 ON SAE VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-XP8 OP SAE VDD VDD sky130_fd_pr__pfet_01v8 W=0.6 L=0.15
-* output inverters
-XNQ  Q  ON VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XPQ  Q  ON VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
-XNQB QB OP VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15
-XPQB QB OP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.15
+* row N1 (lvt, W=2): transmission-gate nMOS, latch nMOS, tail (two fingers)
+XGNA A SAEB DL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+XN1 A B S VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35
+XT1 S SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+XT2 S SAE VSS VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+XN2 B A S VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35
+XGNB B SAEB DLB VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
+* row N0 (W=0.6): output reset and pull-down nMOS, SAE inverter nMOS (four fingers)
+XRQ Q SAEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+XDQ Q B VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.35
+XIN1 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+XIN2 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+XIN3 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+XIN4 SAEB SAE VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+XDQB QB A VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.35
+XRQB QB SAEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.6 L=0.15
+* row P1 (lvt, W=1.5): transmission-gate pMOS, latch pMOS, output pMOS (source on the head node)
+XGPA A SAE DL VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+XP1 A B H VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+XOQ Q B H VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+XOQB QB A H VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+XP2 B A H VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+XGPB B SAE DLB VDD sky130_fd_pr__pfet_01v8_lvt W=1.5 L=0.35
+* row P0 (W=1.2): SAE inverter pMOS (two fingers) and head switch (four fingers)
+XIP1 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+XH1 H SAEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+XH2 H SAEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+XH3 H SAEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+XH4 H SAEB VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
+XIP2 SAEB SAE VDD VDD sky130_fd_pr__pfet_01v8 W=1.2 L=0.15
 .ends sense_latch

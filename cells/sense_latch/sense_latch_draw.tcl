@@ -1,114 +1,184 @@
-# sense_latch_draw.tcl: paints the StrongARM sense latch (one column pair, 5.76 um wide) and its
-# DRC context. Run from cells/sense_latch/:
+# sense_latch_draw.tcl: paints the isolated cross-coupled sense latch (one column pair, 5.76 x 10.40 um)
+# and its DRC context. Run from anywhere:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sense_latch_draw.tcl
 # Saves sense_latch.mag and sense_latch_ctx.mag.
 #
-# Floorplan (bottom to top; horizontal diffusion strips, vertical poly gates, mirror-symmetric about x=2.88):
-#   VSS rail + substrate tap; SAE met1 rail; tail strip VSS|SAE|T|SAE|VSS (2 x W=1.5);
-#   DL/DLB gate contacts; main nMOS strip ON|OP|X|DL|T|DLB|Y|ON|OP (W=2, inputs L=0.5);
-#   cross-coupling contacts and routes (n-well edge); pMOS strip ON|OP|VDD|ON|OP (W=1);
-#   precharge pMOS strip ON|SAE|VDD|SAE|OP (W=0.6); SAE poly bar; VDD rail + well tap.
-#   Output inverters Q=inv(ON) at the left edge and QB=inv(OP) at the right edge.
-#   met2: DL x=1.92 and DLB x=3.84 enter at the top edge (as colmux2 leaves them);
-#   Q x=0.48 and QB x=5.28 leave at the bottom edge; SAE met2 x=0.96 joins the bottom rail to the
-#   precharge gates; x=1.44 and 4.32 stay free of met2 for the SW lines.
+# Floorplan (bottom to top; horizontal diffusion rows, vertical poly columns shared between rows,
+# mirror-symmetric about x=2.88, left half = node A / DL / Q, right half = node B / DLB / QB):
+#   VSS rail + p-tap (y 0-0.48); SAE met1 rail (0.70-0.93) with the SAE poly bar contact under it;
+#   N0 (W=0.6): VSS|SAEB|Q|B|VSS|SAE|SAEB|SAE|VSS|SAE|SAEB|SAE|VSS|A|QB|SAEB|VSS (reset, pull-down, 4-finger
+#   inverter nMOS); the four SAE columns end on a poly bar under the SAE rail (contact x 2.45);
+#   SAEB li track (y 2.05) joining the inverter output to the transmission-gate / reset columns;
+#   N1 (W=2, lvt): DL|SAEB|A|B|S|SAE|VSS|SAE|S|A|B|SAEB|DLB  (gate nMOS, latch nMOS L 0.35, tail);
+#   n/p gap: S join (li), B and A gate contacts, cross-coupling met1 tracks (B y 4.66, A y 5.11),
+#   poly bars joining the latch columns to the output pMOS columns; n-well from y 5.0;
+#   P1 (W=1.5, lvt): DL|SAE|A|B|H|B|Q  QB|A|H|A|B|SAE|DLB  (gate pMOS, latch pMOS, output pMOS);
+#   SAE li track (y 7.69), SAEB li track (y 8.03) with the head poly bar contact;
+#   P0 (W=1.2): SAEB|SAE|VDD|SAEB|H|SAEB|VDD|SAEB|H|SAEB|VDD|SAE|SAEB  (inverter pMOS, 4-finger head);
+#   VDD rail + n-tap. H reaches P0 on met1 verticals x 2.37 / 3.39 from the P1 H join.
+#   met2: DL x=1.92 and DLB x=3.84 enter at the top (as colmux2 leaves them); Q x=0.48 and QB x=5.28
+#   leave at the bottom; SAE x=0.96 (rail up to the SAE track), SAEB x=4.80, VSS x=2.88 (tail source
+#   to the rail across the SAE rail). x=1.44 and 4.32 stay free of met2 for the SW lines.
+locking disable
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. colmux2 rp_layout.tcl]
 cd $here
 
 set Wc 5.76
 set Hc 10.40
+# row diffusion extents (y) and widths
+set N0 {1.15 1.75}
+set N1 {2.33 4.33}
+set P1 {5.70 7.20}
+set P0 {8.35 9.55}
+# half-row segment lists, left to right (the right half is the mirror image)
+set segN1 {{c 0.29} {d 0.20} {g 0.15} {c 0.36} {g 0.35} {d 0.10} {c 0.36} {g 0.15} {c 1.39} {g 0.15} {c 0.36} {d 0.10} {g 0.35} {c 0.36} {g 0.15} {d 0.20} {c 0.29}}
+set segN0 {{c 0.36} {d 0.20} {g 0.15} {c 0.36} {g 0.35} {d 0.10} {c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.37} {g 0.15} {c 0.36} {g 0.15} {c 0.36} {d 0.10} {g 0.35} {c 0.36} {g 0.15} {d 0.20} {c 0.36}}
+set segP1L {{c 0.29} {g 0.35} {c 0.36} {g 0.35} {d 0.10} {c 0.36} {g 0.35} {c 0.36}}
+set segP1R {{c 0.36} {g 0.35} {c 0.36} {d 0.10} {g 0.35} {c 0.36} {g 0.35} {c 0.29}}
+set segP0 {{c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36}}
 
-# pstub: a poly rectangle plus a poly contact at (cx, cy) and its li pad.
-proc pstub {x1 y1 x2 y2 cx cy} {
-    R poly $x1 $y1 $x2 $y2
-    C polycont $cx $cy
-    R li [expr {$cx-0.085}] [expr {$cy-0.17}] [expr {$cx+0.085}] [expr {$cy+0.17}]
+# mid: centre of a y range {a b}.
+proc mid {r} { return [expr {([lindex $r 0]+[lindex $r 1])/2.0}] }
+# wid: width of a y range {a b}.
+proc wid {r} { return [expr {[lindex $r 1]-[lindex $r 0]}] }
+# pch: a poly contact with a horizontal pad (0.35 x 0.27 poly, 0.33 x 0.17 li) at (cx, cy).
+proc pch {cx cy} { pcont $cx $cy h }
+# vli: a vertical li wire 0.17 wide centred on x from y1 to y2.
+proc vli {x y1 y2} { R li [expr {$x-0.085}] $y1 [expr {$x+0.085}] $y2 }
+# hli: a horizontal li wire 0.17 wide centred on y from x1 to x2.
+proc hli {y x1 x2} { R li $x1 [expr {$y-0.085}] $x2 [expr {$y+0.085}] }
+# hm1: a horizontal met1 wire 0.23 wide centred on y from x1 to x2.
+proc hm1 {y x1 x2} { R metal1 $x1 [expr {$y-0.115}] $x2 [expr {$y+0.115}] }
+# vm1: a vertical met1 wire 0.23 wide centred on x from y1 to y2.
+proc vm1 {x y1 y2} { R metal1 [expr {$x-0.115}] $y1 [expr {$x+0.115}] $y2 }
+# vm2: a vertical met2 wire 0.30 wide centred on x from y1 to y2.
+proc vm2 {x y1 y2} { R metal2 [expr {$x-0.15}] $y1 [expr {$x+0.15}] $y2 }
+# col: a poly column from x1 to x2 between y1 and y2.
+proc col {x1 x2 y1 y2} { R poly $x1 $y1 $x2 $y2 }
+# lvt: re-paint the gate areas of columns {x1 x2} over a row {ya yb} as low-VT devices (n or p).
+proc lvt {type row cols} {
+    set t [expr {$type eq "n" ? "nfetlvt" : "pfetlvt"}]
+    foreach c $cols { R $t [lindex $c 0] [lindex $row 0] [lindex $c 1] [lindex $row 1] }
 }
 
 # draw_sense_latch: paint the leaf cell.
 proc draw_sense_latch {} {
-    global Wc Hc
+    global Wc Hc N0 N1 P1 P0 segN1 segN0 segP1L segP1R segP0
     fresh_cell sense_latch
     # rails, taps, well
     R metal1 0 0 $Wc 0.48
     tap_row p 0.30 [expr {$Wc-0.30}] 0.24
     R metal1 0 0.70 $Wc 0.93
-    R nwell 0 6.40 $Wc $Hc
+    R nwell 0 5.00 $Wc $Hc
     R metal1 0 9.75 $Wc 10.23
     tap_row n 0.30 [expr {$Wc-0.30}] 9.99
 
-    # tail: VSS | SAE | T | SAE | VSS, W=1.5, y 1.35..2.85
-    strip n h 2.10 2.19 1.5 {{c 0.36} {g 0.15} {c 0.36} {g 0.15} {c 0.36}}
-    R poly 2.55 0.94 2.70 1.35 ; R poly 3.06 0.94 3.21 1.35
-    pstub 2.55 0.94 3.21 1.22 2.88 1.075
-    R li 2.795 0.815 2.965 1.075 ; mcon 2.88 0.815
-    foreach x {2.37 3.39} { R li [expr {$x-0.085}] 0.24 [expr {$x+0.085}] 2.10 }
+    # diffusion rows (N0 from x 0.155; N1, P1 from 0.225 so that P1 keeps 0.18 inside the n-well edge)
+    strip n h [mid $N0] 0.155 [wid $N0] $segN0
+    strip n h [mid $N1] 0.225 [wid $N1] $segN1
+    strip p h [mid $P1] 0.225 [wid $P1] $segP1L
+    strip p h [mid $P1] 3.015 [wid $P1] $segP1R
+    strip p h [mid $P0] 1.17 [wid $P0] $segP0
 
-    # main nMOS strip, W=2, y 3.70..5.70
-    strip n h 4.70 1.44 2.0 {{c 0.36} {g 0.15} {d 0.25} {g 0.50} {c 0.36} {g 0.50} {d 0.25} {g 0.15} {c 0.36}}
-    # T join (tail centre contact to main strip centre contact)
-    R li 2.795 2.10 2.965 4.70
-    # DL / DLB gate contacts below the strip, to met1 and the met2 data lines
-    pstub 2.20 3.225 2.47 3.70 2.335 3.40
-    pstub 3.29 3.225 3.56 3.70 3.425 3.40
-    mcon 2.335 3.40 ; mcon 3.425 3.40
-    R metal1 1.76 3.24 2.48 3.56 ; via1 1.92 3.40
-    R metal1 3.28 3.24 4.00 3.56 ; via1 3.84 3.40
-    R metal2 1.77 3.40 2.07 $Hc
-    R metal2 3.69 3.40 3.99 $Hc
-
-    # cross-coupled pMOS strip, W=1, y 6.95..7.95; precharge strip, W=0.6, y 8.45..9.05
-    set pseg {{c 0.36} {g 0.15} {d 0.75} {c 0.36} {d 0.75} {g 0.15} {c 0.36}}
-    strip p h 7.45 1.44 1.0 $pseg
-    strip p h 8.75 1.44 0.6 $pseg
-    # OP gate line (x 1.80..1.95) and ON gate line (x 3.81..3.96) from the n strip to the p strip
-    R poly 1.80 5.70 1.95 6.95 ; R poly 3.81 5.70 3.96 6.95
-    pstub 1.80 6.05 2.20 6.35 2.03 6.20
-    pstub 3.56 6.45 3.96 6.75 3.73 6.60
-    # ON node: li at x=1.62 joins n, p and precharge contacts; OP node: li at x=4.14
-    R li 1.535 4.70 1.705 8.75
-    R li 4.055 4.70 4.225 8.75
-    # OP -> gate of M3/M5 (met1 at y=6.20); ON -> gate of M4/M6 (met1 at y=6.60)
-    mcon 2.03 6.20 ; mcon 4.14 6.20 ; R metal1 1.885 6.085 4.285 6.315
-    mcon 1.62 6.60 ; mcon 3.73 6.60 ; R metal1 1.475 6.485 3.875 6.715
-    # VDD: li at x=2.88 from the p strip through the precharge strip to the tap row
-    R li 2.795 7.45 2.965 9.99
-    # precharge gates: poly bar above the strip, contact, met1 to the SAE met2 line at x=0.96
-    R poly 1.80 9.05 1.95 9.52 ; R poly 3.81 9.05 3.96 9.52
-    pstub 1.80 9.22 3.96 9.52 2.30 9.37
-    mcon 2.30 9.37 ; R metal1 0.80 9.21 2.445 9.53 ; via1 0.96 9.37
-    via1 0.96 0.815 ; R metal2 0.81 0.815 1.11 9.37
-
-    # output inverters: left Q = inv(ON), right QB = inv(OP)
-    foreach side {L R} {
-        if {$side eq "L"} { set m 0 } else { set m 1 }
-        # mx: mirror x about the cell centre for the right side
-        set mx [list apply {{m x} { expr {$m ? 5.76 - $x : $x} }} $m]
-        set xq  [{*}$mx 0.38]
-        set xs  [{*}$mx 0.89]
-        set xg1 [{*}$mx 0.56]; set xg2 [{*}$mx 0.71]
-        set x0  [expr {min([{*}$mx 0.20], [{*}$mx 1.07])}]
-        set seg {{c 0.36} {g 0.15} {c 0.36}}
-        strip n h 4.70 $x0 0.5 $seg
-        strip p h 7.45 $x0 1.0 $seg
-        R poly $xg1 4.45 $xg2 6.95
-        set xc [{*}$mx 0.88]
-        pstub $xg1 6.05 [{*}$mx 1.05] 6.35 $xc 6.20
-        # input li from the gate contact to the ON (OP) node li
-        set xn [expr {$m ? 4.14 : 1.62}]
-        R li $xc 6.115 $xn 6.285
-        # supply li: n source down to the VSS tap row, p source up to the VDD tap row
-        R li [expr {$xs-0.085}] 0.24 [expr {$xs+0.085}] 4.70
-        R li [expr {$xs-0.085}] 7.45 [expr {$xs+0.085}] 9.99
-        # output li joins n and p drains, mcon + via1 onto the output met2 line
-        R li [expr {$xq-0.085}] 4.70 [expr {$xq+0.085}] 7.45
-        set xo [expr {$m ? 5.28 : 0.48}]
-        mcon $xq 5.00
-        R metal1 [expr {min($xq,$xo)-0.16}] 4.84 [expr {max($xq,$xo)+0.16}] 5.16
-        via1 $xo 5.00
-        R metal2 [expr {$xo-0.15}] 0 [expr {$xo+0.15}] 5.00
+    # poly columns (x ranges), mirrored about 2.88
+    # transmission-gate / reset columns (SAEB) through N0 and N1, contact on the SAEB track y 2.05
+    foreach c {{0.715 0.865} {4.895 5.045}} {
+        lassign $c a b
+        col $a $b 1.02 4.46
+        pch [expr {($a+$b)/2}] 2.05
     }
+    # latch columns B (left) and A (right): N0 (pull-down), N1, P1; bars to the output columns
+    col 1.225 1.575 1.02 7.33
+    col 4.185 4.535 1.02 7.33
+    col 2.035 2.385 5.40 7.33
+    col 3.375 3.725 5.40 7.33
+    R poly 1.225 5.40 2.385 5.55
+    R poly 3.375 5.40 4.535 5.55
+    pcont 1.40 4.66
+    pcont 4.36 5.11
+    # tail / inverter nMOS columns (SAE): N1 and N0, joined by a poly bar under the SAE rail
+    col 2.035 2.185 0.68 4.46
+    col 3.575 3.725 0.68 4.46
+    col 2.545 2.695 0.68 1.88
+    col 3.065 3.215 0.68 1.88
+    R poly 2.035 0.68 3.725 0.95
+    pch 2.45 0.815
+    mcon 2.45 0.815
+    # transmission-gate pMOS columns (SAE) in P1, contacts on the SAE track y 7.69
+    foreach c {{0.515 0.865} {4.895 5.245}} {
+        lassign $c a b
+        col $a $b 5.57 7.825
+        pch [expr {($a+$b)/2}] 7.69
+    }
+    # P0 inverter columns (SAE) down to the SAE track; four head columns (SAEB) on a bar at y 8.03
+    foreach c {{1.53 1.68} {4.08 4.23}} {
+        lassign $c a b
+        col $a $b 7.555 9.68
+        pch [expr {($a+$b)/2}] 7.69
+    }
+    foreach c {{2.04 2.19} {2.55 2.70} {3.06 3.21} {3.57 3.72}} { col {*}$c 7.895 9.68 }
+    R poly 2.04 7.895 3.72 8.165
+    pch 2.88 8.03
+
+    # low-VT gates: all of N1 and P1
+    lvt n $N1 {{0.715 0.865} {1.225 1.575} {2.035 2.185} {3.575 3.725} {4.185 4.535} {4.895 5.045}}
+    lvt p $P1 {{0.515 0.865} {1.225 1.575} {2.035 2.385} {3.375 3.725} {4.185 4.535} {4.895 5.245}}
+
+    # --- N0 wiring: VSS contacts down to the tap row; Q/QB to the output met2 lines; SAEB up
+    foreach x {1.855 2.88 3.905} { vli $x 0.24 [mid $N0] }
+    # the end contacts jog onto a tap contact column (x 0.67 / 5.09) so the li covers the tap contact
+    foreach {x xt} {0.335 0.67 5.425 5.09} {
+        vli $x 0.515 [mid $N0]
+        hli 0.60 [expr {min($x,$xt)-0.085}] [expr {max($x,$xt)+0.085}]
+        vli $xt 0.24 0.60
+    }
+    foreach {x xo} {1.045 0.48 4.715 5.28} {
+        mcon $x [mid $N0]
+        hm1 [mid $N0] [expr {min($x,$xo)-0.16}] [expr {max($x,$xo)+0.16}]
+        via1 $xo [mid $N0]
+    }
+    vli 2.365 [mid $N0] 2.05 ; vli 3.395 [mid $N0] 2.05
+    # SAEB track y 2.05: gate/reset columns, inverter output, SAEB met2 (x 4.80)
+    hli 2.05 0.525 5.235
+    mcon 4.80 2.05 ; via1 4.80 2.05
+    vm2 4.80 2.05 8.03
+    # --- N1 wiring: tail source (centre VSS) to the rail via met2 x 2.88
+    mcon 2.88 [mid $N1] ; via1 2.88 [mid $N1]
+    vm2 2.88 0.24 [mid $N1] ; via1 2.88 0.24
+    # S join (li, y 4.60)
+    vli 1.855 [mid $N1] 4.60 ; vli 3.905 [mid $N1] 4.60
+    hli 4.60 1.77 3.99
+    # nodes A (x 1.045) and B (x 4.715): li from N1 to P1; DL / DLB (x 0.37 / 5.39) likewise
+    foreach x {0.37 1.045 4.715 5.39} { vli $x [mid $N1] [mid $P1] }
+    # cross-coupling: gate B (1.40, 4.66) -> node B; gate A (4.36, 5.11) -> node A
+    mcon 1.40 4.66 ; mcon 4.715 4.66 ; hm1 4.66 1.255 4.86
+    mcon 4.36 5.11 ; mcon 1.045 5.11 ; hm1 5.11 0.90 4.505
+    # --- P1 wiring: Q / QB to the output met2 lines (y 5.95), DL / DLB to their met2 (y 6.45), H join (y 6.95)
+    foreach {x xo} {2.565 0.48 3.195 5.28} {
+        mcon $x 5.95
+        hm1 5.95 [expr {min($x,$xo)-0.16}] [expr {max($x,$xo)+0.16}]
+        via1 $xo 5.95
+        vm2 $xo 0 5.95
+    }
+    foreach {x xo} {0.37 1.92 5.39 3.84} {
+        mcon $x 6.45
+        hm1 6.45 [expr {min($x,$xo)-0.16}] [expr {max($x,$xo)+0.16}]
+        via1 $xo 6.45
+        vm2 $xo 6.45 $Hc
+    }
+    mcon 1.855 6.95 ; mcon 3.905 6.95 ; hm1 6.95 1.71 4.05
+    foreach x {2.37 3.39} { vm1 $x 6.95 [mid $P0] ; mcon $x [mid $P0] }
+    # --- SAE track y 7.69 (gate pMOS, inverter pMOS gates) fed by met2 x 0.96 from the SAE rail
+    hli 7.69 0.525 5.235
+    mcon 0.96 7.69 ; via1 0.96 7.69
+    vm2 0.96 0.815 7.69 ; via1 0.96 0.815
+    # --- SAEB track y 8.03 (head bar, inverter outputs in P0, SAEB met2)
+    hli 8.03 1.265 4.885
+    mcon 4.80 8.03 ; via1 4.80 8.03
+    vli 1.35 8.03 [mid $P0] ; vli 4.41 8.03 [mid $P0]
+    # P0 VDD contacts to the tap row
+    foreach x {1.86 2.88 3.90} { vli $x [mid $P0] 9.99 }
 
     # ports in schematic order: DL DLB SAE Q QB VDD VSS
     pin DL 1 metal2 1.77 [expr {$Hc-0.30}] 2.07 $Hc

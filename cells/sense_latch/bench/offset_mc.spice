@@ -2,11 +2,12 @@
 *@cells  sense_latch
 *@figures sa_offset sa_offset_worst sa_offset_sigma sa_margin
 * Per run: one mismatch draw (mc_source), then a 9-step bisection on the input differential dv
-* (DL - DLB, common mode VDD-0.6 V) between -100 and +100 mV for the dv at which the decision flips
+* (DL - DLB, common mode vcm = VDD-0.88 V: 0.72 V at 1.6 V, 0.92 V at 1.8 V, the low end of the data-line
+* level after the nMOS precharge and the PCH feedthrough) between -100 and +100 mV for the dv at which the decision flips
 * (Q high at 1.0 ns = DL judged higher). That dv is the run's offset (signed; RESULT prints |offset|).
 * Resolution 200 mV / 2^9 = 0.4 mV. sa_margin = vread - worst |offset|, vread = the read differential
 * at sense time from the timing budget (60 mV, the low end of 60-100 mV developed in 2 ns at ss 1.6 V).
-.param vcm={vdd-0.6}
+.param vcm={vdd-0.88}
 .csparam nmc=40 seed=7 vread=0.06
 VDD vdd 0 {vdd}
 VSAE sae 0 PULSE(0 {vdd} 0.2n 50p 50p 2n 5n)
@@ -18,7 +19,7 @@ CQB qb 0 10f
 .control
 set noaskquit
 let nmc = $&nmc
-let vc = vdd - 0.6
+let vc = vdd - 0.88
 let vr = $&vread
 setseed $&seed
 let i = 0

@@ -40,5 +40,23 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 - While cells are still being built, `make test` lists spec rows whose bench does not exist yet as PENDING
   (neither passed nor failed); `make spec-check` fails them as "no measurement".
 
+## State of the tile (2026-12-16)
+- Leaves, each DRC-clean on Magic's drc(full) in a context with taps, LVS-matched with sizes, extracted with R and C,
+  benched at both views: bitcell_ls (2.88 x 3.10 um = 8.93 um2), precharge_nload, precharge_pfull, wdrv_alpha
+  (charge-sharing alpha trim plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch, amux_pad,
+  row_decoder (per-row word line and switch line), ssw_delay (trimmed switch-to-word-line delay).
+- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column; DRC (Magic full and the kit's
+  KLayout deck) zero, netgen LVS match against the generated schematic, R+C extraction. 32 x 32 builds and is
+  DRC-clean.
+- Not yet passing, kept in bench/wip/: the tile pattern, cycle and energy benches (no read path for the word line
+  in the timer yet; sense latch at low common mode). The spec rows they feed (supply, cycle, energy) are listed
+  as pending by `make test` and fail as "no measurement" in `make spec-check`.
+
+## CI time
+`make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on this
+machine with 8 cores: see docs/ci_time.md. It has not yet been measured on a 2-core machine; the sweep driver
+runs as many ngspice jobs as `nproc` reports, and the ngspice sweeps are most of the time.
+
 ## Tools
-All named tools are served on this machine; none is substituted.
+All named tools are served on this machine; none is substituted. The switch-routing decision (per row) is in
+docs/decision_switch_routing.md; the hand analysis and the fixed spec table are in spec/.
