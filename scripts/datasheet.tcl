@@ -75,16 +75,19 @@ proc plots {} {
     return [expr {$s eq "" ? "_no plots (run make sim, gnuplot needed)_\n" : $s}]
 }
 
-array set opt [list -out docs/datasheet.md]
+array set opt [list -out docs/datasheet.md -spec build/spec_check.txt]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k'" }; set opt($k) $v }
 set spec "_run make spec-check first_"
-if {[file exists build/spec_check.txt]} { set spec "```\n[string trimright [read_file build/spec_check.txt]]\n```" }
+if {[file exists $opt(-spec)]} { set spec "Source: $opt(-spec).\n\n```\n[string trimright [read_file $opt(-spec)]]\n```" }
 if {[file exists scripts/plots.tcl]} { catch {exec tclsh scripts/plots.tcl 2>@1} }
 set d "# memwrite-swing-tile datasheet\n\n"
-append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by `make datasheet` (scripts/datasheet.tcl) from build/ after `make`. Every figure below comes from a bench or sign-off run.\n\n"
+set cmd [expr {[info exists ::env(DATASHEET_CMD)] ? $::env(DATASHEET_CMD) : "make datasheet (after make)"}]
+append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by `$cmd` (scripts/datasheet.tcl) from the results under build/. Every figure below comes from a bench or sign-off run.\n\n"
 append d "## Specification table (brief figure beside ours; worst case over the sign-off coverage)\n\n$spec\n\n"
 append d "## Sign-off status and leaf areas\n\n[signoff_status]\n"
 append d "## Alpha per trim code\n\n[trim_table alpha 1000 mV]\n"
+append d "## Precharge level (read 3.0 ns after PCH rises)\n\n[trim_table precharge_level 1000 mV]\n"
+append d "## Sense latch delay\n\n[trim_table sa_delay 1e12 ps]\n"
 append d "## Switch-to-word-line delay per code\n\n[trim_table ssw_delay 1e12 ps]\n"
 append d "## Monte Carlo\n\nWrite margin at the lowest code:\n\n[mc_stats write_margin_mc 1000 mV]\nSense-latch offset:\n\n[mc_stats sa_offset 1000 mV]\n"
 append d "## Plots\n\n[plots]"

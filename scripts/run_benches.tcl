@@ -64,6 +64,8 @@ foreach b $benches {
     set name [file rootname [file tail $b]]
     if {[regexp {cells/([^/]+)/bench/} $rel -> cell]} { set name ${cell}__$name }
     set codes [header_list $b codes -]
+    # a bench may name a smaller code set for the short CI form (only where no spec row needs every code)
+    if {$opt(-profile) eq "short"} { set codes [header_list $b shortcodes $codes] }
     set views $opt(-views)
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }

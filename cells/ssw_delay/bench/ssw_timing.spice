@@ -2,6 +2,7 @@
 *@cells  ssw_delay row_decoder
 *@figures ssw_delay order_margin_open order_margin_close wl_pulse
 *@codes  0 1 2 3
+*@shortcodes 0 3
 * Chain: WEN -> ssw_delay -> OPEN, WLEN -> row_decoder (address 0) -> SW0 (row switch line), WL0 (word line).
 * Per-row SW (lead decision): SW0 load = 16 switch-nfet gates (W=wsw each) + cwsw wire;
 * WL0 load = 32 access gates (W=wacc each) + cwl wire.
