@@ -1,0 +1,142 @@
+# Measurement plan: bitline levels and alpha through the analog pads
+
+Owner: calibration helper (issue 7). Bench: `bench/calibration.spice` (whole tile, schematic or extracted view,
+plus the kit's `sky130_fd_io__top_analog_pad` and a 10 pF || 10 MOhm instrument). Plot: `tclsh scripts/plots.tcl`
+-> `build/plots/calibration.png`. Numbers below are from that bench; see "Expected readings".
+
+## 1. Why the obvious readings do not work
+
+* A **floating** bitline (after a write, or after PCH falls) cannot be read statically: connecting ~35 fF to
+  10.2 pF divides its information by ~300 and drags the line to the pad voltage (cells/amux_pad/README.md).
+* A line **held** by the precharge load (PCH high for microseconds) reads the load's constant-current threshold
+  under the probe's ~0.1 uA, 0.33-0.41 V from the dynamic 3 ns precharge level; it says nothing about alpha.
+* The written line is **never held**: wdrv_alpha sets alpha by charge sharing with its sink node CN; it has no DC
+  level (the keeper only holds the *unwritten* line, and pulls it up: BLB after WE is 2-6 mV off the precharge
+  level, so BLB is not a substitute for Vpre either).
+
+## 2. Method: repetitive sampling with an in-situ two-point calibration
+
+The write cycle is repeated with period T = 10 ns; once per cycle SEL<c>/SELB<c> connect column c to the
+PAD_BL / PAD_BLB buses for 2 ns. The bitline (Cb, 30-40 fF incl. the mux slice) then shares charge with the
+bus once per cycle; after some microseconds the pad stops moving. **Assumption:** SEL<c>/SELB<c>, PCH, WE0/1,
+D<k>/DB<k>, VPCL are driven by the tester (they are tile pins; the test chip must bring them out).
+
+Cycle (all patterns, T = 10 ns, edges 50 ps; WEN low, so no word line rises and no cell is disturbed):
+
+| time in cycle | PCH | WE0 | SEL0 window (pattern) |
+|---|---|---|---|
+| 0.1 - 3.05 ns | high (nMOS loads precharge to ~VDD-VTH, CN reset) | low | - |
+| 3.3 - 5.3 ns  | low | low | **P**: reads the precharge level Vpre |
+| 5.5 - 6.45 ns | low | high (D0..D7 = 1, DB = 0: even-column BL written) | - |
+| 6.7 - 8.7 ns  | low | low | **W**: reads the written level Vw = Vpre - alpha |
+| 8.7 - 10 ns   | low | low | - |
+
+Reference patterns **R1, R2**: the same cycle, WE low (no write), the low-swing precharge-load supply VPCL set
+to vr1 = VDD - 1.1 V and vr2 = VDD - 0.9 V, PCH falling edge slowed to 1 ns (ending at 3.05 ns), SEL window
+as in P. With VPCL well below VDD - VTH the load is a switch and puts the bitline at the known VPCL; the slow
+edge returns its channel charge to VPCL instead of kicking the floating line.
+
+### 2.1 What the pad settles to (time dependence, charge sharing, leakage)
+Per cycle, with the bitline at Vx just before the window, the pad at P:
+
+    Cb (Vx - P) - c (P - V0)  =  T (P / R + I0)
+
+* Cb (Vx - P): charge sharing of the line with the bus. The window is 2 ns: the mux is weakest at 1.6 V near
+  0.6-0.8 V (Ron up to ~10 k, Ron Cb ~ 0.35 ns); a 0.8 ns window left the line unsettled and gave 18-28 mV
+  calibration error at tt 1.6 V (first version of the bench).
+* c (P - V0): channel charge of the transmission gate, formed from the bus at turn-on, half returned at
+  turn-off (c ~ 2-4 fF: 5 pMOS 0.8/0.15 + 1 nMOS).
+* T (P/R + I0): what the probe (R = 10 MOhm) and the pad's own leakage (I0, ESD; ~0.2 nA at 27 C) take per cycle.
+* Settling: the pad moves by Cb/(Cpad) of its error per cycle, tau = T Cpad/Cb ~ 10 ns x 10.2 pF / 35 fF
+  ~ **3 us** (bench figure cal_settle_tau). Wait >= 30 us (10 tau) after starting a pattern before reading.
+* Ripple at the pad: Cb (Vx - P)/Cpad ~ 35 fF x 40 mV / 10 pF ~ 0.15 mV per cycle; average the meter.
+* Leakage of the 16 deselected mux slices: ~0 with the low-swing lines near the bus level and the baseline
+  column parked low (PCHB high, DX = DBX = WEX = 1); at 85 C a baseline line at VDD adds ~26 nA (10 % of the
+  probe current) - calibrate at 27 C. Any leakage that is the same in P, W, R1, R2 drops out below.
+
+Hence P = (Cb Vx + c V0 - T I0) / (Cb + c + T/R): a **linear map** Vx -> P with gain 1/G,
+G = 1 + (c + T/R)/Cb ~ 1.06-1.12, and an offset. Raw pad differences under-read alpha by 6-12 %.
+
+### 2.2 Formula: from the four readings to alpha on the bitline
+R1 and R2 put known levels (vr1, vr2) on the same floating line in the same window, so they measure the
+map. With the readings P_pre (pattern P), P_w (W), P_r1, P_r2 (R1, R2), all at the same T and instrument:
+
+    G      = (vr2 - vr1) / (P_r2 - P_r1)
+    alpha  = (P_pre - P_w) * G
+    Vpre   = vr1 + (P_pre - P_r1) * G ,   Vw = vr1 + (P_w - P_r1) * G
+
+R, Cb, Cpad, c, V0 and I0 all drop out; no capacitance needs to be known. Assumptions: (1) the map is
+linear over vr1..Vpre (the TG channel charge is linear in P to first order; the reference span is kept near
+the readings); (2) the line sees the same Cb in all four patterns (WE is low during every window, so CN is
+not attached); (3) VPCL - i.e. the tester's supply - is the reference: measure VPCL at the tile pin (force/sense);
+(4) the bitline reaches VPCL in the 3 ns R precharge (the bench prints the line's level before the window);
+(5) alpha so defined is the line after WE fell, as in cells/wdrv_alpha/bench/write_alpha.spice; with WE held
+through the word-line pulse (operation) the WE-fall kick is absent.
+
+Columns: repeat with SEL<c> for each column c = 0..15 (WE0 for even, WE1 for odd columns; D<k> of its pair).
+Both pads read at once: PAD_BLB gives the same for the BLB side (pattern with D = 0, DB = 1) as a cross-check.
+
+## 3. Procedure per die
+1. VDD = VDDA = VPCX = VDDAX = supply under test (1.8 V, then 1.6 V), 27 C. Probes (10 pF || 10 MOhm) on
+   PAD_BL and PAD_BLB. All SEL low, SELB high except column c.
+2. Trim code T1 T0 = code (0..3).
+3. Run R1 (VPCL = VDD - 1.1 V), wait 30 us, read P_r1 (average 1 ms). Run R2 (VPCL = VDD - 0.9 V), read P_r2.
+4. VPCL = VDD. Run P, read P_pre; run W, read P_w.
+5. alpha(code) = (P_pre - P_w) (vr2 - vr1)/(P_r2 - P_r1). Repeat 2-5 for each code, each supply.
+6. Trim: pick the code whose alpha is closest to the target; store per die.
+
+## 4. Expected readings (simulation, schematic view of the whole tile, 27 C)
+From `bench/calibration.spice` (results in build/results/calibration.txt, plot build/plots/calibration.png).
+Pad readings are what a 10 pF || 10 MOhm meter shows on PAD_BL once settled (T = 10 ns; R1/R2 at
+VPCL = VDD-1.1 / VDD-0.9 V, P and W at VPCL = VDD). G = (vr2-vr1)/(P_r2-P_r1). alpha on bitline = the same
+cycles with the pad disconnected (v(BL0) before WE minus after WE fell).
+
+| corner | VDD | code | P_r1 (V) | P_r2 (V) | P_pre (V) | P_w (V) | P_pre-P_w (mV) | G | alpha inferred (mV) | alpha on bitline (mV) | error (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | 0 | 0.6300 | 0.8155 | 0.9577 | 0.7641 | 193.6 | 1.078 | 208.7 | 213.3 | 4.6 |
+| tt | 1.8 | 1 | 0.6301 | 0.8155 | 0.9567 | 0.7160 | 240.7 | 1.078 | 259.6 | 263.0 | 3.4 |
+| tt | 1.8 | 2 | 0.6300 | 0.8155 | 0.9557 | 0.6488 | 306.9 | 1.078 | 330.9 | 331.4 | 0.5 |
+| tt | 1.8 | 3 | 0.6301 | 0.8155 | 0.9552 | 0.6100 | 345.2 | 1.078 | 372.3 | 370.6 | 1.7 |
+| ss | 1.8 | 0 | 0.6292 | 0.8180 | 0.9223 | 0.7232 | 199.1 | 1.059 | 210.8 | 214.4 | 3.5 |
+| ss | 1.8 | 1 | 0.6292 | 0.8180 | 0.9213 | 0.6737 | 247.6 | 1.059 | 262.2 | 263.6 | 1.4 |
+| ss | 1.8 | 2 | 0.6292 | 0.8180 | 0.9203 | 0.6065 | 313.8 | 1.059 | 332.4 | 331.1 | 1.3 |
+| ss | 1.8 | 3 | 0.6292 | 0.8180 | 0.9199 | 0.5685 | 351.4 | 1.059 | 372.3 | 369.8 | 2.4 |
+| ff | 1.8 | 0 | 0.6295 | 0.8096 | 0.9926 | 0.7988 | 193.8 | 1.111 | 215.2 | 214.4 | 0.9 |
+| ff | 1.8 | 1 | 0.6295 | 0.8096 | 0.9916 | 0.7510 | 240.7 | 1.111 | 267.3 | 266.1 | 1.2 |
+| ff | 1.8 | 2 | 0.6295 | 0.8096 | 0.9906 | 0.6840 | 306.6 | 1.111 | 340.5 | 337.2 | 3.3 |
+| ff | 1.8 | 3 | 0.6295 | 0.8096 | 0.9901 | 0.6457 | 344.4 | 1.111 | 382.6 | 376.6 | 6.0 |
+| tt | 1.6 | 0 | 0.4409 | 0.6321 | 0.7877 | 0.6180 | 169.8 | 1.046 | 177.5 | 184.7 | 7.2 |
+| tt | 1.6 | 1 | 0.4409 | 0.6321 | 0.7866 | 0.5747 | 211.9 | 1.046 | 221.6 | 226.3 | 4.7 |
+| tt | 1.6 | 2 | 0.4409 | 0.6321 | 0.7856 | 0.5163 | 269.3 | 1.046 | 281.7 | 283.9 | 2.2 |
+| tt | 1.6 | 3 | 0.4409 | 0.6321 | 0.7852 | 0.4838 | 301.4 | 1.046 | 315.2 | 316.7 | 1.5 |
+| ss | 1.6 | 0 | 0.4413 | 0.6319 | 0.7409 | 0.5700 | 170.9 | 1.049 | 179.4 | 187.8 | 8.4 |
+| ss | 1.6 | 1 | 0.4413 | 0.6319 | 0.7401 | 0.5282 | 211.9 | 1.049 | 222.4 | 228.5 | 6.1 |
+| ss | 1.6 | 2 | 0.4413 | 0.6319 | 0.7394 | 0.4737 | 265.7 | 1.049 | 278.9 | 283.0 | 4.1 |
+| ss | 1.6 | 3 | 0.4413 | 0.6319 | 0.7392 | 0.4437 | 295.5 | 1.049 | 310.1 | 313.4 | 3.3 |
+| ff | 1.6 | 0 | 0.4413 | 0.6301 | 0.8294 | 0.6603 | 169.1 | 1.059 | 179.1 | 184.5 | 5.4 |
+| ff | 1.6 | 1 | 0.4413 | 0.6301 | 0.8282 | 0.6176 | 210.7 | 1.059 | 223.2 | 227.1 | 3.9 |
+| ff | 1.6 | 2 | 0.4413 | 0.6301 | 0.8271 | 0.5584 | 268.6 | 1.059 | 284.6 | 286.7 | 2.1 |
+| ff | 1.6 | 3 | 0.4413 | 0.6301 | 0.8266 | 0.5251 | 301.5 | 1.059 | 319.4 | 320.0 | 0.6 |
+
+Worst error 8.4 mV (ss 1.6 V, code 0); the raw pad difference under-reads alpha by 15-32 mV (G = 1.05-1.11),
+so the reference step is not optional. Settling time constant of the pad (cal_settle_tau) 2.7-3.7 us.
+
+### 4.1 Residual error and its cause
+The bitline in R1/R2 does not sit exactly at VPCL when the window opens: the falling PCH edge kicks it
+40-50 mV low (gate overlap of load and equalizer; bench prints the level). The kick is nearly the same at
+vr1 and vr2, so it cancels in G except for its 5-9 mV difference over the 0.2 V span: that is most of the
+remaining 1-8 mV. Largest at code 0, 1.6 V (alpha smallest relative to the extrapolation from the
+reference span to Vpre). An improvement, not yet tried: add a third reference at VPCL = VDD-0.7 V and fit.
+
+## 5. How the bench simulates it (and what it does not)
+* Whole tile (schematic; ~3000 devices) with KLU. The pad's 3 us settling x 4 patterns cannot be simulated
+  on the tile (10 ns of tile costs ~15-20 s with KLU; 4 x 30 us would be ~2-3 days), so the bench finds the settled reading
+  directly: the bus is forced at two levels near the reading (2 cycles each), the charge the line delivers
+  per cycle Q(V) is integrated, and the reading is where Q(V) = T I_load(V). This is exact for the average
+  level (the 10 pF only sets the time to get there and a 0.15 mV ripple).
+* I_load(V) comes from the kit's sky130_fd_io__top_analog_pad with the 10 pF || 10 MOhm load, DC-solved in a
+  second small circuit ($outdir/padload.cir, tt models, run temperature): g = 1.0013e-7 S, i0 = -0.16 nA.
+  With the kit pad in the same matrix as the tile, ngspice's KLU stalls at the first picoseconds
+  (timestep ~1e-17 s); without KLU the tile runs ~5x slower. Hence the two circuits.
+* Not simulated: the extracted tile (see report), 85 C / -40 C, sf/fs, mismatch between columns, the
+  tester's VPCL accuracy (an error dV in vr2-vr1 scales alpha by dV/0.2 V: 1 mV -> 0.5 %).
