@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388456
+timestamp 1797393315
 << checkpaint >>
 rect -201260 -201260 201260 201260
 << metal1 >>
@@ -1401,115 +1401,115 @@ rect 3946 80 3952 132
 rect 3888 74 3952 80
 rect 3890 -120 3950 74
 use rowdec_inv  rowdec_inv_0
-timestamp 1797388456
+timestamp 1797393315
 transform -1 0 1560 0 1 4944
 box -40 -23 480 641
 use rowdec_inv  rowdec_inv_1
-timestamp 1797388456
+timestamp 1797393315
 transform -1 0 1560 0 -1 6180
 box -40 -23 480 641
 use rowdec_inv  rowdec_inv_2
-timestamp 1797388456
+timestamp 1797393315
 transform -1 0 1560 0 1 6180
 box -40 -23 480 641
 use rowdec_inv  rowdec_inv_3
-timestamp 1797388456
+timestamp 1797393315
 transform -1 0 1560 0 -1 7416
 box -40 -23 480 641
 use rowdec_slice  rowdec_slice_0
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 1 0
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_1
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 1 2472
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_2
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 -1 1236
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_3
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 -1 3708
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_4
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 1 1236
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_5
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 1 3708
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_6
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 -1 2472
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_7
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 1120 0 -1 4944
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_8
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 0
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_9
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 1236
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_10
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 1236
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_11
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 2472
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_12
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 2472
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_13
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 3708
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_14
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 3708
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_15
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 4944
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_16
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 4944
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_17
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 6180
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_18
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 6180
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_19
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 7416
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_20
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 7416
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_21
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 8652
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_22
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 1 8652
 box -40 -23 1640 641
 use rowdec_slice  rowdec_slice_23
-timestamp 1797388456
+timestamp 1797393315
 transform 1 0 4040 0 -1 9888
 box -40 -23 1640 641
 << labels >>

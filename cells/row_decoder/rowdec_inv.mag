@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797388456
+timestamp 1797393315
 << checkpaint >>
 rect -201260 -201260 201260 201260
 << nwell >>

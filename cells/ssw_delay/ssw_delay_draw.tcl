@@ -153,3 +153,4 @@ pin VDD m1 6 0 [expr {$H-0.17}] $W $H
 pin VSS m1 7 0 0 $W 0.17
 save ssw_delay
 puts "ssw_delay width $W"
+quit -noprompt

@@ -1,4 +1,4 @@
-# rowdec_draw.tcl: paints rowdec_inv, rowdec_slice and the 16-row row_decoder (its own DRC context: taps in every leaf).
+# row_decoder_draw.tcl: paints rowdec_inv, rowdec_slice and the 16-row row_decoder (its own DRC context: taps in every leaf).
 # Row template (H = 3.09 um, the bitcell row pitch, set in layout_lib.tcl): VSS met1 rail y 0..0.17, VDD rail H-0.17..H,
 # ndiff y 0.45..1.10 (W 0.65), pdiff y 1.80..2.70 (W 0.90), n-well y >= 1.45, poly contacts in the gap at
 # y = 1.45, met1 tracks y = 0.53 (OPEN), 0.98 (PB / AB), 1.45 (PA / A), 1.90 (WLEN), 2.35 (local).
@@ -236,3 +236,4 @@ foreach kind {WL SW} ly [list $WLY $SWY] {
 pin VDD m1 $idx -1.4 [expr {$H-0.17}] [expr {$XR+$WS}] [expr {$H+0.17}]; incr idx
 pin VSS m1 $idx -1.4 -0.17 [expr {$XR+$WS}] 0.17
 save row_decoder
+quit -noprompt

@@ -11,7 +11,7 @@ Cells (one netlist file `row_decoder.spice` holds all three subcircuits):
   PA0..3 from A1A0 and PB0..3 from A3A2) + 4 address inverters, joined by met2 buses; met2 VDD/VSS straps
   at the left edge. 29.6 um x 49.4 um (pitch area; bbox 29.8 x 50.1 incl. pins and well overhang).
 
-Drawn by `rowdec_draw.tcl` (all three cells). Row r of the decoder is row r of the array: WL<r>/SW<r> pins
+Drawn by `row_decoder_draw.tcl` (all three cells). Row r of the decoder is row r of the array: WL<r>/SW<r> pins
 are at the right edge (x = 28.2), rows at y = r*H (odd rows flipped).
 
 Bench `bench/rowdec_wl.spice`: wl_delay (WLEN 50 % -> WL0 50 %), wl_rise / wl_fall (10-90 %), addr_delay
