@@ -24,6 +24,10 @@ set ::MM_CORNERS {tt_mm ss_mm ff_mm sf_mm fs_mm}
 set ::TEMPS      {-40 27 85}
 set ::SUPPLIES   {1.6 1.8}
 set ::TRIM_CODES {0 1 2 3}
+# Layouts extracted with coupling C only (no R): on the whole tile Magic 8.3.629's extresist writes resistors
+# that join VDDA to the VSS network (a 5 Ohm DC path; the plain extraction and LVS show no such short), so the
+# tile's extracted view is the C-only netlist. Leaves keep R + C.
+set ::PEX_C_ONLY {tile tile_32}
 
 # check_corner: error unless c is a known corner (plain or mismatch).
 proc check_corner {c} {

@@ -55,6 +55,10 @@ proc ext_pex {top withR} {
         ext2spice subcircuit top on
         ext2spice -p extfiles -o $top.pexrc.spice
     } else {
+        # flat as well: hierarchical output with coupling C drops ports of subcells that the parent wires onto
+        # (the tile's row_decoder lost WLEN, OPEN, VDD and VSS), leaving those nets floating inside the subcell
+        ext2spice hierarchy off
+        ext2spice subcircuit top on
         ext2spice -p extfiles -o $top.pexc.spice
     }
 }

@@ -66,6 +66,8 @@ foreach b $benches {
     set codes [header_list $b codes -]
     # a bench may name a smaller code set for the short CI form (only where no spec row needs every code)
     if {$opt(-profile) eq "short"} { set codes [header_list $b shortcodes $codes] }
+    # and parameters for the short form (e.g. fewer cycles), passed to sweep.tcl as -params
+    set params [expr {$opt(-profile) eq "short" ? [header_list $b shortparams ""] : ""}]
     set views $opt(-views)
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
@@ -75,7 +77,7 @@ foreach b $benches {
         lassign $g c v t
         set part [file join [results_dir $root] parts $name.[incr i].txt]
         if {[catch {exec tclsh [file join $root scripts sweep.tcl] -bench $b -corners $c -vdd $v -temps $t \
-                       -codes $codes -views $views -out $part 2>@1} msg]} {
+                       -codes $codes -views $views -params $params -out $part 2>@1} msg]} {
             puts $msg; set rc 1
         } else { puts $msg }
         if {[file exists $part]} { append all [read_file $part] }

@@ -46,7 +46,7 @@ proc cell_netlist {root cell view} {
     }
     if {$view eq "sch"} { return $sch }
     if {$view ne "ext"} { die "unknown view '$view' (sch or ext)" }
-    set ext [file join $sroot $cell $cell.pexrc.spice]
+    set ext [file join $sroot $cell $cell.[expr {$cell in $::PEX_C_ONLY ? "pexc" : "pexrc"}].spice]
     if {![file exists $ext]} { die "no extracted netlist of '$cell' (run: tclsh scripts/signoff.tcl pex $cell)" }
     set a [subckt_pins $sch $cell]; set b [subckt_pins $ext $cell]
     if {$a ne $b} { die "extracted pins of '$cell' ($b) differ from its schematic ($a): fix the port indices" }
@@ -63,10 +63,20 @@ proc write_deck {root bench run corner vdd temp view code params} {
     append d ".lib [pdk_file libs.tech/combined/sky130.lib.spice] $corner\n"
     append d ".temp $temp\n"
     set plist "vdd=$vdd code=$c tempc=$temp"
-    foreach p $params { append plist " $p" }
     append d ".param $plist\n.csparam $plist\n"
     foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view]\n" }
     append d ".include [file normalize $bench]\n"
+    # -params come after the bench, so they override the bench's own defaults (the last .param wins)
+    if {[llength $params]} { append d ".param [join $params]\n.csparam [join $params]\n" }
+    # a bench may name an initial-state file per view (`*@init NAME` -> NAME_<view>.inc beside the bench):
+    # internal node names differ between the schematic (x.y.q) and the extracted netlist (x.y/q)
+    foreach l [split [read_file $bench] \n] {
+        if {[regexp {^\*@init\s+(\S+)} $l -> ini]} {
+            set f [file join [file dirname [file normalize $bench]] ${ini}_$view.inc]
+            if {![file exists $f]} { die "bench [file tail $bench] names initial state '$ini' but $f does not exist" }
+            append d ".include $f\n"
+        }
+    }
     # the bench's control block reads outdir for any waveform it writes
     set d [string map [list @OUTDIR@ $dir] $d]
     write_file [file join $dir deck.spice] $d

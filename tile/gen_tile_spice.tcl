@@ -7,6 +7,7 @@
 #
 # Pins of the tile (one group per line below):
 #   A0..A3            row address                WEN DLY0 DLY1  write strobe, switch-to-word-line delay code
+#   RD                read strobe: raises the word line with the source switch closed
 #   PCH PCHB          precharge clock (nMOS loads, active high) and baseline pMOS precharge (active low)
 #   WE0 WE1           write enable of the even / odd column of every pair (the column-select of a write)
 #   T0 T1             alpha trim code            CS CSB      read column select (CS low: even column)
@@ -33,7 +34,7 @@ proc range_pins {p n} { set l {}; for {set i 0} {$i < $n} {incr i} { lappend l $
 # tile_pins: the tile's pin list in order.
 proc tile_pins {cols} {
     set k [expr {$cols/2}]
-    set p "A0 A1 A2 A3 WEN DLY0 DLY1 PCH PCHB WE0 WE1 T0 T1 CS CSB SAE"
+    set p "A0 A1 A2 A3 WEN RD DLY0 DLY1 PCH PCHB WE0 WE1 T0 T1 CS CSB SAE"
     append p " [range_pins D $k] [range_pins DB $k] [range_pins Q $k] [range_pins QB $k]"
     append p " DX DBX WEX QX QBX [range_pins SEL [expr {$cols+1}]] [range_pins SELB [expr {$cols+1}]]"
     append p " PAD_BL PAD_BLB VDD VSS VDDA VPCL VDDAX VPCX"
@@ -44,7 +45,7 @@ proc tile_pins {cols} {
 proc tile_body {cols rows} {
     set b ""
     append b "* timing and row decoder\n"
-    append b "XTIMER WEN DLY0 DLY1 OPEN WLEN VDD VSS ssw_delay\n"
+    append b "XTIMER WEN RD DLY0 DLY1 OPEN WLEN VDD VSS ssw_delay\n"
     append b "XDEC A0 A1 A2 A3 WLEN OPEN [range_pins WL $rows] [range_pins SW $rows] VDD VSS row_decoder\n"
     append b "* low-swing array: row r, column c; switch line per row\n"
     for {set r 0} {$r < $rows} {incr r} {

@@ -14,5 +14,5 @@ tile-layout: build/tile/tile.mag ## place the tile layout (build/tile/tile.mag a
 DRC_TOPS += tile
 LVS_PAIRS += tile:build/tile/tile.spice
 PEX_TOPS += tile
-drc lvs pex sim: tile-spice tile-layout
+drc lvs pex sim faults: tile-spice tile-layout
 KLAYOUT_TOPS += tile

@@ -273,8 +273,8 @@ if {![file exists $spice]} { exec tclsh [file join $root tile gen_tile_spice.tcl
 set f [open $spice]; set t [read $f]; close $f
 if {![regexp -line {^\.subckt tile (.*)$} $t -> PIN_ORDER]} { error "no .subckt tile in $spice" }
 # the timer's input pin names as the schematic connects them (its delay code pins are named there)
-set TIMER_NETS {WEN D0 D1}
-if {[regexp -line {^XTIMER (\S+) (\S+) (\S+) } $t -> a b c]} { set TIMER_NETS [list $a $b $c] }
+set TIMER_NETS {WEN RD D0 D1}
+if {[regexp -line {^XTIMER (\S+) (\S+) (\S+) (\S+) } $t -> a b c d]} { set TIMER_NETS [list $a $b $c $d] }
 if {$N != 16} {
     # other sizes: the same pin names, generated here (LVS only at 16)
     set PIN_ORDER {}
@@ -469,7 +469,7 @@ proc lpin {name cell lab x0 y0} {
     pin $name $l [expr {$x0+$x1}] [expr {$y0+$y1}] [expr {$x0+$x2}] [expr {$y0+$y2}]
 }
 foreach a {A0 A1 A2 A3} { lpin $a row_decoder $a $XDEC $YDEC }
-foreach a {WEN D0 D1} n $TIMER_NETS { lpin $n ssw_delay $a $XTIM $YSSW }
+foreach a {WEN RD D0 D1} n $TIMER_NETS { lpin $n ssw_delay $a $XTIM $YSSW }
 # timer OPEN / WLEN up to the decoder's OPEN / WLEN pins (met2 stubs at its bottom edge)
 foreach {nm yj} [list OPEN [expr {$YDEC-1.0}] WLEN [expr {$YDEC-0.5}]] {
     set sx [expr {$XTIM+[pinc ssw_delay $nm x]}]; set sy [expr {$YSSW+[pinc ssw_delay $nm y]}]

@@ -3,55 +3,66 @@
 *@figures alpha_cal_err alpha_pad_reading alpha_bl alpha_inferred pad_pre pad_w pad_ref1 pad_ref2 cal_gain cal_cb cal_settle_tau
 *@codes 0 1 2 3
 * Method (docs/measurement_plan.md): the written bitline floats, so it cannot be held for the pad. It is
-* SAMPLED: the write cycle (T = 10 ns: PCH high 0.1-3.05 ns, WE0 5.5-6.45 ns, no word line) repeats and
-* SEL0/SELB0 connect column 0 to the pad bus for 2 ns once per cycle, either at 3.3 ns, before WE
-* (pattern P: reads the precharge level) or at 6.7 ns, after WE (pattern W: reads the written level);
+* SAMPLED: the write cycle (T = 10 ns: PCH high 0.1-3.05 ns, WE0 5.5-6.45 ns, no word line: WEN = RD = 0)
+* repeats and SEL0/SELB0 connect column 0 to the pad bus for 2 ns once per cycle, either at 3.3 ns, before
+* WE (pattern P: reads the precharge level) or at 6.7 ns, after WE (pattern W: reads the written level);
 * 2 ns = 5-8 x Ron*Cb of the mux at its weakest (ss/tt 1.6 V, ~0.8 V): the line settles to the bus.
 * Per cycle the bitline (Cb) shares with the bus and the pad settles (in ~T*Cpad/Cb, ~3 us) where the
 * charge it gets per cycle equals T * I_load: P = (Vx + K)/G with G = 1 + T/(R Cb) + c/Cb (probe R and the
 * mux channel charge c*P returned at turn-off) - a gain/offset error of 5-15 %, not usable raw.
 * The sampler is calibrated in place by two REFERENCE patterns R1/R2: no write (WE low), VPCL (the
 * low-swing precharge-load supply) at vr1 = VDD-1.1 V / vr2 = VDD-0.9 V: the load, now a switch, sets the
-* bitline to vr exactly; same window as P. Then (plan's formula)
+* bitline to ~vr; same window as P. Then (plan's formula)
 *   alpha_inferred = (P_pre - P_w) * (vr2 - vr1) / (P_r2 - P_r1)       (R, Cb, Cpad, c, K drop out).
 * Simulation shortcut (the full tile cannot run 4 x ~30 us): the pad settles where the charge the bitline
 * delivers per cycle, Q(V), equals T * I_load(V). Q(V) = a + b V: the bus PAD_BL is FORCED at two levels
-* near the expected reading, Q integrated over one cycle after one settling cycle at each level (4 cycles
-* per run); b ~ -Cb. I_load(V): the kit's sky130_fd_io__top_analog_pad (pad_core = bus) with
-* 10 pF || 10 MOhm on its pad, DC-solved in a second circuit written to $outdir/padload.cir (the kit pad in
-* the same matrix as the tile stalls KLU at the first ps). Its models are tt (pad leakage is pA..nA against
-* the 10 MOhm's ~100 nA), its .temp is the run's. The 10 pF sets only the settling time, not the level.
-* Reference: the same cycles with every SEL low (pad disconnected): alpha_bl = v(BL0) just before WE
-* (5.45 ns) minus v(BL0) after WE fell (6.6 ns), 3rd cycle.  alpha_cal_err = |alpha_inferred - alpha_bl|;
-* alpha_pad_reading = P_pre - P_w (raw pad difference); pad_pre, pad_w, pad_ref1, pad_ref2 = the readings.
+* near the expected reading; per pattern 3 cycles: one settling cycle at l1, Q counted over one cycle at
+* l1 and one cycle at l2 = l1 + 30 mV; b ~ -Cb. I_load(V): the kit's sky130_fd_io__top_analog_pad
+* (pad_core = bus) with 10 pF || 10 MOhm on its pad, DC-solved in a second circuit written to
+* $outdir/padload.cir at the run's corner and temperature (the kit pad in the same matrix as the tile stalls
+* KLU at the first ps). The 10 pF sets only the settling time, not the level.
+* ONE transient (one operating point, 14 cycles): the patterns follow each other and the sources are
+* re-programmed between them (stop / alter / resume, every change scheduled in a quiet part of the cycle):
+*   0-20 ns reference (every SEL low: pad disconnected), 20-50 W, 50-80 P, 80-110 R1, 110-140 R2.
+* Reference: alpha_bl = v(BL0) just before WE (5.45 ns) minus v(BL0) after WE fell (6.6 ns), 2nd cycle.
+* alpha_cal_err = |alpha_inferred - alpha_bl|; alpha_pad_reading = P_pre - P_w (raw pad difference);
+* pad_pre, pad_w, pad_ref1, pad_ref2 = the readings.
 * Column 0 (even: WE0, D0), all even columns written (D<k>=1, BL low), odd columns idle; baseline column
 * parked low (PCHB high, DX=DBX=WEX=1) so its off slice leaks ~0. No .ic: the cells start from the
-* operating point (word lines low; the extracted view has no xc<r>_<c>.q node names for an .ic).
+* operating point (word lines low, so the cells do not touch the bitlines beyond leakage).
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 .param t1v={code>1.5 ? vdd : 0}
 .options klu reltol=1e-3 abstol=1e-12 vntol=1e-6
 VVDD vddp 0 {vdd}
 VVDDA vdda 0 {vdd}
-VVPCL vpcl 0 {vdd}
+VVPCL vpcl 0 PULSE({vdd} {vdd} 1 50p 50p 1 2)
 VVDDAX vddax 0 {vdd}
 VVPCX vpcx 0 {vdd}
 VT0 t0 0 {t0v}
 VT1 t1 0 {t1v}
 VHI hi 0 {vdd}
-* cycle sources (altered per run in .control); period 10 ns to start
+* cycle sources, re-programmed per pattern in .control
 VPCH pch 0 PULSE(0 {vdd} 0.1n 50p 50p 2.9n 10n)
 VWE we0 0 PULSE(0 {vdd} 5.5n 50p 50p 0.9n 10n)
-VSEL sel0 0 0
-VSELB selb0 0 {vdd}
-XTILE 0 0 0 0 0 0 0 pch hi we0 0 t0 t1 0 hi 0
+VSEL sel0 0 PULSE(0 0 6.7n 50p 50p 2n 10n)
+VSELB selb0 0 PULSE({vdd} {vdd} 6.7n 50p 50p 2n 10n)
+* tile pins: A0-A3 WEN RD DLY0 DLY1 PCH PCHB WE0 WE1 T0 T1 CS CSB SAE D0-D7 DB0-DB7 Q0-Q7 QB0-QB7 DX DBX WEX
+* QX QBX SEL0-SEL16 SELB0-SELB16 PAD_BL PAD_BLB VDD VSS VDDA VPCL VDDAX VPCX
+XTILE 0 0 0 0 0 0 0 0 pch hi we0 0 t0 t1 0 hi 0
 + hi hi hi hi hi hi hi hi 0 0 0 0 0 0 0 0
 + q0 q1 q2 q3 q4 q5 q6 q7 qb0 qb1 qb2 qb3 qb4 qb5 qb6 qb7 hi hi hi qx qbx
 + sel0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + selb0 hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi hi
 + pad_bl pad_blb vddp 0 vdda vpcl vddax vpcx tile
-* the pad buses are forced (shortcut above); PAD_BLB held at its expected level (only BLB0 sees it)
-VF1 pad_bl 0 PULSE(0.8 0.8 30n 0.2n 0.2n 1 2)
-VF2 pad_blb 0 1.0
+* the pad buses are forced (shortcut above); PAD_BLB near its expected level (only BLB0 sees it)
+VF1 pad_bl 0 PULSE(0.8 0.8 1 0.2n 0.2n 1 2)
+VF2 pad_blb 0 PULSE(1.0 1.0 1 0.2n 0.2n 1 2)
+* charge counter (bench only): v(nq) = charge delivered into PAD_BL / 100 fF, integrated by the simulator with
+* the circuit's own integration formula (a trapezoid "meas integ" of i(vf1) is off by up to 0.1 fC per cycle
+* after each breakpoint, where ngspice drops to first order: ~3 mV of pad reading)
+FQ 0 nq vf1 1
+CQ nq 0 100f
+.ic v(nq)=0
 .control
 set noaskquit
 * node names of column 0's bitlines in this view (the extracted tile names the net at the write driver)
@@ -62,88 +73,133 @@ if $isext >= 0
   set blnode = "xtile.xwd0/bl"
   set blbnode = "xtile.xwd0/blb"
 end
-save v($blnode) v($blbnode) i(vf1)
+* the run's corner, from the run folder name (<corner>_<vdd>_<temp>_<view>_c<code>), for the pad models
+set corner = tt
+foreach cc tt ss ff sf fs
+  strstr cpos "$outdir" "/{$cc}_"
+  if $cpos >= 0
+    set corner = $cc
+  end
+end
+save v($blnode) v($blbnode) v(nq)
 set tp = 10e-9
 let vr1 = vdd - 1.1
 let vr2 = vdd - 0.9
 set vr1_s = "$&vr1"
 set vr2_s = "$&vr2"
-* ---- reference: pad disconnected (SEL0 low), 3 cycles; alpha on the bitline itself (3rd cycle)
-tran 20p 30n 0 200p
-meas tran vpre_bl find v($blnode) at=25.45n
-meas tran vw_bl find v($blnode) at=26.6n
-meas tran vblb_w find v($blbnode) at=26.6n
+set vdd_s = "$&vdd"
+* ---- one transient; first stop at the end of the reference (pad disconnected, 2 cycles)
+stop when time > 19.5n
+tran 20p 140.3n 0 200p
+meas tran vpre_bl find v($blnode) at=15.45n
+meas tran vw_bl find v($blnode) at=16.6n
+meas tran vblb_w find v($blbnode) at=16.6n
 let abl = vpre_bl - vw_bl
 set abl_s = "$&abl"
 set vpre_s = "$&vpre_bl"
 set vw_s = "$&vw_bl"
-set vblb_s = "$&vblb_w"
 echo "INFO ref vpre $&vpre_bl vw $&vw_bl blb_after_we $&vblb_w alpha $&abl"
-* ---- sampled runs (pad connected once per cycle, 0.8 ns window): 1 W (after WE), 2 P (before WE),
-* 3 R1 and 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline; PCH falls
-* in 1 ns, ending at the same 3.05 ns, so the load's channel charge flows back to VPCL, not onto the line).
-* Per run Q(V) = a + b*V per cycle from two forced bus levels (cycles 2 and 4).
+* ---- sampled patterns, pad connected 2 ns per cycle: 1 W (window after WE), 2 P (before WE), 3 R1 and
+* 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline; PCH falls in 1 ns,
+* ending at the same 3.05 ns, so the load's channel charge flows back to VPCL, not onto the line).
+* Pattern k starts at S = (3k-1) T: cycle S..S+T settles at l1, Q1 = charge over S+T..S+2T (bus at l1),
+* bus steps to l2 at S+2T (0.2 ns ramp, SEL off), Q2 = charge over S+2T+0.2n..S+3T+0.2n.
+let lprev = 0.8
+let l1v = vector(5)
+let l2v = vector(5)
+let tsv = vector(5)
+let bprev = 1.0
+let vpprev = vdd
 foreach run 1 2 3 4
   if $run = 1
     set ts = 6.7e-9
-    set vx = $vw_s
-    set wev = $&vdd
-    set vpcl = $&vdd
+    set gx = "0.944 * $vw_s"
+    set bx = "0.93 * $vw_s"
+    set wev = $vdd_s
+    set vpcl = $vdd_s
     set pchw = 2.9n
     set pchf = 50p
   end
   if $run = 2
     set ts = 3.3e-9
-    set vx = $vpre_s
+    set gx = "0.947 * $vpre_s"
+    set bx = "0.93 * $vpre_s"
   end
   if $run = 3
-    set vx = $vr1_s
+    set gx = "0.966 * $vr1_s - 0.047"
+    set bx = "0.93 * $vr1_s"
     set wev = 0
     set vpcl = $vr1_s
     set pchw = 1.9n
     set pchf = 1n
   end
   if $run = 4
-    set vx = $vr2_s
+    set gx = "0.966 * $vr2_s - 0.047"
+    set bx = "0.93 * $vr2_s"
     set vpcl = $vr2_s
   end
-  let l1 = $vx * 0.93 - 0.015
+  let l1 = $gx - 0.015
   let l2 = l1 + 0.03
-  let vblbg = $vx * 0.93
-  let tsw = 2 * $tp
-  let tstop = 4 * $tp
-  let c1 = $tp
-  let c2 = 2 * $tp
-  let c3 = 3 * $tp
-  let c4 = 4 * $tp
-  set l1_s = "$&l1"
-  set l2_s = "$&l2"
-  set c1_s = "$&c1"
-  set c2_s = "$&c2"
-  set c3_s = "$&c3"
-  set c4_s = "$&c4"
-  alter vvpcl dc = $vpcl
-  alter @vpch[pulse] = [ 0 $&vdd 0.1n 50p $pchf $pchw $tp ]
+  let vblbg = $bx
+  let s0 = (3 * $run - 1) * $tp
+  let tb1 = s0 + 0.25e-9
+  let tm = s0 + 2 * $tp
+  let c1 = s0 + $tp
+  let c3a = tm + 0.2e-9
+  let c4a = c3a + $tp
+  let tstop1 = tm - 0.5e-9
+  let tstop2 = s0 + 3 * $tp - 0.5e-9
+  * program the pattern (now at ~S - 0.5 ns: PCH low, WE low, SEL off)
+  alter @vvpcl[pulse] = [ $&vpprev $vpcl $&s0 50p 50p 1 2 ]
+  alter @vpch[pulse] = [ 0 $vdd_s 0.1n 50p $pchf $pchw $tp ]
   alter @vwe[pulse] = [ 0 $wev 5.5n 50p 50p 0.9n $tp ]
-  alter @vsel[pulse] = [ 0 $&vdd $ts 50p 50p 2.0n $tp ]
-  alter @vselb[pulse] = [ $&vdd 0 $ts 50p 50p 2.0n $tp ]
-  alter @vf1[pulse] = [ $&l1 $&l2 $&tsw 0.2n 0.2n 1 2 ]
-  alter vf2 dc = $&vblbg
-  tran 20p $&tstop 0 200p
-  meas tran q1 integ i(vf1) from=$c1_s to=$c2_s
-  meas tran q2 integ i(vf1) from=$c3_s to=$c4_s
-  let qb = (q2 - q1) / ($l2_s - $l1_s)
-  let qav = q1 - qb * $l1_s
+  alter @vsel[pulse] = [ 0 $vdd_s $ts 50p 50p 2.0n $tp ]
+  alter @vselb[pulse] = [ $vdd_s 0 $ts 50p 50p 2.0n $tp ]
+  alter @vf1[pulse] = [ $&lprev $&l1 $&tb1 0.2n 0.2n 1 2 ]
+  alter @vf2[pulse] = [ $&bprev $&vblbg $&tb1 0.2n 0.2n 1 2 ]
+  delete all
+  stop when time > $&tstop1
+  resume
+  * bus l1 -> l2 at S + 2T
+  alter @vf1[pulse] = [ $&l1 $&l2 $&tm 0.2n 0.2n 1 2 ]
+  delete all
+  if $run < 4
+    stop when time > $&tstop2
+  end
+  resume
+  let lprev = l2
+  let bprev = vblbg
+  let vpprev = $vpcl
+  let l1v[$run] = l1
+  let l2v[$run] = l2
+  let tsv[$run] = $ts
+end
+* ---- per pattern: Q(V) = qa + qb V from the two forced levels
+foreach run 1 2 3 4
+  let s0 = (3 * $run - 1) * $tp
+  let c1 = s0 + $tp
+  let tm = s0 + 2 * $tp
+  let c3a = tm + 0.2e-9
+  let c4a = c3a + $tp
+  meas tran n1a find v(nq) at=$&c1
+  meas tran n1b find v(nq) at=$&tm
+  meas tran n2a find v(nq) at=$&c3a
+  meas tran n2b find v(nq) at=$&c4a
+  let q1 = (n1b - n1a) * 100e-15
+  let q2 = (n2b - n2a) * 100e-15
+  let lv = l1v[$run]
+  let qb = (q2 - q1) / (l2v[$run] - lv)
+  let qav = q1 - qb * lv
   set qa$run = "$&qav"
   set qb$run = "$&qb"
-  let tw = $c3_s + $ts - 0.05e-9
+  let tw = c1 + tsv[$run] - 0.05e-9
   meas tran vbw find v($blnode) at=$&tw
   set vbw$run = "$&vbw"
-  echo "INFO run $run level $l1_s q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
+  echo "INFO run $run level $&lv q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
 end
 * ---- the pad side: kit analog pad + 10 pF || 10 MOhm, DC current drawn from the bus at 0.6 and 1.2 V
 echo "* padload: kit analog pad with the instrument load, bus side forced" > $outdir/padload.cir
-echo ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt" >> $outdir/padload.cir
+echo ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner" >> $outdir/padload.cir
 echo ".include \$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" >> $outdir/padload.cir
 echo ".temp $&tempc" >> $outdir/padload.cir
 echo "VVDD vddp 0 $&vdd" >> $outdir/padload.cir
@@ -158,7 +214,7 @@ dc vbus 0.6 1.2 0.6
 let il = -i(vbus)
 let gl = (il[1] - il[0]) / 0.6
 let i0 = il[0] - gl * 0.6
-echo "INFO pad load g $&gl S  i0 $&i0 A"
+echo "INFO pad load ($corner) g $&gl S  i0 $&i0 A"
 * ---- steady pad readings: qa + qb V = T (i0 + gl V)  ->  V = (qa - T i0) / (T gl - qb)
 let pw = ($qa1 - $tp * i0) / ($tp * gl - $qb1)
 let pp = ($qa2 - $tp * i0) / ($tp * gl - $qb2)

@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393317
+timestamp 1797398084
 << checkpaint >>
 rect -201260 -201260 201260 201260
 << nwell >>
-rect -40 290 7450 618
+rect -40 290 8664 618
 << nmos >>
 rect 257 90 287 220
 rect 401 90 431 220
@@ -15,19 +15,22 @@ rect 833 90 863 220
 rect 977 90 1007 220
 rect 1121 90 1151 220
 rect 1265 90 1295 220
-rect 1553 90 1583 220
-rect 1697 90 1727 220
-rect 1841 90 1871 220
-rect 1985 90 2015 220
-rect 2129 90 2269 220
-rect 2671 90 2811 220
-rect 2925 90 3165 220
-rect 3423 90 3453 220
-rect 3567 90 3597 220
-rect 3855 90 3885 220
-rect 4575 90 4815 220
-rect 4929 90 5379 220
-rect 5493 90 7113 220
+rect 1553 90 2153 220
+rect 2555 90 2585 220
+rect 2699 90 2729 220
+rect 2843 90 2873 220
+rect 2987 90 3017 220
+rect 3275 90 3305 220
+rect 3419 90 3449 220
+rect 3563 90 3593 220
+rect 3707 90 3737 220
+rect 4139 90 4379 220
+rect 4637 90 4667 220
+rect 4781 90 4811 220
+rect 5069 90 5099 220
+rect 5789 90 6029 220
+rect 6143 90 6593 220
+rect 6707 90 8327 220
 << pmos >>
 rect 257 360 287 540
 rect 401 360 431 540
@@ -37,18 +40,21 @@ rect 833 360 863 540
 rect 977 360 1007 540
 rect 1121 360 1151 540
 rect 1265 360 1295 540
-rect 1553 360 1583 540
-rect 1697 360 1727 540
-rect 1841 360 1871 540
-rect 1985 360 2015 540
-rect 2129 360 2269 540
-rect 2671 360 2811 540
-rect 2925 360 3165 540
-rect 3423 360 3453 540
-rect 3567 360 3597 540
-rect 3855 360 3885 540
-rect 4143 360 4173 540
-rect 4287 360 4317 540
+rect 2267 360 2297 540
+rect 2555 360 2585 540
+rect 2699 360 2729 540
+rect 2843 360 2873 540
+rect 2987 360 3017 540
+rect 3275 360 3305 540
+rect 3419 360 3449 540
+rect 3563 360 3593 540
+rect 3707 360 3737 540
+rect 4139 360 4379 540
+rect 4637 360 4667 540
+rect 4781 360 4811 540
+rect 5069 360 5099 540
+rect 5357 360 5387 540
+rect 5501 360 5531 540
 << ndiff >>
 rect 171 206 257 220
 rect 171 172 183 206
@@ -114,125 +120,154 @@ rect 1467 138 1553 172
 rect 1467 104 1479 138
 rect 1513 104 1553 138
 rect 1467 90 1553 104
-rect 1583 206 1697 220
-rect 1583 172 1623 206
-rect 1657 172 1697 206
-rect 1583 138 1697 172
-rect 1583 104 1623 138
-rect 1657 104 1697 138
-rect 1583 90 1697 104
-rect 1727 206 1841 220
-rect 1727 172 1767 206
-rect 1801 172 1841 206
-rect 1727 138 1841 172
-rect 1727 104 1767 138
-rect 1801 104 1841 138
-rect 1727 90 1841 104
-rect 1871 206 1985 220
-rect 1871 172 1911 206
-rect 1945 172 1985 206
-rect 1871 138 1985 172
-rect 1871 104 1911 138
-rect 1945 104 1985 138
-rect 1871 90 1985 104
-rect 2015 206 2129 220
-rect 2015 172 2055 206
-rect 2089 172 2129 206
-rect 2015 138 2129 172
-rect 2015 104 2055 138
-rect 2089 104 2129 138
-rect 2015 90 2129 104
-rect 2269 206 2355 220
-rect 2269 172 2309 206
-rect 2343 172 2355 206
-rect 2269 138 2355 172
-rect 2585 206 2671 220
-rect 2585 172 2597 206
-rect 2631 172 2671 206
-rect 2269 104 2309 138
-rect 2343 104 2355 138
-rect 2269 90 2355 104
-rect 2585 138 2671 172
-rect 2585 104 2597 138
-rect 2631 104 2671 138
-rect 2585 90 2671 104
-rect 2811 206 2925 220
-rect 2811 172 2851 206
-rect 2885 172 2925 206
-rect 2811 138 2925 172
-rect 2811 104 2851 138
-rect 2885 104 2925 138
-rect 2811 90 2925 104
-rect 3165 206 3251 220
-rect 3165 172 3205 206
-rect 3239 172 3251 206
-rect 3165 138 3251 172
-rect 3165 104 3205 138
-rect 3239 104 3251 138
-rect 3165 90 3251 104
-rect 3337 206 3423 220
-rect 3337 172 3349 206
-rect 3383 172 3423 206
-rect 3337 138 3423 172
-rect 3337 104 3349 138
-rect 3383 104 3423 138
-rect 3337 90 3423 104
-rect 3453 206 3567 220
-rect 3453 172 3493 206
-rect 3527 172 3567 206
-rect 3453 138 3567 172
-rect 3453 104 3493 138
-rect 3527 104 3567 138
-rect 3453 90 3567 104
-rect 3597 206 3683 220
-rect 3597 172 3637 206
-rect 3671 172 3683 206
-rect 3597 138 3683 172
-rect 3597 104 3637 138
-rect 3671 104 3683 138
-rect 3597 90 3683 104
-rect 3769 206 3855 220
-rect 3769 172 3781 206
-rect 3815 172 3855 206
-rect 3769 138 3855 172
-rect 3769 104 3781 138
-rect 3815 104 3855 138
-rect 3769 90 3855 104
-rect 3885 206 3971 220
-rect 3885 172 3925 206
-rect 3959 172 3971 206
-rect 3885 138 3971 172
-rect 3885 104 3925 138
-rect 3959 104 3971 138
-rect 3885 90 3971 104
-rect 4489 206 4575 220
-rect 4489 172 4501 206
-rect 4535 172 4575 206
-rect 4489 138 4575 172
-rect 4489 104 4501 138
-rect 4535 104 4575 138
-rect 4489 90 4575 104
-rect 4815 206 4929 220
-rect 4815 172 4855 206
-rect 4889 172 4929 206
-rect 4815 138 4929 172
-rect 4815 104 4855 138
-rect 4889 104 4929 138
-rect 4815 90 4929 104
-rect 5379 206 5493 220
-rect 5379 172 5419 206
-rect 5453 172 5493 206
-rect 5379 138 5493 172
-rect 5379 104 5419 138
-rect 5453 104 5493 138
-rect 5379 90 5493 104
-rect 7113 206 7199 220
-rect 7113 172 7153 206
-rect 7187 172 7199 206
-rect 7113 138 7199 172
-rect 7113 104 7153 138
-rect 7187 104 7199 138
-rect 7113 90 7199 104
+rect 2153 206 2239 220
+rect 2153 172 2193 206
+rect 2227 172 2239 206
+rect 2153 138 2239 172
+rect 2153 104 2193 138
+rect 2227 104 2239 138
+rect 2153 90 2239 104
+rect 2469 206 2555 220
+rect 2469 172 2481 206
+rect 2515 172 2555 206
+rect 2469 138 2555 172
+rect 2469 104 2481 138
+rect 2515 104 2555 138
+rect 2469 90 2555 104
+rect 2585 206 2699 220
+rect 2585 172 2625 206
+rect 2659 172 2699 206
+rect 2585 138 2699 172
+rect 2585 104 2625 138
+rect 2659 104 2699 138
+rect 2585 90 2699 104
+rect 2729 90 2843 220
+rect 2873 206 2987 220
+rect 2873 172 2913 206
+rect 2947 172 2987 206
+rect 2873 138 2987 172
+rect 2873 104 2913 138
+rect 2947 104 2987 138
+rect 2873 90 2987 104
+rect 3017 206 3103 220
+rect 3017 172 3057 206
+rect 3091 172 3103 206
+rect 3017 138 3103 172
+rect 3017 104 3057 138
+rect 3091 104 3103 138
+rect 3017 90 3103 104
+rect 3189 206 3275 220
+rect 3189 172 3201 206
+rect 3235 172 3275 206
+rect 3189 138 3275 172
+rect 3189 104 3201 138
+rect 3235 104 3275 138
+rect 3189 90 3275 104
+rect 3305 206 3419 220
+rect 3305 172 3345 206
+rect 3379 172 3419 206
+rect 3305 138 3419 172
+rect 3305 104 3345 138
+rect 3379 104 3419 138
+rect 3305 90 3419 104
+rect 3449 206 3563 220
+rect 3449 172 3489 206
+rect 3523 172 3563 206
+rect 3449 138 3563 172
+rect 3449 104 3489 138
+rect 3523 104 3563 138
+rect 3449 90 3563 104
+rect 3593 206 3707 220
+rect 3593 172 3633 206
+rect 3667 172 3707 206
+rect 3593 138 3707 172
+rect 3593 104 3633 138
+rect 3667 104 3707 138
+rect 3593 90 3707 104
+rect 3737 206 3823 220
+rect 3737 172 3777 206
+rect 3811 172 3823 206
+rect 3737 138 3823 172
+rect 4053 206 4139 220
+rect 4053 172 4065 206
+rect 4099 172 4139 206
+rect 3737 104 3777 138
+rect 3811 104 3823 138
+rect 3737 90 3823 104
+rect 4053 138 4139 172
+rect 4053 104 4065 138
+rect 4099 104 4139 138
+rect 4053 90 4139 104
+rect 4379 206 4465 220
+rect 4379 172 4419 206
+rect 4453 172 4465 206
+rect 4379 138 4465 172
+rect 4379 104 4419 138
+rect 4453 104 4465 138
+rect 4379 90 4465 104
+rect 4551 206 4637 220
+rect 4551 172 4563 206
+rect 4597 172 4637 206
+rect 4551 138 4637 172
+rect 4551 104 4563 138
+rect 4597 104 4637 138
+rect 4551 90 4637 104
+rect 4667 206 4781 220
+rect 4667 172 4707 206
+rect 4741 172 4781 206
+rect 4667 138 4781 172
+rect 4667 104 4707 138
+rect 4741 104 4781 138
+rect 4667 90 4781 104
+rect 4811 206 4897 220
+rect 4811 172 4851 206
+rect 4885 172 4897 206
+rect 4811 138 4897 172
+rect 4811 104 4851 138
+rect 4885 104 4897 138
+rect 4811 90 4897 104
+rect 4983 206 5069 220
+rect 4983 172 4995 206
+rect 5029 172 5069 206
+rect 4983 138 5069 172
+rect 4983 104 4995 138
+rect 5029 104 5069 138
+rect 4983 90 5069 104
+rect 5099 206 5185 220
+rect 5099 172 5139 206
+rect 5173 172 5185 206
+rect 5099 138 5185 172
+rect 5099 104 5139 138
+rect 5173 104 5185 138
+rect 5099 90 5185 104
+rect 5703 206 5789 220
+rect 5703 172 5715 206
+rect 5749 172 5789 206
+rect 5703 138 5789 172
+rect 5703 104 5715 138
+rect 5749 104 5789 138
+rect 5703 90 5789 104
+rect 6029 206 6143 220
+rect 6029 172 6069 206
+rect 6103 172 6143 206
+rect 6029 138 6143 172
+rect 6029 104 6069 138
+rect 6103 104 6143 138
+rect 6029 90 6143 104
+rect 6593 206 6707 220
+rect 6593 172 6633 206
+rect 6667 172 6707 206
+rect 6593 138 6707 172
+rect 6593 104 6633 138
+rect 6667 104 6707 138
+rect 6593 90 6707 104
+rect 8327 206 8413 220
+rect 8327 172 8367 206
+rect 8401 172 8413 206
+rect 8327 138 8413 172
+rect 8327 104 8367 138
+rect 8401 104 8413 138
+rect 8327 90 8413 104
 << pdiff >>
 rect 171 501 257 540
 rect 171 467 183 501
@@ -291,125 +326,148 @@ rect 1295 433 1381 467
 rect 1295 399 1335 433
 rect 1369 399 1381 433
 rect 1295 360 1381 399
-rect 1467 501 1553 540
-rect 1467 467 1479 501
-rect 1513 467 1553 501
-rect 1467 433 1553 467
-rect 1467 399 1479 433
-rect 1513 399 1553 433
-rect 1467 360 1553 399
-rect 1583 501 1697 540
-rect 1583 467 1623 501
-rect 1657 467 1697 501
-rect 1583 433 1697 467
-rect 1583 399 1623 433
-rect 1657 399 1697 433
-rect 1583 360 1697 399
-rect 1727 501 1841 540
-rect 1727 467 1767 501
-rect 1801 467 1841 501
-rect 1727 433 1841 467
-rect 1727 399 1767 433
-rect 1801 399 1841 433
-rect 1727 360 1841 399
-rect 1871 501 1985 540
-rect 1871 467 1911 501
-rect 1945 467 1985 501
-rect 1871 433 1985 467
-rect 1871 399 1911 433
-rect 1945 399 1985 433
-rect 1871 360 1985 399
-rect 2015 501 2129 540
-rect 2015 467 2055 501
-rect 2089 467 2129 501
-rect 2015 433 2129 467
-rect 2015 399 2055 433
-rect 2089 399 2129 433
-rect 2015 360 2129 399
-rect 2269 501 2355 540
-rect 2269 467 2309 501
-rect 2343 467 2355 501
-rect 2269 433 2355 467
-rect 2269 399 2309 433
-rect 2343 399 2355 433
-rect 2269 360 2355 399
-rect 2585 501 2671 540
-rect 2585 467 2597 501
-rect 2631 467 2671 501
-rect 2585 433 2671 467
-rect 2585 399 2597 433
-rect 2631 399 2671 433
-rect 2585 360 2671 399
-rect 2811 501 2925 540
-rect 2811 467 2851 501
-rect 2885 467 2925 501
-rect 2811 433 2925 467
-rect 2811 399 2851 433
-rect 2885 399 2925 433
-rect 2811 360 2925 399
-rect 3165 501 3251 540
-rect 3165 467 3205 501
-rect 3239 467 3251 501
-rect 3165 433 3251 467
-rect 3165 399 3205 433
-rect 3239 399 3251 433
-rect 3165 360 3251 399
-rect 3337 501 3423 540
-rect 3337 467 3349 501
-rect 3383 467 3423 501
-rect 3337 433 3423 467
-rect 3337 399 3349 433
-rect 3383 399 3423 433
-rect 3337 360 3423 399
-rect 3453 501 3567 540
-rect 3453 467 3493 501
-rect 3527 467 3567 501
-rect 3453 433 3567 467
-rect 3453 399 3493 433
-rect 3527 399 3567 433
-rect 3453 360 3567 399
-rect 3597 501 3683 540
-rect 3597 467 3637 501
-rect 3671 467 3683 501
-rect 3597 433 3683 467
-rect 3597 399 3637 433
-rect 3671 399 3683 433
-rect 3597 360 3683 399
-rect 3769 501 3855 540
-rect 3769 467 3781 501
-rect 3815 467 3855 501
-rect 3769 433 3855 467
-rect 3769 399 3781 433
-rect 3815 399 3855 433
-rect 3769 360 3855 399
-rect 3885 501 3971 540
-rect 3885 467 3925 501
-rect 3959 467 3971 501
-rect 3885 433 3971 467
-rect 3885 399 3925 433
-rect 3959 399 3971 433
-rect 3885 360 3971 399
-rect 4057 501 4143 540
-rect 4057 467 4069 501
-rect 4103 467 4143 501
-rect 4057 433 4143 467
-rect 4057 399 4069 433
-rect 4103 399 4143 433
-rect 4057 360 4143 399
-rect 4173 501 4287 540
-rect 4173 467 4213 501
-rect 4247 467 4287 501
-rect 4173 433 4287 467
-rect 4173 399 4213 433
-rect 4247 399 4287 433
-rect 4173 360 4287 399
-rect 4317 501 4403 540
-rect 4317 467 4357 501
-rect 4391 467 4403 501
-rect 4317 433 4403 467
-rect 4317 399 4357 433
-rect 4391 399 4403 433
-rect 4317 360 4403 399
+rect 2181 501 2267 540
+rect 2181 467 2193 501
+rect 2227 467 2267 501
+rect 2181 433 2267 467
+rect 2181 399 2193 433
+rect 2227 399 2267 433
+rect 2181 360 2267 399
+rect 2297 501 2383 540
+rect 2297 467 2337 501
+rect 2371 467 2383 501
+rect 2297 433 2383 467
+rect 2297 399 2337 433
+rect 2371 399 2383 433
+rect 2297 360 2383 399
+rect 2469 501 2555 540
+rect 2469 467 2481 501
+rect 2515 467 2555 501
+rect 2469 433 2555 467
+rect 2469 399 2481 433
+rect 2515 399 2555 433
+rect 2469 360 2555 399
+rect 2585 360 2699 540
+rect 2729 501 2843 540
+rect 2729 467 2769 501
+rect 2803 467 2843 501
+rect 2729 433 2843 467
+rect 2729 399 2769 433
+rect 2803 399 2843 433
+rect 2729 360 2843 399
+rect 2873 360 2987 540
+rect 3017 501 3103 540
+rect 3017 467 3057 501
+rect 3091 467 3103 501
+rect 3017 433 3103 467
+rect 3017 399 3057 433
+rect 3091 399 3103 433
+rect 3017 360 3103 399
+rect 3189 501 3275 540
+rect 3189 467 3201 501
+rect 3235 467 3275 501
+rect 3189 433 3275 467
+rect 3189 399 3201 433
+rect 3235 399 3275 433
+rect 3189 360 3275 399
+rect 3305 501 3419 540
+rect 3305 467 3345 501
+rect 3379 467 3419 501
+rect 3305 433 3419 467
+rect 3305 399 3345 433
+rect 3379 399 3419 433
+rect 3305 360 3419 399
+rect 3449 501 3563 540
+rect 3449 467 3489 501
+rect 3523 467 3563 501
+rect 3449 433 3563 467
+rect 3449 399 3489 433
+rect 3523 399 3563 433
+rect 3449 360 3563 399
+rect 3593 501 3707 540
+rect 3593 467 3633 501
+rect 3667 467 3707 501
+rect 3593 433 3707 467
+rect 3593 399 3633 433
+rect 3667 399 3707 433
+rect 3593 360 3707 399
+rect 3737 501 3823 540
+rect 3737 467 3777 501
+rect 3811 467 3823 501
+rect 3737 433 3823 467
+rect 3737 399 3777 433
+rect 3811 399 3823 433
+rect 3737 360 3823 399
+rect 4053 501 4139 540
+rect 4053 467 4065 501
+rect 4099 467 4139 501
+rect 4053 433 4139 467
+rect 4053 399 4065 433
+rect 4099 399 4139 433
+rect 4053 360 4139 399
+rect 4379 501 4465 540
+rect 4379 467 4419 501
+rect 4453 467 4465 501
+rect 4379 433 4465 467
+rect 4379 399 4419 433
+rect 4453 399 4465 433
+rect 4379 360 4465 399
+rect 4551 501 4637 540
+rect 4551 467 4563 501
+rect 4597 467 4637 501
+rect 4551 433 4637 467
+rect 4551 399 4563 433
+rect 4597 399 4637 433
+rect 4551 360 4637 399
+rect 4667 501 4781 540
+rect 4667 467 4707 501
+rect 4741 467 4781 501
+rect 4667 433 4781 467
+rect 4667 399 4707 433
+rect 4741 399 4781 433
+rect 4667 360 4781 399
+rect 4811 501 4897 540
+rect 4811 467 4851 501
+rect 4885 467 4897 501
+rect 4811 433 4897 467
+rect 4811 399 4851 433
+rect 4885 399 4897 433
+rect 4811 360 4897 399
+rect 4983 501 5069 540
+rect 4983 467 4995 501
+rect 5029 467 5069 501
+rect 4983 433 5069 467
+rect 4983 399 4995 433
+rect 5029 399 5069 433
+rect 4983 360 5069 399
+rect 5099 501 5185 540
+rect 5099 467 5139 501
+rect 5173 467 5185 501
+rect 5099 433 5185 467
+rect 5099 399 5139 433
+rect 5173 399 5185 433
+rect 5099 360 5185 399
+rect 5271 501 5357 540
+rect 5271 467 5283 501
+rect 5317 467 5357 501
+rect 5271 433 5357 467
+rect 5271 399 5283 433
+rect 5317 399 5357 433
+rect 5271 360 5357 399
+rect 5387 501 5501 540
+rect 5387 467 5427 501
+rect 5461 467 5501 501
+rect 5387 433 5501 467
+rect 5387 399 5427 433
+rect 5461 399 5501 433
+rect 5387 360 5501 399
+rect 5531 501 5617 540
+rect 5531 467 5571 501
+rect 5605 467 5617 501
+rect 5531 433 5617 467
+rect 5531 399 5571 433
+rect 5605 399 5617 433
+rect 5531 360 5617 399
 << ndiffc >>
 rect 183 172 217 206
 rect 183 104 217 138
@@ -429,40 +487,48 @@ rect 1335 172 1369 206
 rect 1335 104 1369 138
 rect 1479 172 1513 206
 rect 1479 104 1513 138
-rect 1623 172 1657 206
-rect 1623 104 1657 138
-rect 1767 172 1801 206
-rect 1767 104 1801 138
-rect 1911 172 1945 206
-rect 1911 104 1945 138
-rect 2055 172 2089 206
-rect 2055 104 2089 138
-rect 2309 172 2343 206
-rect 2597 172 2631 206
-rect 2309 104 2343 138
-rect 2597 104 2631 138
-rect 2851 172 2885 206
-rect 2851 104 2885 138
-rect 3205 172 3239 206
-rect 3205 104 3239 138
-rect 3349 172 3383 206
-rect 3349 104 3383 138
-rect 3493 172 3527 206
-rect 3493 104 3527 138
-rect 3637 172 3671 206
-rect 3637 104 3671 138
-rect 3781 172 3815 206
-rect 3781 104 3815 138
-rect 3925 172 3959 206
-rect 3925 104 3959 138
-rect 4501 172 4535 206
-rect 4501 104 4535 138
-rect 4855 172 4889 206
-rect 4855 104 4889 138
-rect 5419 172 5453 206
-rect 5419 104 5453 138
-rect 7153 172 7187 206
-rect 7153 104 7187 138
+rect 2193 172 2227 206
+rect 2193 104 2227 138
+rect 2481 172 2515 206
+rect 2481 104 2515 138
+rect 2625 172 2659 206
+rect 2625 104 2659 138
+rect 2913 172 2947 206
+rect 2913 104 2947 138
+rect 3057 172 3091 206
+rect 3057 104 3091 138
+rect 3201 172 3235 206
+rect 3201 104 3235 138
+rect 3345 172 3379 206
+rect 3345 104 3379 138
+rect 3489 172 3523 206
+rect 3489 104 3523 138
+rect 3633 172 3667 206
+rect 3633 104 3667 138
+rect 3777 172 3811 206
+rect 4065 172 4099 206
+rect 3777 104 3811 138
+rect 4065 104 4099 138
+rect 4419 172 4453 206
+rect 4419 104 4453 138
+rect 4563 172 4597 206
+rect 4563 104 4597 138
+rect 4707 172 4741 206
+rect 4707 104 4741 138
+rect 4851 172 4885 206
+rect 4851 104 4885 138
+rect 4995 172 5029 206
+rect 4995 104 5029 138
+rect 5139 172 5173 206
+rect 5139 104 5173 138
+rect 5715 172 5749 206
+rect 5715 104 5749 138
+rect 6069 172 6103 206
+rect 6069 104 6103 138
+rect 6633 172 6667 206
+rect 6633 104 6667 138
+rect 8367 172 8401 206
+rect 8367 104 8401 138
 << pdiffc >>
 rect 183 467 217 501
 rect 183 399 217 433
@@ -480,53 +546,59 @@ rect 1191 467 1225 501
 rect 1191 399 1225 433
 rect 1335 467 1369 501
 rect 1335 399 1369 433
-rect 1479 467 1513 501
-rect 1479 399 1513 433
-rect 1623 467 1657 501
-rect 1623 399 1657 433
-rect 1767 467 1801 501
-rect 1767 399 1801 433
-rect 1911 467 1945 501
-rect 1911 399 1945 433
-rect 2055 467 2089 501
-rect 2055 399 2089 433
-rect 2309 467 2343 501
-rect 2309 399 2343 433
-rect 2597 467 2631 501
-rect 2597 399 2631 433
-rect 2851 467 2885 501
-rect 2851 399 2885 433
-rect 3205 467 3239 501
-rect 3205 399 3239 433
-rect 3349 467 3383 501
-rect 3349 399 3383 433
-rect 3493 467 3527 501
-rect 3493 399 3527 433
-rect 3637 467 3671 501
-rect 3637 399 3671 433
-rect 3781 467 3815 501
-rect 3781 399 3815 433
-rect 3925 467 3959 501
-rect 3925 399 3959 433
-rect 4069 467 4103 501
-rect 4069 399 4103 433
-rect 4213 467 4247 501
-rect 4213 399 4247 433
-rect 4357 467 4391 501
-rect 4357 399 4391 433
+rect 2193 467 2227 501
+rect 2193 399 2227 433
+rect 2337 467 2371 501
+rect 2337 399 2371 433
+rect 2481 467 2515 501
+rect 2481 399 2515 433
+rect 2769 467 2803 501
+rect 2769 399 2803 433
+rect 3057 467 3091 501
+rect 3057 399 3091 433
+rect 3201 467 3235 501
+rect 3201 399 3235 433
+rect 3345 467 3379 501
+rect 3345 399 3379 433
+rect 3489 467 3523 501
+rect 3489 399 3523 433
+rect 3633 467 3667 501
+rect 3633 399 3667 433
+rect 3777 467 3811 501
+rect 3777 399 3811 433
+rect 4065 467 4099 501
+rect 4065 399 4099 433
+rect 4419 467 4453 501
+rect 4419 399 4453 433
+rect 4563 467 4597 501
+rect 4563 399 4597 433
+rect 4707 467 4741 501
+rect 4707 399 4741 433
+rect 4851 467 4885 501
+rect 4851 399 4885 433
+rect 4995 467 5029 501
+rect 4995 399 5029 433
+rect 5139 467 5173 501
+rect 5139 399 5173 433
+rect 5283 467 5317 501
+rect 5283 399 5317 433
+rect 5427 467 5461 501
+rect 5427 399 5461 433
+rect 5571 467 5605 501
+rect 5571 399 5605 433
 << psubdiff >>
 rect 26 137 114 170
 rect 26 103 53 137
 rect 87 103 114 137
 rect 26 70 114 103
-rect 2426 137 2514 170
-rect 2426 103 2453 137
-rect 2487 103 2514 137
-rect 2426 70 2514 103
-rect 7296 137 7384 170
-rect 7296 103 7323 137
-rect 7357 103 7384 137
-rect 7296 70 7384 103
+rect 3894 137 3982 170
+rect 3894 103 3921 137
+rect 3955 103 3982 137
+rect 3894 70 3982 103
+rect 8510 137 8598 170
+rect 8510 103 8537 137
+rect 8571 103 8598 137
+rect 8510 70 8598 103
 << nsubdiff >>
 rect 26 511 114 530
 rect 26 477 53 511
@@ -535,31 +607,31 @@ rect 26 443 114 477
 rect 26 409 53 443
 rect 87 409 114 443
 rect 26 390 114 409
-rect 2426 511 2514 530
-rect 2426 477 2453 511
-rect 2487 477 2514 511
-rect 2426 443 2514 477
-rect 2426 409 2453 443
-rect 2487 409 2514 443
-rect 2426 390 2514 409
-rect 7296 511 7384 530
-rect 7296 477 7323 511
-rect 7357 477 7384 511
-rect 7296 443 7384 477
-rect 7296 409 7323 443
-rect 7357 409 7384 443
-rect 7296 390 7384 409
+rect 3894 511 3982 530
+rect 3894 477 3921 511
+rect 3955 477 3982 511
+rect 3894 443 3982 477
+rect 3894 409 3921 443
+rect 3955 409 3982 443
+rect 3894 390 3982 409
+rect 8510 511 8598 530
+rect 8510 477 8537 511
+rect 8571 477 8598 511
+rect 8510 443 8598 477
+rect 8510 409 8537 443
+rect 8571 409 8598 443
+rect 8510 390 8598 409
 << psubdiffcont >>
 rect 53 103 87 137
-rect 2453 103 2487 137
-rect 7323 103 7357 137
+rect 3921 103 3955 137
+rect 8537 103 8571 137
 << nsubdiffcont >>
 rect 53 477 87 511
 rect 53 409 87 443
-rect 2453 477 2487 511
-rect 2453 409 2487 443
-rect 7323 477 7357 511
-rect 7323 409 7357 443
+rect 3921 477 3955 511
+rect 3921 409 3955 443
+rect 8537 477 8571 511
+rect 8537 409 8571 443
 << poly >>
 rect 257 540 287 566
 rect 401 540 431 566
@@ -569,18 +641,21 @@ rect 833 540 863 566
 rect 977 540 1007 566
 rect 1121 540 1151 566
 rect 1265 540 1295 566
-rect 1553 540 1583 566
-rect 1697 540 1727 566
-rect 1841 540 1871 566
-rect 1985 540 2015 566
-rect 2129 540 2269 566
-rect 2671 540 2811 566
-rect 2925 540 3165 566
-rect 3423 540 3453 566
-rect 3567 540 3597 566
-rect 3855 540 3885 566
-rect 4143 540 4173 566
-rect 4287 540 4317 566
+rect 2267 540 2297 566
+rect 2555 540 2585 566
+rect 2699 540 2729 566
+rect 2843 540 2873 566
+rect 2987 540 3017 566
+rect 3275 540 3305 566
+rect 3419 540 3449 566
+rect 3563 540 3593 566
+rect 3707 540 3737 566
+rect 4139 540 4379 566
+rect 4637 540 4667 566
+rect 4781 540 4811 566
+rect 5069 540 5099 566
+rect 5357 540 5387 566
+rect 5501 540 5531 566
 rect 257 323 287 360
 rect 401 323 431 360
 rect 545 323 575 360
@@ -600,7 +675,12 @@ rect 833 305 863 360
 rect 977 305 1007 360
 rect 1121 323 1151 360
 rect 1265 323 1295 360
-rect 1553 323 1583 360
+rect 2267 323 2297 360
+rect 2555 323 2585 360
+rect 2699 323 2729 360
+rect 2843 323 2873 360
+rect 2987 323 3017 360
+rect 3275 323 3305 360
 rect 577 275 1007 305
 rect 577 273 587 275
 rect 533 257 587 273
@@ -618,73 +698,93 @@ rect 1253 307 1307 323
 rect 1253 273 1263 307
 rect 1297 273 1307 307
 rect 1253 257 1307 273
-rect 1541 307 1595 323
-rect 1541 273 1551 307
-rect 1585 305 1595 307
-rect 1697 305 1727 360
-rect 1841 305 1871 360
-rect 1985 305 2015 360
-rect 1585 275 2015 305
-rect 1585 273 1595 275
-rect 1541 257 1595 273
+rect 1553 307 2153 323
+rect 1553 273 1836 307
+rect 1870 273 2153 307
 rect 1121 220 1151 257
 rect 1265 220 1295 257
-rect 1553 220 1583 257
-rect 1697 220 1727 275
-rect 1841 220 1871 275
-rect 1985 220 2015 275
-rect 2129 307 2269 360
-rect 2129 273 2182 307
-rect 2216 273 2269 307
-rect 2129 220 2269 273
-rect 2671 307 2811 360
-rect 2671 273 2724 307
-rect 2758 273 2811 307
-rect 2671 220 2811 273
-rect 2925 307 3165 360
-rect 3423 323 3453 360
-rect 3567 323 3597 360
-rect 3855 323 3885 360
-rect 4143 323 4173 360
-rect 4287 323 4317 360
-rect 2925 273 3028 307
-rect 3062 273 3165 307
-rect 2925 220 3165 273
-rect 3411 307 3465 323
-rect 3411 273 3421 307
-rect 3455 273 3465 307
-rect 3411 257 3465 273
-rect 3555 307 3609 323
-rect 3555 273 3565 307
-rect 3599 273 3609 307
-rect 3555 257 3609 273
-rect 3843 307 3897 323
-rect 3843 273 3853 307
-rect 3887 273 3897 307
-rect 3843 257 3897 273
-rect 4131 307 4185 323
-rect 4131 273 4141 307
-rect 4175 273 4185 307
-rect 4131 257 4185 273
-rect 4275 307 4329 323
-rect 4275 273 4285 307
-rect 4319 273 4329 307
-rect 4275 257 4329 273
-rect 4575 307 4815 323
-rect 4575 273 4678 307
-rect 4712 273 4815 307
-rect 3423 220 3453 257
-rect 3567 220 3597 257
-rect 3855 220 3885 257
-rect 4575 220 4815 273
-rect 4929 307 5379 323
-rect 4929 273 5137 307
-rect 5171 273 5379 307
-rect 4929 220 5379 273
-rect 5493 307 7113 323
-rect 5493 273 6286 307
-rect 6320 273 7113 307
-rect 5493 220 7113 273
+rect 1553 220 2153 273
+rect 2255 307 2309 323
+rect 2255 273 2265 307
+rect 2299 273 2309 307
+rect 2255 257 2309 273
+rect 2543 307 2597 323
+rect 2543 273 2553 307
+rect 2587 273 2597 307
+rect 2543 257 2597 273
+rect 2687 307 2741 323
+rect 2687 273 2697 307
+rect 2731 273 2741 307
+rect 2687 257 2741 273
+rect 2831 307 2885 323
+rect 2831 273 2841 307
+rect 2875 273 2885 307
+rect 2831 257 2885 273
+rect 2975 307 3029 323
+rect 2975 273 2985 307
+rect 3019 273 3029 307
+rect 2975 257 3029 273
+rect 3263 307 3317 323
+rect 3263 273 3273 307
+rect 3307 305 3317 307
+rect 3419 305 3449 360
+rect 3563 305 3593 360
+rect 3707 305 3737 360
+rect 3307 275 3737 305
+rect 3307 273 3317 275
+rect 3263 257 3317 273
+rect 2555 220 2585 257
+rect 2699 220 2729 257
+rect 2843 220 2873 257
+rect 2987 220 3017 257
+rect 3275 220 3305 257
+rect 3419 220 3449 275
+rect 3563 220 3593 275
+rect 3707 220 3737 275
+rect 4139 307 4379 360
+rect 4637 323 4667 360
+rect 4781 323 4811 360
+rect 5069 323 5099 360
+rect 5357 323 5387 360
+rect 5501 323 5531 360
+rect 4139 273 4242 307
+rect 4276 273 4379 307
+rect 4139 220 4379 273
+rect 4625 307 4679 323
+rect 4625 273 4635 307
+rect 4669 273 4679 307
+rect 4625 257 4679 273
+rect 4769 307 4823 323
+rect 4769 273 4779 307
+rect 4813 273 4823 307
+rect 4769 257 4823 273
+rect 5057 307 5111 323
+rect 5057 273 5067 307
+rect 5101 273 5111 307
+rect 5057 257 5111 273
+rect 5345 307 5399 323
+rect 5345 273 5355 307
+rect 5389 273 5399 307
+rect 5345 257 5399 273
+rect 5489 307 5543 323
+rect 5489 273 5499 307
+rect 5533 273 5543 307
+rect 5489 257 5543 273
+rect 5789 307 6029 323
+rect 5789 273 5892 307
+rect 5926 273 6029 307
+rect 4637 220 4667 257
+rect 4781 220 4811 257
+rect 5069 220 5099 257
+rect 5789 220 6029 273
+rect 6143 307 6593 323
+rect 6143 273 6351 307
+rect 6385 273 6593 307
+rect 6143 220 6593 273
+rect 6707 307 8327 323
+rect 6707 273 7500 307
+rect 7534 273 8327 307
+rect 6707 220 8327 273
 rect 257 64 287 90
 rect 401 64 431 90
 rect 545 64 575 90
@@ -693,37 +793,44 @@ rect 833 64 863 90
 rect 977 64 1007 90
 rect 1121 64 1151 90
 rect 1265 64 1295 90
-rect 1553 64 1583 90
-rect 1697 64 1727 90
-rect 1841 64 1871 90
-rect 1985 64 2015 90
-rect 2129 64 2269 90
-rect 2671 64 2811 90
-rect 2925 64 3165 90
-rect 3423 64 3453 90
-rect 3567 64 3597 90
-rect 3855 64 3885 90
-rect 4575 64 4815 90
-rect 4929 64 5379 90
-rect 5493 64 7113 90
+rect 1553 64 2153 90
+rect 2555 64 2585 90
+rect 2699 64 2729 90
+rect 2843 64 2873 90
+rect 2987 64 3017 90
+rect 3275 64 3305 90
+rect 3419 64 3449 90
+rect 3563 64 3593 90
+rect 3707 64 3737 90
+rect 4139 64 4379 90
+rect 4637 64 4667 90
+rect 4781 64 4811 90
+rect 5069 64 5099 90
+rect 5789 64 6029 90
+rect 6143 64 6593 90
+rect 6707 64 8327 90
 << polycont >>
 rect 255 273 289 307
 rect 399 273 433 307
 rect 543 273 577 307
 rect 1119 273 1153 307
 rect 1263 273 1297 307
-rect 1551 273 1585 307
-rect 2182 273 2216 307
-rect 2724 273 2758 307
-rect 3028 273 3062 307
-rect 3421 273 3455 307
-rect 3565 273 3599 307
-rect 3853 273 3887 307
-rect 4141 273 4175 307
-rect 4285 273 4319 307
-rect 4678 273 4712 307
-rect 5137 273 5171 307
-rect 6286 273 6320 307
+rect 1836 273 1870 307
+rect 2265 273 2299 307
+rect 2553 273 2587 307
+rect 2697 273 2731 307
+rect 2841 273 2875 307
+rect 2985 273 3019 307
+rect 3273 273 3307 307
+rect 4242 273 4276 307
+rect 4635 273 4669 307
+rect 4779 273 4813 307
+rect 5067 273 5101 307
+rect 5355 273 5389 307
+rect 5499 273 5533 307
+rect 5892 273 5926 307
+rect 6351 273 6385 307
+rect 7500 273 7534 307
 << locali >>
 rect 53 511 87 601
 rect 53 443 87 477
@@ -775,13 +882,13 @@ rect 1191 307 1225 399
 rect 1335 501 1369 601
 rect 1335 433 1369 467
 rect 1335 383 1369 399
-rect 1479 501 1513 601
-rect 1479 433 1513 467
-rect 1479 383 1513 399
-rect 1623 501 1657 517
-rect 1623 433 1657 467
+rect 2193 501 2227 601
+rect 2193 433 2227 467
+rect 2193 383 2227 399
+rect 2337 501 2371 517
+rect 2337 433 2371 467
 rect 1263 307 1297 363
-rect 1551 307 1585 323
+rect 1836 307 1870 323
 rect 903 138 937 172
 rect 903 88 937 104
 rect 1047 206 1081 222
@@ -790,136 +897,166 @@ rect 1047 17 1081 104
 rect 1119 123 1153 273
 rect 1263 257 1297 273
 rect 1335 206 1369 273
-rect 1551 257 1585 273
+rect 1836 257 1870 273
+rect 2265 307 2299 323
+rect 2265 257 2299 273
 rect 1335 138 1369 172
 rect 1335 88 1369 104
 rect 1479 206 1513 222
 rect 1479 138 1513 172
 rect 1479 17 1513 104
-rect 1623 206 1657 399
-rect 1767 501 1801 601
-rect 1767 433 1801 467
-rect 1767 383 1801 399
-rect 1911 501 1945 517
-rect 1911 433 1945 467
-rect 1623 138 1657 172
-rect 1623 88 1657 89
-rect 1767 206 1801 222
-rect 1767 138 1801 172
-rect 1767 17 1801 104
-rect 1911 206 1945 399
-rect 2055 501 2089 601
-rect 2055 433 2089 467
-rect 2055 383 2089 399
-rect 2309 501 2343 517
-rect 2309 433 2343 467
-rect 2182 307 2216 323
-rect 1911 138 1945 172
-rect 1911 88 1945 89
-rect 2055 206 2089 222
-rect 2055 138 2089 172
-rect 2055 17 2089 104
-rect 2182 123 2216 273
-rect 2309 307 2343 399
-rect 2453 511 2487 601
-rect 2453 443 2487 477
-rect 2453 393 2487 409
-rect 2597 501 2631 517
-rect 2597 433 2631 467
-rect 2309 206 2343 273
-rect 2309 138 2343 172
-rect 2597 213 2631 399
-rect 2851 501 2885 601
-rect 3205 501 3239 517
-rect 2851 433 2885 467
-rect 2851 383 2885 399
-rect 2724 307 2758 323
-rect 2724 257 2758 273
-rect 3028 307 3062 453
-rect 3028 257 3062 273
-rect 3205 433 3239 453
-rect 2309 88 2343 104
-rect 2453 137 2487 153
-rect 2453 17 2487 103
-rect 2597 138 2631 172
-rect 2597 88 2631 104
-rect 2851 206 2885 222
-rect 2851 138 2885 172
-rect 2851 17 2885 104
-rect 3205 206 3239 399
-rect 3205 138 3239 172
-rect 3205 88 3239 104
-rect 3349 501 3383 517
-rect 3493 501 3527 601
-rect 3349 433 3383 467
-rect 3349 397 3383 399
-rect 3349 206 3383 363
-rect 3421 307 3455 453
-rect 3493 433 3527 467
-rect 3493 383 3527 399
-rect 3637 501 3671 517
-rect 3637 433 3671 467
-rect 3637 397 3671 399
-rect 3421 257 3455 273
-rect 3565 307 3599 323
-rect 3565 257 3599 273
-rect 3349 138 3383 172
-rect 3349 88 3383 104
-rect 3493 206 3527 222
-rect 3493 138 3527 172
-rect 3493 17 3527 104
-rect 3637 206 3671 363
-rect 3637 138 3671 172
-rect 3637 88 3671 104
-rect 3781 501 3815 517
-rect 3781 433 3815 467
-rect 3781 213 3815 399
-rect 3925 501 3959 601
-rect 3925 433 3959 467
-rect 3925 383 3959 399
-rect 4069 501 4103 517
-rect 4069 433 4103 467
-rect 3853 307 3887 323
-rect 4069 307 4103 399
-rect 4213 501 4247 517
-rect 4213 433 4247 453
-rect 4213 383 4247 399
-rect 4357 501 4391 517
-rect 7323 511 7357 601
-rect 4357 433 4391 467
-rect 4141 307 4175 363
-rect 3853 257 3887 273
-rect 4141 257 4175 273
-rect 4285 307 4319 323
-rect 3781 138 3815 172
-rect 3781 88 3815 104
-rect 3925 206 3959 222
-rect 4285 213 4319 273
-rect 3925 138 3959 172
-rect 3925 17 3959 104
-rect 4357 123 4391 399
-rect 4678 307 4712 453
-rect 7323 443 7357 477
-rect 7323 393 7357 409
-rect 4678 257 4712 273
-rect 5137 307 5171 323
-rect 5137 257 5171 273
-rect 6286 307 6320 323
-rect 4501 206 4535 222
-rect 4501 138 4535 172
-rect 4501 17 4535 104
-rect 4855 206 4889 222
-rect 4855 138 4889 172
-rect 4855 17 4889 104
-rect 5419 206 5453 222
-rect 5419 138 5453 172
-rect 5419 17 5453 104
-rect 6286 123 6320 273
-rect 7153 206 7187 222
-rect 7153 138 7187 172
-rect 7153 17 7187 104
-rect 7323 137 7357 153
-rect 7323 17 7357 103
+rect 2193 213 2227 222
+rect 2337 213 2371 399
+rect 2481 501 2515 601
+rect 2481 433 2515 467
+rect 2481 383 2515 399
+rect 2769 501 2803 517
+rect 2769 433 2803 467
+rect 2553 307 2587 323
+rect 2697 307 2731 323
+rect 2481 206 2515 222
+rect 2193 138 2227 172
+rect 2193 88 2227 104
+rect 2553 213 2587 273
+rect 2625 206 2659 273
+rect 2481 138 2515 172
+rect 2481 17 2515 104
+rect 2625 138 2659 172
+rect 2625 88 2659 104
+rect 2769 307 2803 399
+rect 3057 501 3091 601
+rect 3057 433 3091 467
+rect 3057 383 3091 399
+rect 3201 501 3235 601
+rect 3201 433 3235 467
+rect 3201 383 3235 399
+rect 3345 501 3379 517
+rect 3345 433 3379 467
+rect 2841 307 2875 363
+rect 2697 123 2731 273
+rect 2841 257 2875 273
+rect 2985 307 3019 323
+rect 3273 307 3307 323
+rect 2913 206 2947 222
+rect 2985 213 3019 273
+rect 3057 206 3091 273
+rect 3273 257 3307 273
+rect 2913 138 2947 172
+rect 2913 17 2947 104
+rect 3057 138 3091 172
+rect 3057 88 3091 104
+rect 3201 206 3235 222
+rect 3201 138 3235 172
+rect 3201 17 3235 104
+rect 3345 206 3379 399
+rect 3489 501 3523 601
+rect 3489 433 3523 467
+rect 3489 383 3523 399
+rect 3633 501 3667 517
+rect 3633 433 3667 467
+rect 3345 138 3379 172
+rect 3345 88 3379 89
+rect 3489 206 3523 222
+rect 3489 138 3523 172
+rect 3489 17 3523 104
+rect 3633 206 3667 399
+rect 3777 501 3811 601
+rect 3777 433 3811 467
+rect 3777 383 3811 399
+rect 3921 511 3955 601
+rect 3921 443 3955 477
+rect 3921 393 3955 409
+rect 4065 501 4099 601
+rect 4419 501 4453 517
+rect 4065 433 4099 467
+rect 4065 383 4099 399
+rect 4242 307 4276 453
+rect 4242 257 4276 273
+rect 4419 433 4453 453
+rect 3633 138 3667 172
+rect 3633 88 3667 89
+rect 3777 206 3811 222
+rect 3777 138 3811 172
+rect 4065 206 4099 222
+rect 3777 17 3811 104
+rect 3921 137 3955 153
+rect 3921 17 3955 103
+rect 4065 138 4099 172
+rect 4065 17 4099 104
+rect 4419 206 4453 399
+rect 4419 138 4453 172
+rect 4419 88 4453 104
+rect 4563 501 4597 517
+rect 4707 501 4741 601
+rect 4563 433 4597 467
+rect 4563 397 4597 399
+rect 4563 206 4597 363
+rect 4635 307 4669 453
+rect 4707 433 4741 467
+rect 4707 383 4741 399
+rect 4851 501 4885 517
+rect 4851 433 4885 467
+rect 4851 397 4885 399
+rect 4635 257 4669 273
+rect 4779 307 4813 323
+rect 4779 257 4813 273
+rect 4563 138 4597 172
+rect 4563 88 4597 104
+rect 4707 206 4741 222
+rect 4707 138 4741 172
+rect 4707 17 4741 104
+rect 4851 206 4885 363
+rect 4851 138 4885 172
+rect 4851 88 4885 104
+rect 4995 501 5029 517
+rect 4995 433 5029 467
+rect 4995 213 5029 399
+rect 5139 501 5173 601
+rect 5139 433 5173 467
+rect 5139 383 5173 399
+rect 5283 501 5317 517
+rect 5283 433 5317 467
+rect 5067 307 5101 323
+rect 5283 307 5317 399
+rect 5427 501 5461 517
+rect 5427 433 5461 453
+rect 5427 383 5461 399
+rect 5571 501 5605 517
+rect 8537 511 8571 601
+rect 5571 433 5605 467
+rect 5355 307 5389 363
+rect 5067 257 5101 273
+rect 5355 257 5389 273
+rect 5499 307 5533 323
+rect 4995 138 5029 172
+rect 4995 88 5029 104
+rect 5139 206 5173 222
+rect 5499 213 5533 273
+rect 5139 138 5173 172
+rect 5139 17 5173 104
+rect 5571 123 5605 399
+rect 5892 307 5926 453
+rect 8537 443 8571 477
+rect 8537 393 8571 409
+rect 5892 257 5926 273
+rect 6351 307 6385 323
+rect 6351 257 6385 273
+rect 7500 307 7534 323
+rect 5715 206 5749 222
+rect 5715 138 5749 172
+rect 5715 17 5749 104
+rect 6069 206 6103 222
+rect 6069 138 6103 172
+rect 6069 17 6103 104
+rect 6633 206 6667 222
+rect 6633 138 6667 172
+rect 6633 17 6667 104
+rect 7500 123 7534 273
+rect 8367 206 8401 222
+rect 8367 138 8401 172
+rect 8367 17 8401 104
+rect 8537 137 8571 153
+rect 8537 17 8571 103
 << viali >>
 rect 53 601 87 635
 rect 471 601 505 635
@@ -940,59 +1077,72 @@ rect 471 -17 505 17
 rect 1335 601 1369 635
 rect 1191 273 1225 307
 rect 1263 363 1297 397
-rect 1479 601 1513 635
-rect 1767 601 1801 635
+rect 2193 601 2227 635
+rect 2481 601 2515 635
 rect 759 -17 793 17
 rect 1335 273 1369 307
 rect 1119 89 1153 123
-rect 1551 273 1585 307
+rect 1836 273 1870 307
+rect 2265 273 2299 307
 rect 1047 -17 1081 17
-rect 2055 601 2089 635
-rect 1623 104 1657 123
-rect 1623 89 1657 104
+rect 2193 206 2227 213
+rect 2193 179 2227 206
+rect 3057 601 3091 635
+rect 2337 179 2371 213
+rect 2553 179 2587 213
+rect 2625 273 2659 307
 rect 1479 -17 1513 17
-rect 2453 601 2487 635
-rect 1911 104 1945 123
-rect 1911 89 1945 104
-rect 1767 -17 1801 17
-rect 2182 89 2216 123
-rect 2851 601 2885 635
-rect 2309 273 2343 307
-rect 3493 601 3527 635
-rect 3028 453 3062 487
-rect 2724 273 2758 307
-rect 3205 467 3239 487
-rect 3205 453 3239 467
-rect 2597 206 2631 213
-rect 2597 179 2631 206
-rect 2055 -17 2089 17
-rect 2453 -17 2487 17
-rect 3925 601 3959 635
-rect 3349 363 3383 397
-rect 3421 453 3455 487
-rect 3637 363 3671 397
-rect 3565 273 3599 307
-rect 2851 -17 2885 17
-rect 7323 601 7357 635
-rect 3853 273 3887 307
-rect 4213 467 4247 487
-rect 4213 453 4247 467
-rect 4069 273 4103 307
-rect 4141 363 4175 397
-rect 3781 206 3815 213
-rect 3781 179 3815 206
-rect 4285 179 4319 213
-rect 3493 -17 3527 17
-rect 4678 453 4712 487
-rect 5137 273 5171 307
-rect 4357 89 4391 123
-rect 3925 -17 3959 17
-rect 4501 -17 4535 17
-rect 4855 -17 4889 17
-rect 6286 89 6320 123
-rect 5419 -17 5453 17
-rect 7153 -17 7187 17
-rect 7323 -17 7357 17
+rect 2769 273 2803 307
+rect 2841 363 2875 397
+rect 3201 601 3235 635
+rect 3489 601 3523 635
+rect 2697 89 2731 123
+rect 2985 179 3019 213
+rect 3057 273 3091 307
+rect 3273 273 3307 307
+rect 2481 -17 2515 17
+rect 2913 -17 2947 17
+rect 3777 601 3811 635
+rect 3345 104 3379 123
+rect 3345 89 3379 104
+rect 3201 -17 3235 17
+rect 3921 601 3955 635
+rect 4065 601 4099 635
+rect 4707 601 4741 635
+rect 4242 453 4276 487
+rect 4419 467 4453 487
+rect 4419 453 4453 467
+rect 3633 104 3667 123
+rect 3633 89 3667 104
+rect 3489 -17 3523 17
+rect 3777 -17 3811 17
+rect 3921 -17 3955 17
+rect 5139 601 5173 635
+rect 4563 363 4597 397
+rect 4635 453 4669 487
+rect 4851 363 4885 397
+rect 4779 273 4813 307
+rect 4065 -17 4099 17
+rect 8537 601 8571 635
+rect 5067 273 5101 307
+rect 5427 467 5461 487
+rect 5427 453 5461 467
+rect 5283 273 5317 307
+rect 5355 363 5389 397
+rect 4995 206 5029 213
+rect 4995 179 5029 206
+rect 5499 179 5533 213
+rect 4707 -17 4741 17
+rect 5892 453 5926 487
+rect 6351 273 6385 307
+rect 5571 89 5605 123
+rect 5139 -17 5173 17
+rect 5715 -17 5749 17
+rect 6069 -17 6103 17
+rect 7500 89 7534 123
+rect 6633 -17 6667 17
+rect 8367 -17 8401 17
+rect 8537 -17 8571 17
 << metal1 >>
 rect 41 635 99 641
 rect 41 618 53 635
@@ -1014,85 +1164,100 @@ rect 1323 635 1381 641
 rect 1323 618 1335 635
 rect 1081 601 1335 618
 rect 1369 618 1381 635
-rect 1467 635 1525 641
-rect 1467 618 1479 635
-rect 1369 601 1479 618
-rect 1513 618 1525 635
-rect 1755 635 1813 641
-rect 1755 618 1767 635
-rect 1513 601 1767 618
-rect 1801 618 1813 635
-rect 2043 635 2101 641
-rect 2043 618 2055 635
-rect 1801 601 2055 618
-rect 2089 618 2101 635
-rect 2441 635 2499 641
-rect 2441 618 2453 635
-rect 2089 601 2453 618
-rect 2487 618 2499 635
-rect 2839 635 2897 641
-rect 2839 618 2851 635
-rect 2487 601 2851 618
-rect 2885 618 2897 635
-rect 3481 635 3539 641
-rect 3481 618 3493 635
-rect 2885 601 3493 618
-rect 3527 618 3539 635
-rect 3913 635 3971 641
-rect 3913 618 3925 635
-rect 3527 601 3925 618
-rect 3959 618 3971 635
-rect 7311 635 7369 641
-rect 7311 618 7323 635
-rect 3959 601 7323 618
-rect 7357 618 7369 635
-rect 7357 601 7410 618
-rect 0 584 7410 601
+rect 2181 635 2239 641
+rect 2181 618 2193 635
+rect 1369 601 2193 618
+rect 2227 618 2239 635
+rect 2469 635 2527 641
+rect 2469 618 2481 635
+rect 2227 601 2481 618
+rect 2515 618 2527 635
+rect 3045 635 3103 641
+rect 3045 618 3057 635
+rect 2515 601 3057 618
+rect 3091 618 3103 635
+rect 3189 635 3247 641
+rect 3189 618 3201 635
+rect 3091 601 3201 618
+rect 3235 618 3247 635
+rect 3477 635 3535 641
+rect 3477 618 3489 635
+rect 3235 601 3489 618
+rect 3523 618 3535 635
+rect 3765 635 3823 641
+rect 3765 618 3777 635
+rect 3523 601 3777 618
+rect 3811 618 3823 635
+rect 3909 635 3967 641
+rect 3909 618 3921 635
+rect 3811 601 3921 618
+rect 3955 618 3967 635
+rect 4053 635 4111 641
+rect 4053 618 4065 635
+rect 3955 601 4065 618
+rect 4099 618 4111 635
+rect 4695 635 4753 641
+rect 4695 618 4707 635
+rect 4099 601 4707 618
+rect 4741 618 4753 635
+rect 5127 635 5185 641
+rect 5127 618 5139 635
+rect 4741 601 5139 618
+rect 5173 618 5185 635
+rect 8525 635 8583 641
+rect 8525 618 8537 635
+rect 5173 601 8537 618
+rect 8571 618 8583 635
+rect 8571 601 8624 618
+rect 0 584 8624 601
 rect 609 490 655 499
 rect 897 490 943 499
-rect 3022 490 3068 499
-rect 609 487 3068 490
+rect 4236 490 4282 499
+rect 609 487 4282 490
 rect 609 453 615 487
 rect 649 453 903 487
-rect 937 453 3028 487
-rect 3062 453 3068 487
-rect 609 450 3068 453
+rect 937 453 4242 487
+rect 4276 453 4282 487
+rect 609 450 4282 453
 rect 609 441 655 450
 rect 897 441 943 450
-rect 3022 441 3068 450
-rect 3199 490 3245 499
-rect 3415 490 3461 499
-rect 4207 490 4253 499
-rect 4672 490 4718 499
-rect 3199 487 4718 490
-rect 3199 453 3205 487
-rect 3239 453 3421 487
-rect 3455 453 4213 487
-rect 4247 453 4678 487
-rect 4712 453 4718 487
-rect 3199 450 4718 453
-rect 3199 441 3245 450
-rect 3415 441 3461 450
-rect 4207 441 4253 450
-rect 4672 441 4718 450
+rect 4236 441 4282 450
+rect 4413 490 4459 499
+rect 4629 490 4675 499
+rect 5421 490 5467 499
+rect 5886 490 5932 499
+rect 4413 487 5932 490
+rect 4413 453 4419 487
+rect 4453 453 4635 487
+rect 4669 453 5427 487
+rect 5461 453 5892 487
+rect 5926 453 5932 487
+rect 4413 450 5932 453
+rect 4413 441 4459 450
+rect 4629 441 4675 450
+rect 5421 441 5467 450
+rect 5886 441 5932 450
 rect 1257 400 1303 409
-rect 3343 400 3389 409
-rect 1257 397 3389 400
+rect 2835 400 2881 409
+rect 4557 400 4603 409
+rect 1257 397 4603 400
 rect 1257 363 1263 397
-rect 1297 363 3349 397
-rect 3383 363 3389 397
-rect 1257 360 3389 363
+rect 1297 363 2841 397
+rect 2875 363 4563 397
+rect 4597 363 4603 397
+rect 1257 360 4603 363
 rect 1257 351 1303 360
-rect 3343 351 3389 360
-rect 3631 400 3677 409
-rect 4135 400 4181 409
-rect 3631 397 4181 400
-rect 3631 363 3637 397
-rect 3671 363 4141 397
-rect 4175 363 4181 397
-rect 3631 360 4181 363
-rect 3631 351 3677 360
-rect 4135 351 4181 360
+rect 2835 351 2881 360
+rect 4557 351 4603 360
+rect 4845 400 4891 409
+rect 5349 400 5395 409
+rect 4845 397 5395 400
+rect 4845 363 4851 397
+rect 4885 363 5355 397
+rect 5389 363 5395 397
+rect 4845 360 5395 363
+rect 4845 351 4891 360
+rect 5349 351 5395 360
 rect 177 310 223 319
 rect 321 310 367 319
 rect 537 310 583 319
@@ -1107,95 +1272,116 @@ rect 321 261 367 270
 rect 537 261 583 270
 rect 1185 310 1231 319
 rect 1329 310 1375 319
-rect 1545 310 1591 319
-rect 1185 307 1591 310
+rect 1830 310 1876 319
+rect 2259 310 2305 319
+rect 1185 307 2305 310
 rect 1185 273 1191 307
 rect 1225 273 1335 307
-rect 1369 273 1551 307
-rect 1585 273 1591 307
-rect 1185 270 1591 273
+rect 1369 273 1836 307
+rect 1870 273 2265 307
+rect 2299 273 2305 307
+rect 1185 270 2305 273
 rect 1185 261 1231 270
 rect 1329 261 1375 270
-rect 1545 261 1591 270
-rect 2303 310 2349 319
-rect 2718 310 2764 319
-rect 3559 310 3605 319
-rect 3847 310 3893 319
-rect 4063 310 4109 319
-rect 5131 310 5177 319
-rect 2303 307 2764 310
-rect 2303 273 2309 307
-rect 2343 273 2724 307
-rect 2758 273 2764 307
-rect 2303 270 2764 273
-rect 3542 307 3622 310
-rect 3542 273 3565 307
-rect 3599 273 3622 307
-rect 3542 270 3622 273
-rect 3830 307 3910 310
-rect 3830 273 3853 307
-rect 3887 273 3910 307
-rect 3830 270 3910 273
-rect 4063 307 5177 310
-rect 4063 273 4069 307
-rect 4103 273 5137 307
-rect 5171 273 5177 307
-rect 4063 270 5177 273
-rect 2303 261 2349 270
-rect 2718 261 2764 270
-rect 3559 261 3605 270
-rect 3847 261 3893 270
-rect 4063 261 4109 270
-rect 5131 261 5177 270
+rect 1830 261 1876 270
+rect 2259 261 2305 270
+rect 2619 310 2665 319
+rect 2763 310 2809 319
+rect 3051 310 3097 319
+rect 3267 310 3313 319
+rect 4773 310 4819 319
+rect 5061 310 5107 319
+rect 5277 310 5323 319
+rect 6345 310 6391 319
+rect 2619 307 3313 310
+rect 2619 273 2625 307
+rect 2659 273 2769 307
+rect 2803 273 3057 307
+rect 3091 273 3273 307
+rect 3307 273 3313 307
+rect 2619 270 3313 273
+rect 4756 307 4836 310
+rect 4756 273 4779 307
+rect 4813 273 4836 307
+rect 4756 270 4836 273
+rect 5044 307 5124 310
+rect 5044 273 5067 307
+rect 5101 273 5124 307
+rect 5044 270 5124 273
+rect 5277 307 6391 310
+rect 5277 273 5283 307
+rect 5317 273 6351 307
+rect 6385 273 6391 307
+rect 5277 270 6391 273
+rect 2619 261 2665 270
+rect 2763 261 2809 270
+rect 3051 261 3097 270
+rect 3267 261 3313 270
+rect 4773 261 4819 270
+rect 5061 261 5107 270
+rect 5277 261 5323 270
+rect 6345 261 6391 270
 rect 393 216 439 225
-rect 2591 216 2637 225
-rect 393 213 2637 216
+rect 2187 216 2233 225
+rect 2331 216 2377 225
+rect 393 213 2377 216
 rect 393 179 399 213
-rect 433 179 2597 213
-rect 2631 179 2637 213
-rect 393 176 2637 179
+rect 433 179 2193 213
+rect 2227 179 2337 213
+rect 2371 179 2377 213
+rect 393 176 2377 179
 rect 393 167 439 176
-rect 2591 167 2637 176
-rect 3775 216 3821 225
-rect 4279 216 4325 225
-rect 3775 213 4325 216
-rect 3775 179 3781 213
-rect 3815 179 4285 213
-rect 4319 179 4325 213
-rect 3775 176 4325 179
-rect 3775 167 3821 176
-rect 4279 167 4325 176
+rect 2187 167 2233 176
+rect 2331 167 2377 176
+rect 2547 216 2593 225
+rect 2979 216 3025 225
+rect 2547 213 3025 216
+rect 2547 179 2553 213
+rect 2587 179 2985 213
+rect 3019 179 3025 213
+rect 2547 176 3025 179
+rect 2547 167 2593 176
+rect 2979 167 3025 176
+rect 4989 216 5035 225
+rect 5493 216 5539 225
+rect 4989 213 5539 216
+rect 4989 179 4995 213
+rect 5029 179 5499 213
+rect 5533 179 5539 213
+rect 4989 176 5539 179
+rect 4989 167 5035 176
+rect 5493 167 5539 176
 rect 249 126 295 135
 rect 1113 126 1159 135
-rect 249 123 1159 126
+rect 2691 126 2737 135
+rect 249 123 2737 126
 rect 249 89 255 123
 rect 289 89 1119 123
-rect 1153 89 1159 123
-rect 249 86 1159 89
+rect 1153 89 2697 123
+rect 2731 89 2737 123
+rect 249 86 2737 89
 rect 249 77 295 86
 rect 1113 77 1159 86
-rect 1617 126 1663 135
-rect 1905 126 1951 135
-rect 2176 126 2222 135
-rect 1617 123 2222 126
-rect 1617 89 1623 123
-rect 1657 89 1911 123
-rect 1945 89 2182 123
-rect 2216 89 2222 123
-rect 1617 86 2222 89
-rect 1617 77 1663 86
-rect 1905 77 1951 86
-rect 2176 77 2222 86
-rect 4351 126 4397 135
-rect 6280 126 6326 135
-rect 4351 123 6326 126
-rect 4351 89 4357 123
-rect 4391 89 6286 123
-rect 6320 89 6326 123
-rect 4351 86 6326 89
-rect 4351 77 4397 86
-rect 6280 77 6326 86
-rect 0 17 7410 34
+rect 2691 77 2737 86
+rect 3339 126 3385 135
+rect 3627 126 3673 135
+rect 3339 123 3673 126
+rect 3339 89 3345 123
+rect 3379 89 3633 123
+rect 3667 89 3673 123
+rect 3339 86 3673 89
+rect 3339 77 3385 86
+rect 3627 77 3673 86
+rect 5565 126 5611 135
+rect 7494 126 7540 135
+rect 5565 123 7540 126
+rect 5565 89 5571 123
+rect 5605 89 7500 123
+rect 7534 89 7540 123
+rect 5565 86 7540 89
+rect 5565 77 5611 86
+rect 7494 77 7540 86
+rect 0 17 8624 34
 rect 0 0 53 17
 rect 41 -17 53 0
 rect 87 0 183 17
@@ -1218,66 +1404,80 @@ rect 1081 0 1479 17
 rect 1081 -17 1093 0
 rect 1035 -23 1093 -17
 rect 1467 -17 1479 0
-rect 1513 0 1767 17
+rect 1513 0 2481 17
 rect 1513 -17 1525 0
 rect 1467 -23 1525 -17
-rect 1755 -17 1767 0
-rect 1801 0 2055 17
-rect 1801 -17 1813 0
-rect 1755 -23 1813 -17
-rect 2043 -17 2055 0
-rect 2089 0 2453 17
-rect 2089 -17 2101 0
-rect 2043 -23 2101 -17
-rect 2441 -17 2453 0
-rect 2487 0 2851 17
-rect 2487 -17 2499 0
-rect 2441 -23 2499 -17
-rect 2839 -17 2851 0
-rect 2885 0 3493 17
-rect 2885 -17 2897 0
-rect 2839 -23 2897 -17
-rect 3481 -17 3493 0
-rect 3527 0 3925 17
-rect 3527 -17 3539 0
-rect 3481 -23 3539 -17
-rect 3913 -17 3925 0
-rect 3959 0 4501 17
-rect 3959 -17 3971 0
-rect 3913 -23 3971 -17
-rect 4489 -17 4501 0
-rect 4535 0 4855 17
-rect 4535 -17 4547 0
-rect 4489 -23 4547 -17
-rect 4843 -17 4855 0
-rect 4889 0 5419 17
-rect 4889 -17 4901 0
-rect 4843 -23 4901 -17
-rect 5407 -17 5419 0
-rect 5453 0 7153 17
-rect 5453 -17 5465 0
-rect 5407 -23 5465 -17
-rect 7141 -17 7153 0
-rect 7187 0 7323 17
-rect 7187 -17 7199 0
-rect 7141 -23 7199 -17
-rect 7311 -17 7323 0
-rect 7357 0 7410 17
-rect 7357 -17 7369 0
-rect 7311 -23 7369 -17
+rect 2469 -17 2481 0
+rect 2515 0 2913 17
+rect 2515 -17 2527 0
+rect 2469 -23 2527 -17
+rect 2901 -17 2913 0
+rect 2947 0 3201 17
+rect 2947 -17 2959 0
+rect 2901 -23 2959 -17
+rect 3189 -17 3201 0
+rect 3235 0 3489 17
+rect 3235 -17 3247 0
+rect 3189 -23 3247 -17
+rect 3477 -17 3489 0
+rect 3523 0 3777 17
+rect 3523 -17 3535 0
+rect 3477 -23 3535 -17
+rect 3765 -17 3777 0
+rect 3811 0 3921 17
+rect 3811 -17 3823 0
+rect 3765 -23 3823 -17
+rect 3909 -17 3921 0
+rect 3955 0 4065 17
+rect 3955 -17 3967 0
+rect 3909 -23 3967 -17
+rect 4053 -17 4065 0
+rect 4099 0 4707 17
+rect 4099 -17 4111 0
+rect 4053 -23 4111 -17
+rect 4695 -17 4707 0
+rect 4741 0 5139 17
+rect 4741 -17 4753 0
+rect 4695 -23 4753 -17
+rect 5127 -17 5139 0
+rect 5173 0 5715 17
+rect 5173 -17 5185 0
+rect 5127 -23 5185 -17
+rect 5703 -17 5715 0
+rect 5749 0 6069 17
+rect 5749 -17 5761 0
+rect 5703 -23 5761 -17
+rect 6057 -17 6069 0
+rect 6103 0 6633 17
+rect 6103 -17 6115 0
+rect 6057 -23 6115 -17
+rect 6621 -17 6633 0
+rect 6667 0 8367 17
+rect 6667 -17 6679 0
+rect 6621 -23 6679 -17
+rect 8355 -17 8367 0
+rect 8401 0 8537 17
+rect 8401 -17 8413 0
+rect 8355 -23 8413 -17
+rect 8525 -17 8537 0
+rect 8571 0 8624 17
+rect 8571 -17 8583 0
+rect 8525 -23 8583 -17
 << labels >>
 flabel metal1 252 86 292 126 0 FreeSans 160 0 0 0 WEN
 port 1 nsew
-flabel metal1 3542 270 3562 310 0 FreeSans 160 0 0 0 D0
+flabel metal1 2550 176 2590 216 0 FreeSans 160 0 0 0 RD
 port 2 nsew
-flabel metal1 3830 270 3850 310 0 FreeSans 160 0 0 0 D1
+flabel metal1 4756 270 4776 310 0 FreeSans 160 0 0 0 D0
 port 3 nsew
-flabel metal1 612 450 652 490 0 FreeSans 160 0 0 0 OPEN
+flabel metal1 5044 270 5064 310 0 FreeSans 160 0 0 0 D1
 port 4 nsew
-flabel metal1 1620 86 1660 126 0 FreeSans 160 0 0 0 WLEN
+flabel metal1 612 450 652 490 0 FreeSans 160 0 0 0 OPEN
 port 5 nsew
-flabel metal1 0 584 7410 618 0 FreeSans 160 0 0 0 VDD
+flabel metal1 3342 86 3382 126 0 FreeSans 160 0 0 0 WLEN
 port 6 nsew
-flabel metal1 0 0 7410 34 0 FreeSans 160 0 0 0 VSS
+flabel metal1 0 584 8624 618 0 FreeSans 160 0 0 0 VDD
 port 7 nsew
+flabel metal1 0 0 8624 34 0 FreeSans 160 0 0 0 VSS
+port 8 nsew
 << end >>

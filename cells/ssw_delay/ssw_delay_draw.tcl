@@ -10,26 +10,32 @@ source [file join $here layout_lib.tcl]
 set LS 1.2 ;# starved nfet / pfet length on X (gate OPEN)
 set LC0 1.2 ;# fixed nfet gate capacitor on X (sets the code-0 delay)
 set LC1 2.25; set LC2 8.1 ;# nfet gate capacitor lengths (W 0.65) switched by D0 / D1
+set LG 3.0 ;# close-order guard: nfet length (slow WLD fall); its pfet is short (fast WLD rise)
 set COLS [subst {
     {c VSS OPENB} {g WEN 0.15 np 1} {c OPENB -} {g WLD 0.15 np 1} {c VSS VDD}
     {g OPENB 0.15 np 1} {c OPEN OPEN} {g OPENB 0.15 np bar} {c VSS VDD}
     {g OPENB 0.15 np bar} {c OPEN OPEN} {g OPENB 0.15 np bar} {c VSS VDD}
-    {g WEN 0.15 np 1} {c - WLENB} {g DLY 0.15 np 1} {c WLENB VDD} {b}
+    {g WEN 0.15 np 1} {c - WWB} {g DLY 0.15 np 1} {c WWB VDD} {b}
+    {c VSS -} {g WWB $LG n 1} {c WLD VDD} {g WWB 0.15 p 1} {c - WLD} {b}
+    {c VSS VDD} {g RD 0.15 np 1} {c WLENB -} {g WEN 0.15 np 1} {c - WLENB} {g DLY 0.15 np 1} {c VSS -}
+    {g RD 0.15 np 1} {c WLENB VDD} {b}
     {c VSS VDD} {g WLENB 0.15 np 1} {c WLEN WLEN} {g WLENB 0.15 np bar} {c VSS VDD}
-    {g WLENB 0.15 np bar} {c WLEN WLEN} {g WLENB 0.15 np bar} {c VSS VDD}
-    {g WLEN 0.7 np 1} {c WLD1 WLD1} {t}
-    {c WLD WLD} {g WLD1 0.7 np 1} {c VSS VDD} {g OPEN $LS np 1} {c X X} {b}
+    {g WLENB 0.15 np bar} {c WLEN WLEN} {g WLENB 0.15 np bar} {c VSS VDD} {t}
+    {c VSS VDD} {g OPEN $LS np 1} {c X X} {b}
     {c DLY DLY} {g X 0.15 np 1} {c VSS VDD} {g D0 0.15 np 1} {c D0B D0B} {b}
     {c D1B D1B} {g D1 0.15 np 1} {c VSS VDD} {b}
     {c - C1} {g D0B 0.15 p 1} {c - X} {g D1B 0.15 p 1} {c - C2} {b}
     {c VSS -} {g X $LC0 n 1} {c VSS -} {g C1 $LC1 n 1} {c VSS -} {g C2 $LC2 n 1} {c VSS -}
 }]
+# contact columns: 0-6 NOR + OPEN driver, 7-8 NAND (WWB), 9-11 guard (WLD), 12-16 AOI (WLENB),
+# 17-21 WLEN driver, 22-23 starved stage (X), 24-26 DLY and D0 inverters, 27-28 D1 inverter,
+# 29-31 code switches, 32-35 capacitors.
 # routes: {NET TRACK PIN...}; PIN = cK (through contact or whichever strip has the net), gK (gate K).
 set ROUTES {
-    {OPENB T3 c0 c1 g2} {WEN T1 g0 g6} {WLD T2 g1 c15} {OPEN T5 c3 c5 g16}
-    {WLENB T3 c7 c8 g9} {DLY T4 g7 c18} {WLEN T1 c10 c12 g13} {WLD1 T3 c14 g15}
-    {X T5 c17 g18 c24 g26} {D0 T3 g19} {D1 T3 g21} {D0B T4 c20 g23} {D1B T2 c21 g24}
-    {C1 T3 c23 g27} {C2 T1 c25 g28}
+    {OPENB T3 c0 c1 g2} {WEN T1 g0 g6 g13} {WLD T2 g1 c10 c11} {OPEN T5 c3 c5 g22}
+    {WWB T3 c7 c8 g9 g10} {DLY T4 g7 g14 c24} {RD T2 g12 g15} {WLENB T3 c13 c14 c16 g17}
+    {WLEN T1 c18 c20} {X T5 c23 g24 c30 g32} {D0 T3 g25} {D1 T3 g27} {D0B T4 c26 g29} {D1B T2 c27 g30}
+    {C1 T3 c29 g33} {C2 T1 c31 g34}
 }
 set TAPX {}
 set X0 1.00 ;# first contact column centre (taps sit left of it)
@@ -148,9 +154,9 @@ strips
 contacts
 gates
 routes
-netpin WEN 1; netpin D0 2; netpin D1 3; netpin OPEN 4; netpin WLEN 5
-pin VDD m1 6 0 [expr {$H-0.17}] $W $H
-pin VSS m1 7 0 0 $W 0.17
+netpin WEN 1; netpin RD 2; netpin D0 3; netpin D1 4; netpin OPEN 5; netpin WLEN 6
+pin VDD m1 7 0 [expr {$H-0.17}] $W $H
+pin VSS m1 8 0 0 $W 0.17
 save ssw_delay
 puts "ssw_delay width $W"
 quit -noprompt

@@ -1,8 +1,9 @@
 * ssw_timing: source-switch / word-line ordering of one write cycle, per trim code.
 *@cells  ssw_delay row_decoder
-*@figures ssw_delay order_margin_open order_margin_close wl_pulse
+*@figures ssw_delay order_margin_open order_margin_close wl_pulse read_wl read_sw_min
 *@codes  0 1 2 3
 *@shortcodes 0 3
+* Read (RD pulse at 9 ns): read_wl = WL0 peak / VDD, read_sw_min = lowest SW0 / VDD over the read (switch closed).
 * Chain: WEN -> ssw_delay -> OPEN, WLEN -> row_decoder (address 0) -> SW0 (row switch line), WL0 (word line).
 * Per-row SW (lead decision): SW0 load = 16 switch-nfet gates (W=wsw each) + cwsw wire;
 * WL0 load = 32 access gates (W=wacc each) + cwl wire.
@@ -14,7 +15,9 @@ VWEN wen 0 PULSE(0 {vdd} 1n 50p 50p {tpw} 20n)
 VD0 d0 0 {d0v}
 VD1 d1 0 {d1v}
 VA a 0 0
-XT wen d0 d1 open wlen vdd 0 ssw_delay
+* read strobe after the write: WL0 must rise while SW0 (the switch gate) stays high
+VRD rd 0 PULSE(0 {vdd} 9n 50p 50p 1.5n 20n)
+XT wen rd d0 d1 open wlen vdd 0 ssw_delay
 XD a a a a wlen open wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
 + sw sw1 sw2 sw3 sw4 sw5 sw6 sw7 sw8 sw9 sw10 sw11 sw12 sw13 sw14 sw15 vdd 0 row_decoder
 * row-0 switch line load (16 switch gates + wire)
@@ -25,7 +28,7 @@ XLWL 0 wl0 0 0 sky130_fd_pr__nfet_01v8 W={32*wacc} L=0.15
 CWL wl0 0 {cwl}
 .control
 set noaskquit
-tran 2p 8n
+tran 2p 11.5n
 let v10 = 0.1*vdd
 let v50 = 0.5*vdd
 meas tran tswf  when v(sw)=v50 fall=1
@@ -44,5 +47,12 @@ echo "RESULT ssw_delay $&dly"
 echo "RESULT order_margin_open $&mopen"
 echo "RESULT order_margin_close $&mclose"
 echo "RESULT wl_pulse $&pw"
+meas tran rwl max v(wl0) from=9.2n to=10.5n
+meas tran rsw min v(sw) from=8.8n to=11.5n
+meas tran vdds find v(vdd) at=1n
+let rwlr = rwl/vdds
+let rswr = rsw/vdds
+echo "RESULT read_wl $&rwlr"
+echo "RESULT read_sw_min $&rswr"
 .endc
 .end

@@ -21,7 +21,8 @@ PAD_BL / PAD_BLB buses for 2 ns. The bitline (Cb, 30-40 fF incl. the mux slice) 
 bus once per cycle; after some microseconds the pad stops moving. **Assumption:** SEL<c>/SELB<c>, PCH, WE0/1,
 D<k>/DB<k>, VPCL are driven by the tester (they are tile pins; the test chip must bring them out).
 
-Cycle (all patterns, T = 10 ns, edges 50 ps; WEN low, so no word line rises and no cell is disturbed):
+Cycle (all patterns, T = 10 ns, edges 50 ps; WEN and RD (read strobe) low, so no word line rises and no cell is
+disturbed):
 
 | time in cycle | PCH | WE0 | SEL0 window (pattern) |
 |---|---|---|---|
@@ -86,57 +87,65 @@ Both pads read at once: PAD_BLB gives the same for the BLB side (pattern with D 
 6. Trim: pick the code whose alpha is closest to the target; store per die.
 
 ## 4. Expected readings (simulation, schematic view of the whole tile, 27 C)
-From `bench/calibration.spice` (results in build/results/calibration.txt, plot build/plots/calibration.png).
-Pad readings are what a 10 pF || 10 MOhm meter shows on PAD_BL once settled (T = 10 ns; R1/R2 at
-VPCL = VDD-1.1 / VDD-0.9 V, P and W at VPCL = VDD). G = (vr2-vr1)/(P_r2-P_r1). alpha on bitline = the same
-cycles with the pad disconnected (v(BL0) before WE minus after WE fell).
+From `bench/calibration.spice` (sweep results, e.g. build/dev_cal/cal_ss16.txt; per run the ngspice.log under
+build/sweep/calibration/). Pad readings are what a 10 pF || 10 MOhm meter shows on PAD_BL once settled
+(T = 10 ns; R1/R2 at VPCL = VDD-1.1 / VDD-0.9 V, P and W at VPCL = VDD). G = (vr2-vr1)/(P_r2-P_r1). alpha on
+bitline = the same cycles with the pad disconnected (v(BL0) before WE minus after WE fell).
 
 | corner | VDD | code | P_r1 (V) | P_r2 (V) | P_pre (V) | P_w (V) | P_pre-P_w (mV) | G | alpha inferred (mV) | alpha on bitline (mV) | error (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 0 | 0.6300 | 0.8155 | 0.9577 | 0.7641 | 193.6 | 1.078 | 208.7 | 213.3 | 4.6 |
-| tt | 1.8 | 1 | 0.6301 | 0.8155 | 0.9567 | 0.7160 | 240.7 | 1.078 | 259.6 | 263.0 | 3.4 |
-| tt | 1.8 | 2 | 0.6300 | 0.8155 | 0.9557 | 0.6488 | 306.9 | 1.078 | 330.9 | 331.4 | 0.5 |
-| tt | 1.8 | 3 | 0.6301 | 0.8155 | 0.9552 | 0.6100 | 345.2 | 1.078 | 372.3 | 370.6 | 1.7 |
-| ss | 1.8 | 0 | 0.6292 | 0.8180 | 0.9223 | 0.7232 | 199.1 | 1.059 | 210.8 | 214.4 | 3.5 |
-| ss | 1.8 | 1 | 0.6292 | 0.8180 | 0.9213 | 0.6737 | 247.6 | 1.059 | 262.2 | 263.6 | 1.4 |
-| ss | 1.8 | 2 | 0.6292 | 0.8180 | 0.9203 | 0.6065 | 313.8 | 1.059 | 332.4 | 331.1 | 1.3 |
-| ss | 1.8 | 3 | 0.6292 | 0.8180 | 0.9199 | 0.5685 | 351.4 | 1.059 | 372.3 | 369.8 | 2.4 |
-| ff | 1.8 | 0 | 0.6295 | 0.8096 | 0.9926 | 0.7988 | 193.8 | 1.111 | 215.2 | 214.4 | 0.9 |
-| ff | 1.8 | 1 | 0.6295 | 0.8096 | 0.9916 | 0.7510 | 240.7 | 1.111 | 267.3 | 266.1 | 1.2 |
-| ff | 1.8 | 2 | 0.6295 | 0.8096 | 0.9906 | 0.6840 | 306.6 | 1.111 | 340.5 | 337.2 | 3.3 |
-| ff | 1.8 | 3 | 0.6295 | 0.8096 | 0.9901 | 0.6457 | 344.4 | 1.111 | 382.6 | 376.6 | 6.0 |
-| tt | 1.6 | 0 | 0.4409 | 0.6321 | 0.7877 | 0.6180 | 169.8 | 1.046 | 177.5 | 184.7 | 7.2 |
-| tt | 1.6 | 1 | 0.4409 | 0.6321 | 0.7866 | 0.5747 | 211.9 | 1.046 | 221.6 | 226.3 | 4.7 |
-| tt | 1.6 | 2 | 0.4409 | 0.6321 | 0.7856 | 0.5163 | 269.3 | 1.046 | 281.7 | 283.9 | 2.2 |
-| tt | 1.6 | 3 | 0.4409 | 0.6321 | 0.7852 | 0.4838 | 301.4 | 1.046 | 315.2 | 316.7 | 1.5 |
-| ss | 1.6 | 0 | 0.4413 | 0.6319 | 0.7409 | 0.5700 | 170.9 | 1.049 | 179.4 | 187.8 | 8.4 |
-| ss | 1.6 | 1 | 0.4413 | 0.6319 | 0.7401 | 0.5282 | 211.9 | 1.049 | 222.4 | 228.5 | 6.1 |
-| ss | 1.6 | 2 | 0.4413 | 0.6319 | 0.7394 | 0.4737 | 265.7 | 1.049 | 278.9 | 283.0 | 4.1 |
-| ss | 1.6 | 3 | 0.4413 | 0.6319 | 0.7392 | 0.4437 | 295.5 | 1.049 | 310.1 | 313.4 | 3.3 |
-| ff | 1.6 | 0 | 0.4413 | 0.6301 | 0.8294 | 0.6603 | 169.1 | 1.059 | 179.1 | 184.5 | 5.4 |
-| ff | 1.6 | 1 | 0.4413 | 0.6301 | 0.8282 | 0.6176 | 210.7 | 1.059 | 223.2 | 227.1 | 3.9 |
-| ff | 1.6 | 2 | 0.4413 | 0.6301 | 0.8271 | 0.5584 | 268.6 | 1.059 | 284.6 | 286.7 | 2.1 |
-| ff | 1.6 | 3 | 0.4413 | 0.6301 | 0.8266 | 0.5251 | 301.5 | 1.059 | 319.4 | 320.0 | 0.6 |
+| tt | 1.8 | 0 | 0.6291 | 0.8224 | 0.9749 | 0.7693 | 205.5 | 1.035 | 212.7 | 213.2 | 0.6 |
+| tt | 1.8 | 1 | (run lost: out of memory on the shared machine) | | | | | | | 262.9 | |
+| tt | 1.8 | 2 | (run lost: out of memory on the shared machine) | | | | | | | 331.4 | |
+| tt | 1.8 | 3 | 0.6291 | 0.8224 | 0.9723 | 0.6090 | 363.3 | 1.035 | 375.9 | 370.7 | 5.2 |
+| tt | 1.6 | 0 | 0.4380 | 0.6327 | 0.7967 | 0.6188 | 177.9 | 1.027 | 182.7 | 184.6 | 1.9 |
+| tt | 1.6 | 1 | 0.4380 | 0.6327 | 0.7955 | 0.5748 | 220.7 | 1.027 | 226.6 | 226.3 | 0.4 |
+| tt | 1.6 | 2 | 0.4380 | 0.6327 | 0.7945 | 0.5151 | 279.3 | 1.027 | 286.8 | 283.9 | 3.0 |
+| tt | 1.6 | 3 | 0.4380 | 0.6327 | 0.7940 | 0.4818 | 312.2 | 1.027 | 320.6 | 316.7 | 3.9 |
+| ss | 1.6 | 0 | 0.4384 | 0.6314 | 0.7448 | 0.5690 | 175.8 | 1.036 | 182.2 | 187.7 | 5.5 |
+| ss | 1.6 | 1 | 0.4384 | 0.6314 | 0.7440 | 0.5269 | 217.2 | 1.036 | 225.0 | 228.4 | 3.4 |
+| ss | 1.6 | 2 | 0.4384 | 0.6314 | 0.7433 | 0.4716 | 271.8 | 1.036 | 281.6 | 282.9 | 1.3 |
+| ss | 1.6 | 3 | 0.4384 | 0.6314 | 0.7431 | 0.4410 | 302.1 | 1.036 | 313.0 | 313.4 | 0.4 |
+| ff | 1.8 | 0 | 0.6301 | 0.8188 | 1.0145 | 0.8091 | 205.4 | 1.060 | 217.7 | 214.3 | 3.4 |
+| ff | 1.8 | 3 | 0.6301 | 0.8188 | 1.0117 | 0.6474 | 364.3 | 1.060 | 386.1 | 376.6 | 9.4 |
 
-Worst error 8.4 mV (ss 1.6 V, code 0); the raw pad difference under-reads alpha by 15-32 mV (G = 1.05-1.11),
-so the reference step is not optional. Settling time constant of the pad (cal_settle_tau) 2.7-3.7 us.
+Not yet simulated with this version of the bench: ss 1.8 V, ff 1.6 V, ff 1.8 V codes 1-2, tt 1.8 V codes 1-2 (see the report of issue 7).
+Worst error so far 9.4 mV (ff 1.8 V, code 3; limit 10 mV), then 5.5 mV (ss 1.6 V, code 0). The raw pad
+difference under-reads alpha by 3-6 % (G = 1.03-1.06);
+the first version of the bench reported 6-12 % (G = 1.05-1.11) because its charge integral was wrong (see 5).
 
 ### 4.1 Residual error and its cause
 The bitline in R1/R2 does not sit exactly at VPCL when the window opens: the falling PCH edge kicks it
-40-50 mV low (gate overlap of load and equalizer; bench prints the level). The kick is nearly the same at
-vr1 and vr2, so it cancels in G except for its 5-9 mV difference over the 0.2 V span: that is most of the
-remaining 1-8 mV. Largest at code 0, 1.6 V (alpha smallest relative to the extrapolation from the
-reference span to Vpre). An improvement, not yet tried: add a third reference at VPCL = VDD-0.7 V and fit.
+~48 mV low (0.652 V for vr1 = 0.7 V at tt 1.8 V; the bench prints the level). The kick is nearly the same at
+vr1 and vr2, so it cancels in G except for its difference over the 0.2 V span. Second, the precharge has a
+memory of ~4 % of the level the line starts from, and P and W start from different levels (the bus level
+after the window), so the Vpre seen in pattern P differs by 1-2 mV from the Vpre of the write seen on the
+isolated line. The remaining 0-9.4 mV (largest at ff 1.8 V, code 3, where alpha is largest) are these two effects plus ~+-1 mV of simulation noise (below).
 
 ## 5. How the bench simulates it (and what it does not)
-* Whole tile (schematic; ~3000 devices) with KLU. The pad's 3 us settling x 4 patterns cannot be simulated
-  on the tile (10 ns of tile costs ~15-20 s with KLU; 4 x 30 us would be ~2-3 days), so the bench finds the settled reading
-  directly: the bus is forced at two levels near the reading (2 cycles each), the charge the line delivers
-  per cycle Q(V) is integrated, and the reading is where Q(V) = T I_load(V). This is exact for the average
-  level (the 10 pF only sets the time to get there and a 0.15 mV ripple).
+* Whole tile with KLU, pins as of the RD change (`... WEN RD DLY0 ...`, RD = 0). The pad's 3 us settling x 4
+  patterns cannot be simulated on the tile, so the bench finds the settled reading directly: the bus is forced
+  at two levels 30 mV apart near the reading, the charge the line delivers per cycle Q(V) is counted, and the
+  reading is where Q(V) = T I_load(V). This is exact for the average level (the 10 pF only sets the time to
+  get there and a 0.15 mV ripple).
+* One transient and one operating point for the whole run (14 cycles, 140 ns): reference (pad disconnected,
+  2 cycles), then W, P, R1, R2 with 3 cycles each (settle at l1, count at l1, count at l2); the sources are
+  re-programmed between patterns with ngspice `stop` / `alter` / `resume`, every change scheduled where it
+  disturbs nothing (PCH low, WE low, SEL off). The first version ran 5 transients (190 ns, 5 operating points).
+* The charge is counted by an integrator in the bench (FQ: current of the forcing source into CQ = 100 fF),
+  not by `meas integ i(vf1)`: after each source edge ngspice takes a first-order step, and the trapezoid sum
+  of the saved currents then misses up to ~0.1 fC per cycle (2-3 mV of reading, 17 mV on P_pre at tt 1.8 V;
+  with method=gear the same integral differed by 1.6 fC). The integrator uses the circuit's own formula.
+  Remaining cycle-to-cycle noise of the counted charge: ~0.01-0.04 fC (reltol 1e-3 vs 1e-4).
 * I_load(V) comes from the kit's sky130_fd_io__top_analog_pad with the 10 pF || 10 MOhm load, DC-solved in a
-  second small circuit ($outdir/padload.cir, tt models, run temperature): g = 1.0013e-7 S, i0 = -0.16 nA.
-  With the kit pad in the same matrix as the tile, ngspice's KLU stalls at the first picoseconds
-  (timestep ~1e-17 s); without KLU the tile runs ~5x slower. Hence the two circuits.
-* Not simulated: the extracted tile (see report), 85 C / -40 C, sf/fs, mismatch between columns, the
-  tester's VPCL accuracy (an error dV in vr2-vr1 scales alpha by dV/0.2 V: 1 mV -> 0.5 %).
+  second small circuit ($outdir/padload.cir, now at the run's corner and temperature): g = 1.0013e-7 S,
+  i0 = -0.16 nA at tt 27 C. With the kit pad in the same matrix as the tile, ngspice's KLU stalls at the first
+  picoseconds (timestep ~1e-17 s); hence the two circuits.
+* Cost: about 17 s of netlist expansion (the kit's model library), ~5 s operating point, the rest transient;
+  70-80 s per run with two runs side by side on this (shared) machine, ~2 min alone under load. Each ngspice
+  process holds ~2.5 GB: more than ~8 at once exhaust this 24 GB machine (the out-of-memory killer fired).
+* Extracted view: not run yet on the fixed tile netlist. The R+C tile netlist used first
+  (build/signoff/tile/tile.pexrc.spice) joined VDDA and VSS through extresist's resistor network (VDDA drew
+  0.34 A); the tile's extracted view is now the flat coupling-C netlist (tile.pexc.spice), see README.md.
+* Not simulated: 85 C / -40 C, sf/fs, mismatch between columns, the tester's VPCL accuracy (an error dV in
+  vr2-vr1 scales alpha by dV/0.2 V: 1 mV -> 0.5 %).
