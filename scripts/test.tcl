@@ -89,7 +89,9 @@ foreach p $PENDING { puts "PENDING spec row $p" }
 
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
-    check "planted faults are all caught" 0 [list tclsh scripts/faults.tcl] {all caught}
+    set out [check "planted faults are all caught" 0 [list tclsh scripts/faults.tcl] {all caught}]
+    # the fault table: which check caught each fault, and its message
+    foreach l [split $out \n] { if {[regexp {^fault |\scaught\s|\sMISSED\s|\sERROR\s} $l]} { puts "      $l" } }
 }
 puts "test time [expr {[clock seconds]-$T0}] s; [llength $PENDING] spec rows pending (their bench does not exist yet)"
 puts "$PASS passed, $FAIL failed"

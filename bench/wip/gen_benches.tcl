@@ -177,7 +177,7 @@ proc stimuli {ops} {
             }
             lappend ev(wen) [list "$tp+0.2n+twe" $hi] [list "$tp+0.2n+twe+twen" 0]
         } else {
-            lappend ev(rd)  [list "$tp+0.1n" $hi] [list "$tp+0.1n+tdev+0.1n" 0]
+            lappend ev(rd)  [list "$tp+0.1n" $hi] [list "$tp+0.1n+trd" 0]
             lappend ev(sae) [list "$tp+0.1n+tdev" $hi] [list "$tp+0.1n+tdev+tsae" 0]
         }
         incr n($cls)
@@ -194,7 +194,7 @@ proc stimuli {ops} {
 # common_head: parameters, supplies, static pins, the tile and the initial state.
 proc common_head {} {
     set t {* ---- timing (s): precharge phase = cycle length - active part
-.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tdev=0.8n tsae=1.0n tedge=50p
+.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tdev=0.8n trd=0.5n tsae=1.0n tedge=50p
 .param tact_w={0.2n+twe+twen+0.6n} tact_r={0.1n+tdev+tsae+0.2n}
 * ---- trim: alpha code T1 T0 = code (driver), switch-to-word-line delay code DC1 DC0 = dcode
 .param t1v={code>1.5 ? vdd : 0}
@@ -276,7 +276,7 @@ proc write_bench {name text} {
 # ---------------------------------------------------------------------------------------------------
 # a development probe (not a bench): a few cycles with waveforms, written to build/bench_dev/probe.spice
 if {[lindex $argv 0] eq "-probe"} {
-    set ops [list [list w 15 0 [cb 15 0 1] 1 W] [list w 15 1 [cb 15 1 1] 1 W] [list r 15 1 R] [list w 15 1 [cb 15 1 0] 0 W] [list r 15 0 R] [list w 15 0 [cb 15 0 0] 0 W] [list r 15 0 R] [list r 15 1 R]]
+    set ops [cycle_ops]
     set exp [ops_expected $ops]
     set stim [stimuli $ops]
     set w "v(sae) v(q0) v(q1) v(qx) v(xtile.wl0) v(xtile.sw0) v(xtile.bl0) v(xtile.blb0) v(xtile.bl1) v(xtile.blb1) v(xtile.blx) v(xtile.blbx) v(xtile.wlen) v(xtile.open) v(xtile.xwd0.cn) v(xtile.dl0) v(xtile.dlb0) v(wen) v(pch) v(we0) v(rd) v(xtile.xc0_0.q) v(xtile.xc0_0.qb) v(xtile.xc0_1.q) v(xtile.xc0_1.qb) v(xtile.xc0_0.s) v(xtile.wl15) v(xtile.sw15) v(xtile.xc15_0.q) v(xtile.xc15_0.qb) v(xtile.xc15_1.q) v(xtile.xc15_1.qb) v(xtile.xc15_0.s)"
@@ -319,8 +319,9 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 * (WL pulse = twen - delay, about 2.5 ns); the switch closes after the timer's close-order guard.
 * WEX (baseline write enable) spans WE rise to WEN fall + 0.2 ns.
 * Read cycle (tcyc_r): PCH high for tcyc_r - tact_r (3.0 ns at 4.8 ns); RD (the timer's read strobe: word line
-* with the switch closed) 0.1 ns after PCH falls, for tdev + 0.1 ns (WL falls once the latch has
-* fired, which limits the read swing); SAE high for tsae, from tdev after RD. Q<k> and QX are sampled at
+* with the switch closed) 0.1 ns after PCH falls, for trd (0.5 ns: the word line falls about when the latch
+* fires, so the bitlines keep a limited swing and recover within the precharge); SAE high for tsae, from tdev
+* after RD (the floating bitlines hold the difference if the word line has already fallen). Q<k> and QX are sampled at
 * 95 % of SAE's falling edge and compared bit for bit with the written data by the .control block.
 * Data convention: bit = cell node Q (BL side); write b with D = !b, DB = b; read Q<k> = b.
 * Short CI form (*@shortparams nshort=$nshort): the first $nshort cycles of the same march ($nrd16 reads:

@@ -58,9 +58,9 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
   cycle, energy, calibration) are listed as pending by `make test` and fail as "no measurement" in `make spec-check`.
 
 ## CI time
-`make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on this
-machine with 8 cores: see docs/ci_time.md. It has not yet been measured on a 2-core machine; the sweep driver
-runs as many ngspice jobs as `nproc` reports, and the ngspice sweeps are most of the time.
+`make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on 2 cores
+(this machine pinned with taskset, so `nproc` reports 2): 29 min 12 s wall, 87 passed, 0 failed (docs/ci_time.md).
+The sweep driver runs as many ngspice jobs as `nproc` reports; the ngspice sweeps are most of the time.
 
 ## Tools
 All named tools are served on this machine; none is substituted. The switch-routing decision (per row) is in

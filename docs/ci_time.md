@@ -1,8 +1,19 @@
 # CI time of `make test`
 
-Measured 2026-12-16 on a clean clone of main (commit with the redesigned sense latch), on this machine (8 cores,
-shared with other simulation jobs at the time, load well above 8): 87 passed, 0 failed; wall 31 min 47 s,
-user CPU 53 min 57 s ("test time 1907 s" in its output). Slowest steps: row decoder bench at the extracted view
-(591 s wall under load), switch-timer bench (244 s, before its short form was cut to codes 0 and 3), planted
-faults (194 s), bitcell write bench (123 s), write-driver bench (124 s), sense-latch Monte Carlo (103 s).
-Not measured on a 2-core machine; the user CPU time (54 min) over 2 cores suggests about 27-35 minutes there.
+## 2026-12-16, second session: 2 cores
+Measured on a clean clone of main (commit 81db83a: RD read path, flat C-only extracted tile, bitline-open fault),
+`taskset -c 0,1 bash .ci/run` on this machine (8 cores, the run pinned to two of them; `nproc` then reports 2, so
+the sweep driver runs 2 ngspice jobs at a time): 87 passed, 0 failed; wall 29 min 12 s, user CPU 47 min 20 s
+("test time 1752 s" in its output). Slowest steps: switch-timer bench with its new read phase (517 s), row
+decoder bench (265 s), planted faults (254 s, five recipes incl. the bitline-open LVS check), bitcell write bench
+(153 s), sense-latch Monte Carlo (128 s). Margin against the 60 min limit: about 30 min.
+
+Not yet in the measured run: the tile benches in bench/wip (pattern, cycle, energy, calibration). Their short
+forms cost, per ngspice run on one core: pattern (16 cycles) 1.2 min schematic / 2.2 min extracted at tt,
+energy 1.7-3 min, cycle (4 trials) 4 min, calibration 1.3 min schematic; the extracted tile runs at ss and ff
+took 12-23 min or more (not finished) and must be understood before these benches join CI. Each tile run needs
+about 2.5 GB of memory.
+
+## 2026-12-16, first session: 8 cores
+Clean clone of main (commit with the redesigned sense latch), 8 cores shared with other jobs (load above 8):
+87 passed, 0 failed; wall 31 min 47 s, user CPU 53 min 57 s.

@@ -1,6 +1,6 @@
 # memwrite-swing-tile datasheet
 
-Generated 2026-12-16 04:31 UTC by `make test (short CI form, clean clone of main)` (scripts/datasheet.tcl) from the results under build/. Every figure below comes from a bench or sign-off run.
+Generated 2026-12-16 07:07 UTC by `make test (short CI form, clean clone of main, 2 cores)` (scripts/datasheet.tcl) from the results under build/. Every figure below comes from a bench or sign-off run.
 
 ## Specification table (brief figure beside ours; worst case over the sign-off coverage)
 
@@ -98,14 +98,14 @@ spec check (short): 10 passed, 6 failed
 
 ## Switch-to-word-line delay per code
 
-| corner | VDD | T (C) | view | code 0 (ps) | code 1 (ps) | code 2 (ps) | code 3 (ps) |
-|---|---|---|---|---|---|---|---|
-| ff | 1.8 | 27 | ext | 444.8 | 589.9 | 776.2 | 964.7 |
-| ff | 1.8 | 27 | sch | 241.9 | 363.8 | 547.7 | 714.9 |
-| ss | 1.6 | 27 | ext | 683.2 | 881.8 | 1148.2 | 1385.8 |
-| ss | 1.6 | 27 | sch | 368.3 | 535.3 | 785.3 | 995.7 |
-| tt | 1.8 | 27 | ext | 491.6 | 651.7 | 860.9 | 1062.5 |
-| tt | 1.8 | 27 | sch | 267.9 | 402.1 | 604.6 | 783.0 |
+| corner | VDD | T (C) | view | code 0 (ps) | code 3 (ps) |
+|---|---|---|---|---|---|
+| ff | 1.8 | 27 | ext | 484.3 | 1018.8 |
+| ff | 1.8 | 27 | sch | 266.9 | 750.0 |
+| ss | 1.6 | 27 | ext | 753.6 | 1477.1 |
+| ss | 1.6 | 27 | sch | 412.2 | 1057.3 |
+| tt | 1.8 | 27 | ext | 537.3 | 1125.2 |
+| tt | 1.8 | 27 | sch | 297.1 | 825.4 |
 
 ## Monte Carlo
 
@@ -129,4 +129,5 @@ Sense-latch offset:
 
 ## Plots
 
-_no plots (run make sim, gnuplot needed)_
+- alpha_per_code.png: ../build/plots/alpha_per_code.png
+- mc_write_margin.png: ../build/plots/mc_write_margin.png

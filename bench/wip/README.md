@@ -14,11 +14,13 @@ pass. Status on 2026-12-16, second session (tile with the RD read strobe, flat C
   ss 1.6 V 85 C extracted run had not finished after 12 min.
 - cycle.spice (code 3, ss 1.6 V 85 C): schematic write 5.64 ns, read 2.74 ns (the 0.3 ns precharge floor of the
   search). Extracted: the verify reads fail even at the relaxed 8 ns write cycle (8 errors: the second write of
-  row 15 half 1, right after a read of the same word). Suspected cause: a read discharges the bitlines fully
-  (the word line stays up ~0.4 ns after RD falls, and the fired sense latch pulls the selected bitline to 0 V
-  through the column mux), and the nMOS-load precharge does not bring a 0 V bitline back to VDD-VTH within
-  3 ns at ss 1.6 V with the extracted bitline capacitance; the residual imbalance opposes the next write.
-  Fix needed in the periphery: cut the column mux (or the word line) when SAE fires, so reads stay low-swing.
+  row 15 half 1, which follows a read of the same word). Seen in a probe on the extracted tile (trd 0.5 ns):
+  the read takes BL1 from 0.84 V to 0.56 V; 3 ns of precharge bring it back to only 0.80 V while BLB1 sits at
+  0.89 V, and the write that follows lowers BLB1 by 0.20 V, so the cell sees 0.13 V, which shrinks to 0.06 V
+  once the floating nodes share with the bitlines, and the cell regenerates its old value. Cause: the nMOS
+  equalizer of precharge_nload (gate PCH at VDD, both sides near VDD-VTH) has almost no overdrive at ss 1.6 V,
+  so a read's imbalance survives the precharge. Fix for the next step: a pMOS equalizer on PCHB (or a larger
+  one), and a shorter read word line (`trd`, now 0.5 ns instead of tdev + 0.1 ns, did not suffice alone).
 - energy.spice (code 3, tt 1.8 V 27 C): energy_ratio 0.169 schematic / 0.100 extracted (column supply, limit
   0.5), energy_ratio_total 0.498 / 0.669 (limit 0.7); the extracted run had 2 read errors (baseline column),
   so it is not a valid figure yet. The ff 1.8 V extracted run had not finished after 14 min.
