@@ -194,7 +194,7 @@ proc stimuli {ops} {
 # common_head: parameters, supplies, static pins, the tile and the initial state.
 proc common_head {} {
     set t {* ---- timing (s): precharge phase = cycle length - active part
-.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tdev=0.8n trd=0.5n tsae=1.0n tedge=50p
+.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tdev=0.8n trd=0.9n tsae=1.0n tedge=50p
 .param tact_w={0.2n+twe+twen+0.6n} tact_r={0.1n+tdev+tsae+0.2n}
 * ---- trim: alpha code T1 T0 = code (driver), switch-to-word-line delay code DC1 DC0 = dcode
 .param t1v={code>1.5 ? vdd : 0}
@@ -319,9 +319,9 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 * (WL pulse = twen - delay, about 2.5 ns); the switch closes after the timer's close-order guard.
 * WEX (baseline write enable) spans WE rise to WEN fall + 0.2 ns.
 * Read cycle (tcyc_r): PCH high for tcyc_r - tact_r (3.0 ns at 4.8 ns); RD (the timer's read strobe: word line
-* with the switch closed) 0.1 ns after PCH falls, for trd (0.5 ns: the word line falls about when the latch
-* fires, so the bitlines keep a limited swing and recover within the precharge); SAE high for tsae, from tdev
-* after RD (the floating bitlines hold the difference if the word line has already fallen). Q<k> and QX are sampled at
+* with the switch closed) 0.1 ns after PCH falls, for trd (0.9 ns = tdev + 0.1 ns: the word line falls
+* once the latch has fired; 0.5 ns is too short at ss 1.6 V, the word line then peaks near 1 V only); SAE high
+* for tsae, from tdev after RD. Q<k> and QX are sampled at
 * 95 % of SAE's falling edge and compared bit for bit with the written data by the .control block.
 * Data convention: bit = cell node Q (BL side); write b with D = !b, DB = b; read Q<k> = b.
 * Short CI form (*@shortparams nshort=$nshort): the first $nshort cycles of the same march ($nrd16 reads:

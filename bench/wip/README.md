@@ -19,8 +19,13 @@ pass. Status on 2026-12-16, second session (tile with the RD read strobe, flat C
   0.89 V, and the write that follows lowers BLB1 by 0.20 V, so the cell sees 0.13 V, which shrinks to 0.06 V
   once the floating nodes share with the bitlines, and the cell regenerates its old value. Cause: the nMOS
   equalizer of precharge_nload (gate PCH at VDD, both sides near VDD-VTH) has almost no overdrive at ss 1.6 V,
-  so a read's imbalance survives the precharge. Fix for the next step: a pMOS equalizer on PCHB (or a larger
-  one), and a shorter read word line (`trd`, now 0.5 ns instead of tdev + 0.1 ns, did not suffice alone).
+  so a read's imbalance survives the precharge. Experiment (bench-only pMOS equalizers W 2 on PCHB added to the
+  extracted tile, not a design change): that write then succeeds. The next failure in the same run is a read:
+  the data lines DL/DLB keep ~30 mV of the previous read (the latch's kick-back at SAE fall; nothing equalizes
+  them) and, with a 0.5 ns RD, the word line peaks near 1 V only before SAE fires. Next step in the periphery:
+  pMOS bitline equalizer in precharge_nload, a DL/DLB equalizer (column mux or latch input), a read word-line
+  pulse timed from the word line itself (replica) rather than a fixed RD width. `trd` (RD width) is a bench
+  parameter now, 0.9 ns by default (tdev + 0.1 ns, as before).
 - energy.spice (code 3, tt 1.8 V 27 C): energy_ratio 0.169 schematic / 0.100 extracted (column supply, limit
   0.5), energy_ratio_total 0.498 / 0.669 (limit 0.7); the extracted run had 2 read errors (baseline column),
   so it is not a valid figure yet. The ff 1.8 V extracted run had not finished after 14 min.
