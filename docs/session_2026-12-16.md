@@ -53,3 +53,17 @@ KLayout deck (part of issue 6). Not landed: tile pattern/cycle/energy sign-off (
 to VDD, access mis-sized) are all caught; missing the tile bitline-open fault (needs the pattern test) and a
 2-core CI timing (only 8-core measured, docs/ci_time.md).
 ## Issue 7 - not resolved: measurement plan and calibration bench in progress, not landed.
+
+## Second session (same day)
+- ssw_delay: RD read strobe (WLEN = WEN*DLY + RD; OPEN never rises on RD), close-order guard from the write
+  request WWB with a short-pfet / long-nfet (L 3.0) inverter. 43.12 x 3.09 um, DRC 0, LVS match. Short form,
+  extracted: delay code 0/3 537/1125 ps tt 1.8 V, 754/1477 ps ss 1.6 V; close margin 0.38-0.66 ns (0.29 ns sch ff),
+  open margin 0.41-1.42 ns; during RD the switch line stays >= 0.993 VDD.
+- Tile with pin RD: DRC 0 (Magic full, KLayout), LVS match; extracted view now flat coupling-C (extresist on the
+  tile joined VDDA to VSS; hierarchical C-only output dropped the decoder's WLEN/OPEN/VDD/VSS ports).
+- Tile benches (bench/wip): schematic pattern 0 errors over 40 cycles at tt, ss 1.6 V 85 C, ff 1.8 V 85 C
+  (code 0); extracted 16-cycle pattern 0 errors at tt and ff 1.8 V 85 C; extracted ss 1.6 V 85 C fails (reads
+  leave a bitline / data-line imbalance that the nMOS equalizer cannot remove; see bench/wip/README.md).
+  Cycle (sch, ss 1.6 V 85 C, code 3): write 5.64 ns, read 2.74 ns. Energy (tt 1.8 V, code 3): ratio 0.169 sch.
+- Calibration bench (helper): schematic worst error 9.4 mV (ff 1.8 V code 3), extracted not run.
+- CI on 2 cores: 29 min 12 s, 87 passed; bitline-open fault caught by LVS.
