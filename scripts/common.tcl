@@ -29,6 +29,10 @@ set ::TRIM_CODES {0 1 2 3}
 # tile's extracted view is the C-only netlist. Leaves keep R + C.
 set ::PEX_C_ONLY {tile tile_32}
 
+# pex_job: the extraction job (and netlist suffix) of a layout top: pexrc for R + C (withR 1), pexc otherwise
+# and always for the tops in PEX_C_ONLY.
+proc pex_job {top withR} { expr {$withR && $top ni $::PEX_C_ONLY ? "pexrc" : "pexc"} }
+
 # check_corner: error unless c is a known corner (plain or mismatch).
 proc check_corner {c} {
     if {$c ni $::CORNERS && $c ni $::MM_CORNERS} { die "unknown corner '$c' (known: $::CORNERS $::MM_CORNERS)" }

@@ -107,11 +107,10 @@ proc do_lvs {root top schs schtop} {
 
 # do_pex: write the extracted netlist with parasitics to build/signoff/<top>/.
 proc do_pex {root top withR} {
-    if {$withR && $top in $::PEX_C_ONLY} {
+    set job [pex_job $top $withR]
+    if {$withR && $job eq "pexc"} {
         puts "PEX $top: coupling C only (see PEX_C_ONLY in scripts/common.tcl: extresist shorts supplies on it)"
-        set withR 0
     }
-    set job [expr {$withR ? "pexrc" : "pexc"}]
     set out [run_magic $root $job $top]
     set net [file join $out $top.$job.spice]
     if {![file exists $net]} { die "parasitic extraction of $top failed (see $out/$job.magic.log)" }

@@ -8,13 +8,13 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
 
-# bench_header: the *@cells and *@figures lists a bench declares.
-proc bench_header {bench} {
-    set cells {}
+# bench_header: the words of every `*@KEY` line of a bench (KEY cells by default), joined.
+proc bench_header {bench {key cells}} {
+    set out {}
     foreach l [split [read_file $bench] \n] {
-        if {[regexp {^\*@cells\s+(.*)$} $l -> c]} { set cells [concat $cells $c] }
+        if {[regexp "^\\*@$key\\s+(.*)\$" $l -> c]} { set out [concat $out $c] }
     }
-    return $cells
+    return $out
 }
 
 # subckt_pins: the pin list of subcircuit NAME in a netlist file (continuation lines joined).
@@ -46,7 +46,7 @@ proc cell_netlist {root cell view} {
     }
     if {$view eq "sch"} { return $sch }
     if {$view ne "ext"} { die "unknown view '$view' (sch or ext)" }
-    set ext [file join $sroot $cell $cell.[expr {$cell in $::PEX_C_ONLY ? "pexc" : "pexrc"}].spice]
+    set ext [file join $sroot $cell $cell.[pex_job $cell 1].spice]
     if {![file exists $ext]} { die "no extracted netlist of '$cell' (run: tclsh scripts/signoff.tcl pex $cell)" }
     set a [subckt_pins $sch $cell]; set b [subckt_pins $ext $cell]
     if {$a ne $b} { die "extracted pins of '$cell' ($b) differ from its schematic ($a): fix the port indices" }
@@ -70,12 +70,10 @@ proc write_deck {root bench run corner vdd temp view code params} {
     if {[llength $params]} { append d ".param [join $params]\n.csparam [join $params]\n" }
     # a bench may name an initial-state file per view (`*@init NAME` -> NAME_<view>.inc beside the bench):
     # internal node names differ between the schematic (x.y.q) and the extracted netlist (x.y/q)
-    foreach l [split [read_file $bench] \n] {
-        if {[regexp {^\*@init\s+(\S+)} $l -> ini]} {
-            set f [file join [file dirname [file normalize $bench]] ${ini}_$view.inc]
-            if {![file exists $f]} { die "bench [file tail $bench] names initial state '$ini' but $f does not exist" }
-            append d ".include $f\n"
-        }
+    foreach ini [bench_header $bench init] {
+        set f [file join [file dirname [file normalize $bench]] ${ini}_$view.inc]
+        if {![file exists $f]} { die "bench [file tail $bench] names initial state '$ini' but $f does not exist" }
+        append d ".include $f\n"
     }
     # the bench's control block reads outdir for any waveform it writes
     set d [string map [list @OUTDIR@ $dir] $d]
