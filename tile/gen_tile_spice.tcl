@@ -56,7 +56,7 @@ proc tile_body {cols rows} {
     append b "* column periphery of the low-swing array\n"
     for {set c 0} {$c < $cols} {incr c} {
         set k [expr {$c/2}]; set we WE[expr {$c%2}]
-        append b "XPC$c PCH BL$c BLB$c VPCL VSS precharge_nload\n"
+        append b "XPC$c PCH PCHB BL$c BLB$c VPCL VSS precharge_nload\n"
         append b "XWD$c BL$c BLB$c D$k DB$k $we T0 T1 PCH VDD VSS wdrv_alpha\n"
         append b "XAM$c BL$c BLB$c PAD_BL PAD_BLB SEL$c SELB$c VDD VSS amux_pad\n"
     }

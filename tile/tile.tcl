@@ -295,7 +295,8 @@ proc leaf_height {cell w dflt} {
     return [expr {round(($d-$b)*$w/double($c-$a)*200.0)/200.0}]
 }
 set HWD [leaf_height wdrv_alpha 2.88 10.4]   ;# write driver height (13.40 with the keeper row)
-set Y_PC  [expr {-$GP-4.32}]
+set HPC [leaf_height precharge_nload 2.88 7.92]  ;# precharge height (7.92 with the pMOS equalizer row)
+set Y_PC  [expr {-$GP-$HPC}]
 set Y_WD  [expr {$Y_PC-$HWD}]
 set Y_MX  [expr {$Y_WD-7.44}]
 set GS 0.40                    ;# gap between the sense latch row (n-well at its top) and the mux row (p-tap at its bottom)
@@ -325,7 +326,7 @@ place amux_pad XAMX $XB $Y_AM
 
 # rail y ranges (relative to the cell origin) of the periphery cells, by net, from the port labels
 foreach {rw cell nets} {
-    pc precharge_nload {VSS VSS VDD VPCL PCH PCH}
+    pc precharge_nload {VSS VSS VDD VPCL PCH PCH PCHB PCHB}
     wd wdrv_alpha      {VSS VSS PCH PCH VDD VDD T0 T0 T1 T1}
     mx colmux2         {VSS VSS CSB CSB CS CS VDD VDD}
     sa sense_latch     {VSS VSS SAE SAE VDD VDD}
@@ -448,6 +449,13 @@ pin DBX metal1 [expr {$XB+1.2}] [expr {$Y_WDX+5.01}] [expr {$XB+1.6}] [expr {$Y_
 pin WEX metal1 [expr {$XB+2.0}] [expr {$Y_WDX+2.41}] [expr {$XB+2.4}] [expr {$Y_WDX+2.70}]
 pin QX  metal2 [expr {$XB+0.33}] $Y_SA [expr {$XB+0.63}] [expr {$Y_SA+0.3}]
 pin QBX metal2 [expr {$XB+5.13}] $Y_SA [expr {$XB+5.43}] [expr {$Y_SA+0.3}]
+# the low-swing columns' PCHB rail (pMOS equalizers) joins the baseline precharge's PCHB rail in the gap
+set xpj [expr {$XE+1.5}]
+rail pc PCHB [expr {$XE-0.1}] [expr {$xpj+0.16}]
+via1 $xpj [railc pc PCHB]
+vwire metal2 $xpj [expr {$Y_PC+2.325}] [railc pc PCHB] 0.32
+via1 $xpj [expr {$Y_PC+2.325}]
+rect metal1 [expr {$xpj-0.16}] [expr {$Y_PC+2.18}] [expr {$XB+0.1}] [expr {$Y_PC+2.47}]
 pin PCHB metal1 [expr {$XB+1.2}] [expr {$Y_PC+2.18}] [expr {$XB+1.6}] [expr {$Y_PC+2.47}]
 pin VPCX metal1 [expr {$XB+1.2}] [expr {$Y_PC+0.19}] [expr {$XB+1.6}] [expr {$Y_PC+0.49}]
 

@@ -194,8 +194,8 @@ proc stimuli {ops} {
 # common_head: parameters, supplies, static pins, the tile and the initial state.
 proc common_head {} {
     set t {* ---- timing (s): precharge phase = cycle length - active part
-.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tdev=0.8n trd=0.9n tsae=1.0n tedge=50p
-.param tact_w={0.2n+twe+twen+0.6n} tact_r={0.1n+tdev+tsae+0.2n}
+.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tpcw=0.6n tdev=0.8n trd=0.9n tsae=1.0n tedge=50p
+.param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}
 * ---- trim: alpha code T1 T0 = code (driver), switch-to-word-line delay code DC1 DC0 = dcode
 .param t1v={code>1.5 ? vdd : 0}
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
@@ -362,7 +362,7 @@ write_bench cycle.spice "* cycle: shortest write cycle and shortest read cycle a
 *@init tile_init
 *@codes 3
 * The controller timing of pattern.spice (same parameters); only the precharge phase shrinks with the
-* cycle (precharge = cycle - active part: tact_w = [string trim {0.2n+twe+twen+0.6n}] = 5.0 ns with the
+* cycle (precharge = cycle - active part: tact_w = [string trim {0.2n+twe+twen+tpcw}] = 5.0 ns with the
 * 2.5 ns word-line pulse, tact_r = 0.1n+tdev+tsae+0.2n = 1.8 ns). Trial sequence on corner words (row 15
 * half 1, row 0 half 0) with checkerboard data: W writes and R reads at the trial cycles, each R read right
 * after a write; V reads at a relaxed cycle (tcyc_v) verify the writes. A trial passes the write cycle

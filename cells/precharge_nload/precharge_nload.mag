@@ -1,13 +1,17 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386891
+timestamp 1797408948
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
+<< nwell >>
+rect 0 880 576 1584
 << nmos >>
 rect 273 532 303 812
 rect 117 160 147 400
 rect 429 160 459 400
+<< pmoslvt >>
+rect 253 916 323 1316
 << ndiff >>
 rect 60 800 273 812
 rect 60 544 72 800
@@ -29,20 +33,44 @@ rect 459 388 516 400
 rect 459 172 470 388
 rect 504 172 516 388
 rect 459 160 516 172
+<< pdiff >>
+rect 60 1304 253 1316
+rect 60 928 72 1304
+rect 106 928 253 1304
+rect 60 916 253 928
+rect 323 1304 516 1316
+rect 323 928 470 1304
+rect 504 928 516 1304
+rect 323 916 516 928
 << ndiffc >>
 rect 72 544 106 800
 rect 470 544 504 800
 rect 72 172 106 388
 rect 271 172 305 388
 rect 470 172 504 388
+<< pdiffc >>
+rect 72 928 106 1304
+rect 470 928 504 1304
 << psubdiff >>
 rect 56 84 520 96
 rect 56 50 80 84
 rect 496 50 520 84
 rect 56 38 520 50
+<< nsubdiff >>
+rect 56 1514 520 1526
+rect 56 1480 80 1514
+rect 496 1480 520 1514
+rect 56 1468 520 1480
 << psubdiffcont >>
 rect 80 50 496 84
+<< nsubdiffcont >>
+rect 80 1480 496 1514
 << poly >>
+rect 261 1398 315 1414
+rect 261 1364 271 1398
+rect 305 1364 315 1398
+rect 253 1316 323 1364
+rect 253 890 323 916
 rect 273 812 303 838
 rect 170 492 224 498
 rect 273 492 303 532
@@ -55,11 +83,18 @@ rect 429 400 459 426
 rect 117 134 147 160
 rect 429 134 459 160
 << polycont >>
+rect 271 1364 305 1398
 rect 180 448 214 482
 << locali >>
-rect 72 800 106 816
+rect 64 1480 80 1514
+rect 496 1480 512 1514
+rect 271 1398 305 1414
+rect 271 1348 305 1364
+rect 72 1304 106 1320
+rect 72 800 106 928
 rect 72 388 106 544
-rect 470 800 504 816
+rect 470 1304 504 1320
+rect 470 800 504 928
 rect 180 482 214 498
 rect 180 432 214 448
 rect 72 156 106 172
@@ -70,6 +105,10 @@ rect 470 156 504 172
 rect 64 50 80 84
 rect 496 50 512 84
 << viali >>
+rect 100 1480 134 1514
+rect 236 1480 270 1514
+rect 372 1480 406 1514
+rect 271 1364 305 1398
 rect 72 650 106 684
 rect 470 650 504 684
 rect 180 448 214 482
@@ -78,6 +117,22 @@ rect 100 50 134 84
 rect 236 50 270 84
 rect 372 50 406 84
 << metal1 >>
+rect 258 1528 318 1538
+rect 0 1524 576 1528
+rect 0 1514 262 1524
+rect 314 1514 576 1524
+rect 0 1480 100 1514
+rect 134 1480 236 1514
+rect 314 1480 372 1514
+rect 406 1480 576 1514
+rect 0 1472 262 1480
+rect 314 1472 576 1480
+rect 0 1468 576 1472
+rect 258 1458 318 1468
+rect 0 1398 576 1410
+rect 0 1364 271 1398
+rect 305 1364 576 1398
+rect 0 1352 576 1364
 rect 59 693 119 707
 rect 59 641 63 693
 rect 115 641 119 693
@@ -90,10 +145,12 @@ rect 0 482 576 494
 rect 0 448 180 482
 rect 214 448 576 482
 rect 0 436 576 448
-rect 0 287 576 300
-rect 0 253 271 287
-rect 305 253 576 287
-rect 0 240 576 253
+rect 258 300 318 310
+rect 0 296 576 300
+rect 0 244 262 296
+rect 314 244 576 296
+rect 0 240 576 244
+rect 258 230 318 240
 rect 0 84 576 98
 rect 0 50 100 84
 rect 134 50 236 84
@@ -101,6 +158,10 @@ rect 270 50 372 84
 rect 406 50 576 84
 rect 0 38 576 50
 << via1 >>
+rect 262 1514 314 1524
+rect 262 1480 270 1514
+rect 270 1480 314 1514
+rect 262 1472 314 1480
 rect 63 684 115 693
 rect 63 650 72 684
 rect 72 650 106 684
@@ -111,30 +172,44 @@ rect 461 650 470 684
 rect 470 650 504 684
 rect 504 650 513 684
 rect 461 641 513 650
+rect 262 287 314 296
+rect 262 253 271 287
+rect 271 253 305 287
+rect 305 253 314 287
+rect 262 244 314 253
 << metal2 >>
-rect 66 707 126 864
+rect 66 707 126 1584
 rect 59 693 126 707
 rect 59 641 63 693
 rect 115 641 126 693
 rect 59 627 126 641
 rect 66 0 126 627
-rect 450 707 510 864
+rect 258 1524 318 1538
+rect 258 1472 262 1524
+rect 314 1472 318 1524
+rect 258 296 318 1472
+rect 258 244 262 296
+rect 314 244 318 296
+rect 258 230 318 244
+rect 450 707 510 1584
 rect 450 693 517 707
 rect 450 641 461 693
 rect 513 641 517 693
 rect 450 627 517 641
 rect 450 0 510 627
 << labels >>
-rlabel metal1 0 240 576 300 0 VDD
-port 4 nsew
-rlabel metal1 0 38 576 98 0 VSS
+rlabel metal1 0 240 262 300 0 VDD
 port 5 nsew
+rlabel metal1 0 38 576 98 0 VSS
+port 6 nsew
 rlabel metal1 0 436 576 494 0 PCH
 port 1 nsew
-rlabel metal2 66 0 126 864 0 BL
+rlabel metal1 0 1352 576 1410 0 PCHB
 port 2 nsew
-rlabel metal2 450 0 510 864 0 BLB
+rlabel metal2 66 0 126 1584 0 BL
 port 3 nsew
+rlabel metal2 450 0 510 1584 0 BLB
+port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 1152 1728
+string FIXED_BBOX 0 0 1152 3168
 << end >>

@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797386892
+timestamp 1797408640
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
 << nwell >>
-rect 0 0 576 864
+rect 0 0 576 1584
 << pmos >>
 rect 273 532 303 812
 rect 117 160 147 400
@@ -109,13 +109,13 @@ rect 470 650 504 684
 rect 504 650 513 684
 rect 461 641 513 650
 << metal2 >>
-rect 66 707 126 864
+rect 66 707 126 1584
 rect 59 693 126 707
 rect 59 641 63 693
 rect 115 641 126 693
 rect 59 627 126 641
 rect 66 0 126 627
-rect 450 707 510 864
+rect 450 707 510 1584
 rect 450 693 517 707
 rect 450 641 461 693
 rect 513 641 517 693
@@ -126,10 +126,10 @@ rlabel metal1 0 38 576 98 0 VDD
 port 4 nsew
 rlabel metal1 0 436 576 494 0 PCHB
 port 1 nsew
-rlabel metal2 66 0 126 864 0 BL
+rlabel metal2 66 0 126 1584 0 BL
 port 2 nsew
-rlabel metal2 450 0 510 864 0 BLB
+rlabel metal2 450 0 510 1584 0 BLB
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 1152 1728
+string FIXED_BBOX 0 0 1152 3168
 << end >>

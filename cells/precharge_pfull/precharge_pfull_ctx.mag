@@ -1,14 +1,14 @@
 magic
 tech sky130A
-timestamp 1797386892
+timestamp 1797408640
 << checkpaint >>
 rect -1000630 -1000630 1000630 1000630
 use precharge_pfull  precharge_pfull_0
-timestamp 1797386892
+timestamp 1797408640
 transform 1 0 0 0 1 0
-box 0 0 288 432
+box 0 0 288 792
 use precharge_pfull  precharge_pfull_1
-timestamp 1797386892
+timestamp 1797408640
 transform 1 0 288 0 1 0
-box 0 0 288 432
+box 0 0 288 792
 << end >>

@@ -24,6 +24,7 @@
 .param tend={twl0+twl+0.1n}
 VDD vdd 0 {vdd}
 VPCH pch 0 PWL(0 0 0.2n 0 0.25n {vdd} 3.2n {vdd} 3.25n 0)
+VPCHB pchb 0 PWL(0 {vdd} 0.2n {vdd} 0.25n 0 3.2n 0 3.25n {vdd})
 VWE we 0 PWL(0 0 3.3n 0 3.35n {vdd} {tend+0.1n} {vdd} {tend+0.15n} 0)
 VD d 0 PWL(0 0 3.3n 0 3.35n {vdd} {tend+0.1n} {vdd} {tend+0.15n} 0)
 VDB db 0 0
@@ -33,7 +34,7 @@ VT1 t1 0 {t1v}
 VWL wl 0 PWL(0 0 {twl0} 0 {twl0+0.1n} {vdd} {twl0+twl} {vdd} {twl0+twl+0.1n} 0)
 VSW sw 0 PWL(0 {vdd} {tsw} {vdd} {tsw+0.1n} 0 {tend+0.2n} 0 {tend+0.3n} {vdd})
 * c1: written column
-XPC1 pch bl1 blb1 vdd 0 precharge_nload
+XPC1 pch pchb bl1 blb1 vdd 0 precharge_nload
 XWD1 bl1 blb1 d db we t0 t1 pch vdd 0 wdrv_alpha
 CBL1 bl1 0 {cbl}
 CBLB1 blb1 0 {cbl}
@@ -44,18 +45,18 @@ SID bid bl1 idc 0 swm_wr_ideal
 VIDC idc 0 PWL(0 0 3.3n 0 3.35n {ideal} {twl0+twl} {ideal} {twl0+twl+0.05n} 0)
 .model swm_wr_ideal sw vt=0.5 vh=0.01 ron=500 roff=1e12
 * c2, c3: half-selected columns (WE low, same D/DB)
-XPC2 pch bl2 blb2 vdd 0 precharge_nload
+XPC2 pch pchb bl2 blb2 vdd 0 precharge_nload
 XWD2 bl2 blb2 d db weoff t0 t1 pch vdd 0 wdrv_alpha
 CBL2 bl2 0 {cbl}
 CBLB2 blb2 0 {cbl}
 X2 bl2 blb2 wl sw vdd 0 bitcell_ls
-XPC3 pch bl3 blb3 vdd 0 precharge_nload
+XPC3 pch pchb bl3 blb3 vdd 0 precharge_nload
 XWD3 bl3 blb3 d db weoff t0 t1 pch vdd 0 wdrv_alpha
 CBL3 bl3 0 {cbl}
 CBLB3 blb3 0 {cbl}
 X3 bl3 blb3 wl sw vdd 0 bitcell_ls
 * c4: written column whose cell already holds the data
-XPC4 pch bl4 blb4 vdd 0 precharge_nload
+XPC4 pch pchb bl4 blb4 vdd 0 precharge_nload
 XWD4 bl4 blb4 d db we t0 t1 pch vdd 0 wdrv_alpha
 CBL4 bl4 0 {cbl}
 CBLB4 blb4 0 {cbl}

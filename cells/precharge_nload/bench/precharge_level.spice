@@ -16,7 +16,8 @@
 .param cbl=30f wld=1.2
 VDD vdd 0 {vdd}
 VPCH pch 0 PULSE(0 {vdd} 0.2n 50p 50p 3n 20n)
-XPC pch bl blb vdd 0 precharge_nload
+VPCHB pchb 0 PULSE({vdd} 0 0.2n 50p 50p 3n 20n)
+XPC pch pchb bl blb vdd 0 precharge_nload
 CBL bl 0 {cbl}
 CBLB blb 0 {cbl}
 EREF blcopy 0 bl 0 1

@@ -22,12 +22,13 @@
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 VDD vdd 0 {vdd}
 VPCH pch 0 PULSE(0 {vdd} 0.2n 50p 50p 3n 20n)
+VPCHB pchb 0 PULSE({vdd} 0 0.2n 50p 50p 3n 20n)
 VWE we 0 PULSE(0 {vdd} 3.6n 50p 50p {tpw} 20n)
 VD d 0 {vdd}
 VDB db 0 0
 VT0 t0 0 {t0v}
 VT1 t1 0 {t1v}
-XPC pch bl blb vdd 0 precharge_nload
+XPC pch pchb bl blb vdd 0 precharge_nload
 XWD bl blb d db we t0 t1 pch vdd 0 wdrv_alpha
 VWL wl 0 PWL(0 0 4.6n 0 4.7n {vdd} {4.6n+twl} {vdd} {4.7n+twl} 0)
 VSW sw 0 PWL(0 {vdd} 4.1n {vdd} 4.2n 0 {4.9n+twl} 0 {5.0n+twl} {vdd})
