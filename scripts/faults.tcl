@@ -7,7 +7,8 @@
 #   fault(mag)     {cell {magic commands}}  edits of a copy of cells/<cell>/<cell>.mag (optional)
 #   fault(sch)     {cell {regsub-pattern replacement}}  edit of a copy of the cell's schematic (optional)
 #   fault(checks)  list of checks that must FAIL: {drc TOP} {lvs TOP sch.spice...} {pex TOP}
-#                  {bench BENCH ROWID [VIEWS]} (runs the short form of BENCH on the copies, then row ROWID must fail)
+#                  {bench BENCH ROWID [VIEWS] [GROUPS]} (runs the short form of BENCH on the copies, then row ROWID
+#                  must fail; GROUPS, e.g. {{tt 1.8 27}}, limits it to those corner groups of the short plan)
 #                  A check may be preceded by "setup:" to run it without expecting a failure (e.g. pex).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -41,9 +42,9 @@ proc run_check {chk} {
     switch $kind {
         drc - lvs - pex - area { set cmd [concat [list tclsh scripts/signoff.tcl $kind] $args] }
         bench {
-            lassign $args bench row views
+            lassign $args bench row views groups
             if {$views eq ""} { set views {sch ext} }
-            catch {exec tclsh scripts/run_benches.tcl -profile short -benches $bench -views $views 2>@1} o1
+            catch {exec tclsh scripts/run_benches.tcl -profile short -benches $bench -views $views -groups $groups 2>@1} o1
             catch {exec tclsh scripts/spec_check.tcl -profile short -views $views -results [file join $::env(FAULT_DIR) results] 2>@1} o2
             set line [lsearch -inline -regexp [split $o2 \n] "^$row\\s"]
             # a row that fails only for a missing measurement has not caught the fault

@@ -3,6 +3,7 @@
 # The coverage of a bench (corners, supplies, temperatures, views) comes from the spec rows it feeds;
 # a bench that feeds no row runs at the five corners, both supplies, 27 C. Trim codes come from `*@codes`.
 #   tclsh scripts/run_benches.tcl -profile short|signoff [-benches {a.spice b.spice}] [-views {sch ext}]
+#         [-groups {{tt 1.8 27} ...}]   (only these corner/supply/temperature groups of the plan)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
@@ -45,7 +46,7 @@ proc plan {rel profile} {
     return [lsort -unique $groups]
 }
 
-array set opt {-profile short -benches {} -views {sch ext}}
+array set opt {-profile short -benches {} -views {sch ext} -groups {}}
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option '$k'" }
     set opt($k) $v
@@ -73,7 +74,12 @@ foreach b $benches {
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
     set all {}
     set i 0
-    foreach g [plan $rel $opt(-profile)] {
+    set groups [plan $rel $opt(-profile)]
+    if {[llength $opt(-groups)]} {
+        set groups [lmap g $groups { if {$g in $opt(-groups)} { set g } else continue }]
+        if {![llength $groups]} { die "none of the groups '$opt(-groups)' is in the plan of [file tail $b]" }
+    }
+    foreach g $groups {
         lassign $g c v t
         set part [file join [results_dir $root] parts $name.[incr i].txt]
         if {[catch {exec tclsh [file join $root scripts sweep.tcl] -bench $b -corners $c -vdd $v -temps $t \

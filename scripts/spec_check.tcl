@@ -123,7 +123,10 @@ proc check_row {row results profile} {
     set margin [expr {[dict get $row op] eq "min" ? $worst - $lim : $lim - $worst}]
     set status [expr {$margin >= 0 ? "PASS" : "FAIL"}]
     set note ""
-    if {[llength $missing]} {
+    if {[llength $missing] && $margin < 0} {
+        # a measured value out of limit is the verdict; the missing points are only counted
+        set note "out of limit ([llength $missing] point(s) not measured)"
+    } elseif {[llength $missing]} {
         set status FAIL
         set note "no measurement at [llength $missing] point(s), e.g. [lrange $missing 0 1]"
     }

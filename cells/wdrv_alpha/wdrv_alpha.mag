@@ -1,7 +1,7 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797391954
+timestamp 1797413145
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
 << nmos >>
@@ -12,9 +12,9 @@ rect 418 2210 448 2610
 rect 117 1660 147 1860
 rect 429 1660 459 1860
 rect 357 1280 387 1480
-rect 95 570 147 920
-rect 203 570 241 920
-rect 297 570 387 920
+rect 95 520 185 920
+rect 241 520 281 920
+rect 337 520 431 920
 rect 117 160 147 244
 << ndiff >>
 rect 60 2598 117 2610
@@ -52,21 +52,21 @@ rect 387 1292 398 1468
 rect 432 1292 444 1468
 rect 387 1280 444 1292
 rect 38 908 95 920
-rect 38 582 50 908
-rect 84 582 95 908
-rect 38 570 95 582
-rect 147 908 203 920
-rect 147 582 158 908
-rect 192 582 203 908
-rect 147 570 203 582
-rect 241 908 297 920
-rect 241 582 252 908
-rect 286 582 297 908
-rect 241 570 297 582
-rect 387 908 444 920
-rect 387 582 398 908
-rect 432 582 444 908
-rect 387 570 444 582
+rect 38 532 50 908
+rect 84 532 95 908
+rect 38 520 95 532
+rect 185 908 241 920
+rect 185 532 196 908
+rect 230 532 241 908
+rect 185 520 241 532
+rect 281 908 337 920
+rect 281 532 292 908
+rect 326 532 337 908
+rect 281 520 337 532
+rect 431 908 488 920
+rect 431 532 442 908
+rect 476 532 488 908
+rect 431 520 488 532
 rect 60 232 117 244
 rect 60 172 72 232
 rect 106 172 117 232
@@ -84,10 +84,10 @@ rect 271 1672 305 1848
 rect 470 1672 504 1848
 rect 312 1292 346 1468
 rect 398 1292 432 1468
-rect 50 582 84 908
-rect 158 582 192 908
-rect 252 582 286 908
-rect 398 582 432 908
+rect 50 532 84 908
+rect 196 532 230 908
+rect 292 532 326 908
+rect 442 532 476 908
 rect 72 172 106 232
 rect 218 172 252 232
 << psubdiff >>
@@ -136,26 +136,26 @@ rect 389 1534 399 1568
 rect 345 1518 399 1534
 rect 357 1480 387 1518
 rect 357 1254 387 1280
-rect 285 1198 339 1214
-rect 285 1164 295 1198
-rect 329 1166 339 1198
-rect 329 1164 387 1166
-rect 285 1148 387 1164
-rect 191 1108 245 1124
-rect 191 1074 201 1108
-rect 235 1074 245 1108
-rect 191 1058 245 1074
+rect 325 1194 379 1210
+rect 325 1160 335 1194
+rect 369 1162 379 1194
+rect 369 1160 431 1162
+rect 325 1144 431 1160
+rect 229 1108 283 1124
+rect 229 1074 239 1108
+rect 273 1074 283 1108
+rect 229 1058 283 1074
 rect 83 1008 137 1024
 rect 83 974 93 1008
 rect 127 976 137 1008
-rect 127 974 147 976
-rect 83 958 147 974
-rect 95 920 147 958
-rect 203 920 241 1058
-rect 297 920 387 1148
-rect 95 544 147 570
-rect 203 544 241 570
-rect 297 544 387 570
+rect 127 974 185 976
+rect 83 958 185 974
+rect 95 920 185 958
+rect 241 920 281 1058
+rect 337 920 431 1144
+rect 95 494 185 520
+rect 241 494 281 520
+rect 337 494 431 520
 rect 105 332 159 348
 rect 105 298 115 332
 rect 149 298 159 332
@@ -169,8 +169,8 @@ rect 115 2024 149 2058
 rect 427 2004 461 2038
 rect 115 1914 149 1948
 rect 355 1534 389 1568
-rect 295 1164 329 1198
-rect 201 1074 235 1108
+rect 335 1160 369 1194
+rect 239 1074 273 1108
 rect 93 974 127 1008
 rect 115 298 149 332
 << locali >>
@@ -202,21 +202,23 @@ rect 355 1518 389 1534
 rect 312 1468 346 1484
 rect 312 1276 346 1292
 rect 398 1468 432 1484
-rect 295 1198 329 1214
-rect 295 1148 329 1164
-rect 201 1108 235 1124
-rect 201 1058 235 1074
+rect 432 1292 476 1300
+rect 398 1266 476 1292
+rect 335 1194 369 1210
+rect 335 1144 369 1160
+rect 239 1108 273 1124
+rect 239 1058 273 1074
 rect 93 1008 127 1024
 rect 93 958 127 974
 rect 50 908 84 924
-rect 50 484 84 582
-rect 158 908 192 924
-rect 158 484 192 582
-rect 252 908 286 924
-rect 252 484 286 582
-rect 398 908 432 1292
-rect 398 484 432 582
-rect 50 450 432 484
+rect 50 484 84 532
+rect 196 908 230 924
+rect 196 484 230 532
+rect 292 908 326 924
+rect 292 484 326 532
+rect 442 908 476 1266
+rect 442 484 476 532
+rect 50 450 476 484
 rect 115 332 149 348
 rect 115 282 149 298
 rect 72 232 106 248
@@ -240,8 +242,8 @@ rect 271 1730 305 1764
 rect 470 1730 504 1764
 rect 355 1534 389 1568
 rect 312 1350 346 1384
-rect 295 1164 329 1198
-rect 201 1074 235 1108
+rect 335 1160 369 1194
+rect 239 1074 273 1108
 rect 93 974 127 1008
 rect 115 298 149 332
 rect 100 50 134 84
@@ -312,13 +314,14 @@ rect 299 1393 359 1407
 rect 299 1341 303 1393
 rect 355 1341 359 1393
 rect 299 1327 359 1341
-rect 0 1198 576 1210
-rect 0 1164 295 1198
-rect 329 1164 576 1198
-rect 0 1152 576 1164
+rect 0 1194 576 1210
+rect 0 1160 335 1194
+rect 369 1160 576 1194
+rect 0 1152 576 1160
+rect 329 1148 375 1152
 rect 0 1108 576 1120
-rect 0 1074 201 1108
-rect 235 1074 576 1108
+rect 0 1074 239 1108
+rect 273 1074 576 1108
 rect 0 1062 576 1074
 rect 356 1020 416 1031
 rect 0 1017 576 1020

@@ -7,6 +7,10 @@
 *   XPD0 always on (gate VDD); XPD1 on when T0=1; XPD2 on when T1=1 (gate low = no channel = ~no cap).
 * XPD0 L 0.15 -> 0.18 (2026-12-16): with WE held through the WL pulse the WE falling-edge kick (~20 mV) no
 * longer adds to alpha, and the keeper junction (XKDB, W 2) adds ~2 fF on BL; 0.18 restores code 0 >= 0.15 V.
+* Sink resized (2026-12-16, third session): the extracted tile's column (wire 16.5 fF plus 16 access
+* junctions, precharge, keeper, mux and, when selected, the data line) loads the written line with ~32 fF,
+* not the 18 fF estimate, and code 0 gave ~0.13 V at ss 1.6 V 85 C on the tile; W 1.75 -> 2.0 and
+* L 0.26/0.19/0.45 -> 0.45/0.20/0.47 (code-0 sink area x2.0) bring it back over 0.15 V with cbl = 32 fF.
 * The pull-downs are the devices whose size sets how much charge leaves the bitline: cut to
 * W=0.42 they absorb a small fraction of the charge and alpha drops below 0.15 V at every code.
 * Keeper of the unwritten bitline (WE must stay high to the end of the word-line pulse): nMOS stacks
@@ -21,9 +25,9 @@ XSEL  BL  D   X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XSELB BLB DB  X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XWE   X   WE  CN  VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XRST  CN  PCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.26
-XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.19
-XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=1.75 L=0.45
+XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.45
+XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.20
+XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.47
 XKWB  VDD WE  KB  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
 XKD   KB  D   BLB VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
 XKWA  VDD WE  KA  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15

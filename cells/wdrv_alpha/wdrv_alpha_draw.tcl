@@ -5,7 +5,7 @@
 #   0.19-0.49 VSS rail + substrate tap
 #   row R 0.80-1.22  XRST (W 0.42): VSS | PCH | CN          PCH rail 1.43-1.72
 #   li bar 2.25-2.42 joins every CN contact
-#   row C 3.15-4.60  XPD0..2 (W 1.45): CN | VDD | CN | T0 | CN | T1 | CN
+#   row C 2.60-4.60  XPD0..2 (W 2.0, L 0.45/0.20/0.47): CN | VDD | CN | T0 | CN | T1 | CN
 #                    VDD rail 4.81-5.10, T0 rail 5.31-5.60, T1 rail 5.76-6.05
 #   row A 6.40-7.40  XWE (W 1.0): X | WE | CN              WE rail 7.61-7.90
 #   row B 8.30-9.30  XSEL, XSELB (W 1.0): BL | D | X | DB | BLB   D rail 9.51-9.80, DB rail 9.96-10.25
@@ -13,7 +13,8 @@
 #                    onto the WE met2 riser at x 0.80-1.12 from the WE rail)
 #   row K 11.05-13.05 keepers (W 2.0): BL | DB | KA | WE | VDD | WE | KB | D | BLB
 #                    (VDD reaches it by a met2 riser at x 1.935-2.09 from the VDD rail)
-# X joins rows A and B by a met2 strap between BL and BLB (x 1.29-1.795); CN rises in li at x 1.99.
+# X joins rows A and B by a met2 strap between BL and BLB (x 1.29-1.795); CN rises in li at x 2.21, joined
+# to the row-A CN contact (x 1.99) by a li bar at y 6.33-6.50.
 # Rails below y 10.40 are where they were in the 10.40 um version (the tile reads them from the labels).
 # D, DB and WE rails stop 0.07 um short of the cell edges (the tile joins them per column pair).
 locking disable
@@ -74,16 +75,18 @@ proc draw_wdrv_alpha {} {
     gate_pc $xpch 0.15 1.35 1.49
     R li $xcnr 0.78 [expr {$xcnr+0.17}] 2.42
     # row C: charge-sink pull-downs (MOS channel capacitors on CN)
-    lassign [mos_row n 0.19 2.85 1.75 {c {g 0.26} c {g 0.19} c {g 0.45} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
+    lassign [mos_row n 0.19 2.60 2.0 {c {g 0.45} c {g 0.20} c {g 0.47} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
     foreach xc [list $xc1 $xc2 $xc3 $xc4] { R li $xc 2.25 [expr {$xc+0.17}] 2.95 }
     R li $xc1 2.25 [expr {$xc4+0.17}] 2.42
-    gate_pc $xg0 0.26 4.73 4.87
-    gate_pc $xg1 0.19 4.73 5.37
-    gate_pc $xg2 0.45 4.73 5.82
+    gate_pc $xg0 0.45 4.73 4.87
+    gate_pc $xg1 0.20 4.73 5.37
+    gate_pc $xg2 0.47 4.73 5.80
     # CN rises to row A in li
     R li $xc4 4.50 [expr {$xc4+0.17}] 6.50
-    # row A: XWE, X | WE | CN with CN aligned on x = xc4
-    lassign [mos_row n [expr {$xc4-0.49}] 6.40 1.0 {c {g 0.15} c}] xxa xwe xcna
+    # row A: XWE, X | WE | CN, CN contact at x 1.99 (X must stay left of the VDD met2 riser at 1.935);
+    # the CN li riser from row C (x = xc4) joins it by a li bar under row A
+    lassign [mos_row n 1.50 6.40 1.0 {c {g 0.15} c}] xxa xwe xcna
+    R li $xcna 6.33 [expr {$xc4+0.17}] 6.50
     gate_pc $xwe 0.15 7.53 7.67
     # row B: XSEL / XSELB
     lassign [mos_row n 0.30 8.30 1.0 {c {g 0.15} {d 0.565} c {d 0.565} {g 0.15} c}] xbl xd xxb xdb xblb

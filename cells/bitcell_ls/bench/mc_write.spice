@@ -7,7 +7,7 @@
 * Each run: mc_source (new mismatch draw, repeatable with setseed), one transient (20 ps step).
 * write_ok_mc = 1 only if c1 wrote AND c2 kept its data; write_margin_mc = QB-Q of c1 at 7.05 ns (just
 * before the switch closes; > 0 = writes).
-.param cbl=18f twl=3.0n tsw=3.8n twl0=4.3n ideal=0 nmc=40 seed=17
+.param cbl=32f twl=3.0n tsw=3.8n twl0=4.3n ideal=0 nmc=40 seed=17
 .csparam nmc={nmc}
 .csparam seed={seed}
 .param t1v=0 t0v=0

@@ -9,7 +9,7 @@
 *   c2 half-selected:    WE low,  D=1, cell Q=1 (the other mux half of the same row) -> must keep Q=1
 *   c3 half-selected:    WE low,  D=1, cell Q=0 (the other data polarity)            -> must keep Q=0
 *   c4 already written:  WE high, D=1, cell Q=0 -> must keep Q=0
-* Each column: bitline load cbl = 18 fF per bitline (array + wire) + the precharge and driver junctions (~20 fF).
+* Each column: bitline load cbl = 32 fF per bitline (the written line of the extracted tile, see wdrv_alpha/bench/write_alpha.spice).
 * Sequence (ns): PCH high 0.2-3.25 (precharge); PCH falls; 3.3 D/DB and WE rise (WE stays high to the end
 * of the WL pulse: the keeper holds the unwritten line); 3.8 SW falls (switch opens); 4.3 WL rises for
 * twl = 2.5 ns; WL falls at 6.8; 7.1 SW rises (cell regenerates); WE/D fall at 7.0; Q/QB read at 10 ns.
@@ -18,7 +18,7 @@
 * alpha_col = the alpha the driver made on c1's BL (v(BL) at 3.25 ns - at 3.8 ns).
 * alpha_min_write (characterization, not a spec row): bisection of the BL drop that writes c1 when BL is forced
 * (ideal source, 500 ohm) to v(BL at 3.25 ns) - alpha from 3.3 ns to the end of WL, keeper and driver as in use.
-.param cbl=18f twl=3.0n tsw=3.8n twl0=4.3n aid=0 ideal=0
+.param cbl=32f twl=3.0n tsw=3.8n twl0=4.3n aid=0 ideal=0
 .param t1v={code>1.5 ? vdd : 0}
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 .param tend={twl0+twl+0.1n}

@@ -10,13 +10,14 @@
 * One bitcell (holding Q=1, i.e. being written) sits on the column so that the unwritten line BLB sees the
 * real charge sharing: SW opens at 4.1 ns, WL high 4.6..7.1 ns (2.5 ns). blb_disturb = |BLB change| from
 * 3.55 to 4.5 ns (before WL); keeper_droop = v(BLB) at 4.55 ns - min v(BLB) over the WL pulse (V).
-* Bitline load cbl per bitline (the 16-cell column + wire, until an extracted column exists).
+* Bitline load cbl per bitline: 32 fF, the written line of the extracted tile (16.5 fF of wire and coupling on
+* XWD0/BL plus the junctions of 16 access devices, precharge, keeper, column mux and the selected data line;
+* the tile gave alpha 0.13 V at code 0, ss 1.6 V 85 C with the old sink, as this bench does with cbl ~ 32 fF).
 * Mechanism (hand analysis): charge sharing, alpha = Vpre*Cs/(Cs+cbl), Cs = channel capacitance of the
 * code-selected charge-sink pull-downs XPD0..2 + CN parasitics; corner-robust (Cox geometry), scales
-* with Vpre (about -20 % from 1.8 V to 1.6 V). Sized so code 0 >= 0.15 V at ss/fs 1.6 V with cbl = 18 fF (20 fF with the precharge and driver junctions);
-* alpha depends on cbl: 18 fF is the column estimate (16 junctions of W=1.0 access, 50 um met2, mux, amux).
+* with Vpre (about -20 % from 1.8 V to 1.6 V). Sized so code 0 >= 0.15 V at ss/fs 1.6 V with cbl = 32 fF.
 * Planted fault: XPD0..2 at W = 0.42 -> alpha < 0.15 V at every code.
-.param cbl=18f tpw=4n twl=2.5n
+.param cbl=32f tpw=4n twl=2.5n
 .csparam tpw={tpw}
 .param t1v={code>1.5 ? vdd : 0}
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
