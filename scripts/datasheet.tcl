@@ -40,7 +40,7 @@ proc trim_table {fig scale unit} {
 proc mc_stats {fig scale unit} {
     set groups {}
     foreach l [results_of $fig] { dict lappend groups "[lindex $l 1] [lindex $l 4]" [expr {[lindex $l 6]*$scale}] }
-    if {![dict size $groups]} { return "_no measurement of $fig_\n" }
+    if {![dict size $groups]} { return "_no measurement of ${fig}_\n" }
     set s "| corner | view | runs | mean ($unit) | sigma ($unit) | min | max |\n|---|---|---|---|---|---|---|\n"
     foreach k [lsort [dict keys $groups]] {
         set xs [dict get $groups $k]; set n [llength $xs]
@@ -75,6 +75,66 @@ proc plots {} {
     return [expr {$s eq "" ? "_no plots (run make sim, gnuplot needed)_\n" : $s}]
 }
 
+# tile_summary: tile size and pins (build/tile/tile.info, written by tile/tile.tcl) and the transistor count of
+# the generated schematic and of the extracted tile.
+proc tile_summary {} {
+    set s ""
+    if {[file exists build/tile/tile.info]} {
+        set t [read_file build/tile/tile.info]
+        if {[regexp -line {^bbox_um (\S+) (\S+) (\S+) (\S+)} $t -> x1 y1 x2 y2]} {
+            append s [format "- Tile size (16 x 16 array, periphery, baseline column, analog mux): %.2f x %.2f um = %.0f um2\n" \
+                [expr {$x2-$x1}] [expr {$y2-$y1}] [expr {($x2-$x1)*($y2-$y1)}]]
+        }
+        if {[regexp -line {^pins (.*)$} $t -> pins]} { append s "- Pins ([llength $pins]), in schematic order: `$pins`\n" }
+    } else { append s "_no tile layout (run make)_\n" }
+    foreach {what f} {extracted build/signoff/tile/tile.pexc.spice} {
+        if {![file exists $f]} continue
+        set n [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} [read_file $f]]
+        append s "- Transistors in the $what tile netlist ($f): $n\n"
+    }
+    if {[file exists build/tile/tile.spice]} {
+        # the generated schematic is hierarchical: count each leaf's devices times its instances
+        set t [string map [list "\n+" " "] [read_file build/tile/tile.spice]]
+        set per {}; set cur ""
+        foreach l [split $t \n] {
+            if {[regexp {^\.subckt (\S+)} $l -> cur]} { dict set per $cur {0 {}}; continue }
+            if {[string match ".ends*" $l]} { set cur ""; continue }
+            if {$cur eq "" || ![regexp {^[Xx]} $l]} continue
+            lassign [dict get $per $cur] n subs
+            if {[lsearch -glob $l sky130_fd_pr__*] >= 0} { incr n } else { lappend subs [lindex $l end] }
+            dict set per $cur [list $n $subs]
+        }
+        proc ::count_dev {per c} {
+            if {![dict exists $per $c]} { return 0 }
+            lassign [dict get $per $c] n subs
+            foreach x $subs { incr n [count_dev $per $x] }
+            return $n
+        }
+        if {[dict exists $per tile]} { append s "- Transistors in the generated tile schematic (build/tile/tile.spice): [count_dev $per tile]\n" }
+    }
+    return $s
+}
+
+# energy_table: energy per write-read cycle of the low-swing and baseline columns and their ratios per corner,
+# with the paper's one-fifth beside them (comparison only).
+proc energy_table {} {
+    set rows {}
+    foreach fig {energy_ls energy_base energy_ratio energy_ratio_total} {
+        foreach l [results_of $fig] { dict set rows [lrange $l 1 4] $fig [lindex $l 6] }
+    }
+    if {![dict size $rows]} { return "_no measurement (bench/energy.spice)_\n" }
+    set s "| corner | VDD | T (C) | view | low-swing column (fJ) | baseline column (fJ) | ratio (column supply) | ratio (with periphery share) | paper |\n|---|---|---|---|---|---|---|---|---|\n"
+    foreach k [lsort [dict keys $rows]] {
+        set r [dict get $rows $k]
+        set f {}
+        foreach {fig sc fm} {energy_ls 1e15 %.1f energy_base 1e15 %.1f energy_ratio 1 %.3f energy_ratio_total 1 %.3f} {
+            lappend f [expr {[dict exists $r $fig] ? [format $fm [expr {[dict get $r $fig]*$sc}]] : "-"}]
+        }
+        append s "| [join $k { | }] | [join $f { | }] | 0.2 (one-fifth) |\n"
+    }
+    return $s
+}
+
 array set opt [list -out docs/datasheet.md -spec build/spec_check.txt]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k'" }; set opt($k) $v }
 set spec "_run make spec-check first_"
@@ -84,11 +144,15 @@ set d "# memwrite-swing-tile datasheet\n\n"
 set cmd [expr {[info exists ::env(DATASHEET_CMD)] ? $::env(DATASHEET_CMD) : "make datasheet (after make)"}]
 append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by `$cmd` (scripts/datasheet.tcl) from the results under build/. Every figure below comes from a bench or sign-off run.\n\n"
 append d "## Specification table (brief figure beside ours; worst case over the sign-off coverage)\n\n$spec\n\n"
+append d "## Tile\n\n[tile_summary]\n"
 append d "## Sign-off status and leaf areas\n\n[signoff_status]\n"
 append d "## Alpha per trim code\n\n[trim_table alpha 1000 mV]\n"
 append d "## Precharge level (read 3.0 ns after PCH rises)\n\n[trim_table precharge_level 1000 mV]\n"
 append d "## Sense latch delay\n\n[trim_table sa_delay 1e12 ps]\n"
 append d "## Switch-to-word-line delay per code\n\n[trim_table ssw_delay 1e12 ps]\n"
+append d "## Pattern test (March C- with checkerboard on the corner words; errors per code)\n\n[trim_table pattern_errors 1 errors]\n"
+append d "## Cycle time (shortest passing cycle, bisection of the precharge phase)\n\nWrite cycle:\n\n[trim_table write_cycle 1e9 ns]\nRead cycle:\n\n[trim_table read_cycle 1e9 ns]\n"
+append d "## Energy per write-read cycle, low-swing vs baseline column\n\n[energy_table]\n"
 append d "## Monte Carlo\n\nWrite margin at the lowest code:\n\n[mc_stats write_margin_mc 1000 mV]\nSense-latch offset:\n\n[mc_stats sa_offset 1000 mV]\n"
 append d "## Plots\n\n[plots]"
 write_file $opt(-out) $d

@@ -590,4 +590,8 @@ gds write $TOP
 select top cell
 puts "XA0=$XA0 XE=$XE XB=$XB taps=[tapxs] XVDD=$XVDD XSTK=$XSTK"
 puts "TILE N=$N H=$H bbox_um [lmap v [box values] {expr {$v/200.0}}] pins [llength $PINS]"
+# the tile's size and pins for the datasheet (build/tile/<top>.info)
+set fh [open [file join $out $TOP.info] w]
+puts $fh "bbox_um [lmap v [box values] {expr {$v/200.0}}]\npins $PIN_ORDER"
+close $fh
 quit -noprompt

@@ -19,7 +19,8 @@ XLSW 0 sw0 0 0 sky130_fd_pr__nfet_01v8 W={16*wsw} L=0.15
 CSW sw0 0 {cwsw}
 .control
 set noaskquit
-tran 2p 12n
+* step ceiling 10 ps (was 2 ps: 3.5x the run time; the six figures moved by 0.4 ps or less, ss 1.6 V 85 C extracted)
+tran 10p 12n
 let v10 = 0.1*vdd
 let v50 = 0.5*vdd
 let v90 = 0.9*vdd

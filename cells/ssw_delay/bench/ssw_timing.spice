@@ -28,7 +28,8 @@ XLWL 0 wl0 0 0 sky130_fd_pr__nfet_01v8 W={32*wacc} L=0.15
 CWL wl0 0 {cwl}
 .control
 set noaskquit
-tran 2p 11.5n
+* step ceiling 10 ps (was 2 ps: 4.7x the run time; the figures moved by 0.3 ps or less, ss 1.6 V 85 C extracted)
+tran 10p 11.5n
 let v10 = 0.1*vdd
 let v50 = 0.5*vdd
 meas tran tswf  when v(sw)=v50 fall=1

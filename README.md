@@ -40,22 +40,24 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 - While cells are still being built, `make test` lists spec rows whose bench does not exist yet as PENDING
   (neither passed nor failed); `make spec-check` fails them as "no measurement".
 
-## State of the tile (2026-12-16, second session)
+## State of the tile (2026-12-16, third session)
 - Leaves, each DRC-clean on Magic's drc(full) in a context with taps, LVS-matched with sizes, extracted with R and C,
-  benched at both views: bitcell_ls (2.88 x 3.10 um = 8.93 um2), precharge_nload, precharge_pfull, wdrv_alpha
-  (charge-sharing alpha trim plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch, amux_pad,
-  row_decoder (per-row word line and switch line), ssw_delay (trimmed switch-to-word-line delay, and an RD read
-  strobe that raises the word line with the source switch closed).
+  benched at both views: bitcell_ls (2.88 x 3.10 um = 8.93 um2), precharge_nload (nMOS loads and a CMOS bitline
+  equalizer: nMOS on PCH, low-VT pMOS on PCHB), precharge_pfull, wdrv_alpha (charge-sharing alpha trim, its sink
+  sized for the extracted 32 fF column, plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch,
+  amux_pad, row_decoder (per-row word line and switch line), ssw_delay (trimmed switch-to-word-line delay, and an
+  RD read strobe that raises the word line with the source switch closed).
 - Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column; DRC (Magic full and the kit's
   KLayout deck) zero, netgen LVS match against the generated schematic. The tile's extracted view is a flat netlist
   with coupling C only: on the whole tile Magic's extresist joins VDDA to VSS (a 5 Ohm path that neither the plain
   extraction nor LVS shows), so R is extracted on the leaves only (scripts/common.tcl, PEX_C_ONLY). 32 x 32 builds
   and is DRC-clean.
-- Not yet passing, kept in bench/wip/ with their status: the tile pattern, cycle, energy and calibration benches.
-  They pass on the schematic tile (pattern 0 errors over 40 cycles at tt, ss 1.6 V 85 C, ff 1.8 V 85 C, code 0), and
-  the extracted tile passes the 16-cycle pattern at tt and ff; at ss 1.6 V 85 C the extracted tile fails writes that
-  follow a read of the same word (reads are full swing: see bench/wip/README.md). The spec rows they feed (supply,
-  cycle, energy, calibration) are listed as pending by `make test` and fail as "no measurement" in `make spec-check`.
+- Tile benches (bench/, bench/README.md): pattern (March C- with checkerboard on the four corner words, baseline
+  column in the same cycles), cycle time (bisection at ss 1.6 V) and energy (low-swing vs baseline column, each from
+  its own supplies) pass at the schematic and the extracted tile. The calibration bench of the measurement plan is
+  still in bench/wip/ (its extracted run is too slow for CI; see bench/wip/README.md).
+- Tile figures of the closing runs are in docs/tile_signoff.md; the datasheet (docs/datasheet.md) is generated from
+  a CI run.
 
 ## CI time
 `make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on 2 cores
