@@ -4,7 +4,9 @@
 * Clocked, not static: the load gate is PCH (high only during the precharge phase). A static load
 * (gate at VDD) would fight the write driver while it lowers a bitline by alpha, and it would pull
 * the lowered bitline back up during the word-line pulse, so the written difference would decay.
-* Cycle: bitlines start from a write state (BL at 0.6 V, BLB at 0.9 V, both below VDD-VTH);
+* Cycle: bitlines start from a write state (BL at 0.45 V, BLB at 0.65 V, both below VDD-VTH at every corner:
+* the level is ~0.77 V at ss 1.6 V -40 C; the earlier BLB start at 0.9 V lay above it there, a state no write
+* leaves, and with the CMOS equalizer its excess charge lifted BL 80 mV over the level);
 * PCH rises at 0.2 ns (50 ps edge) and stays high for a 3 ns precharge phase.
 * LEVEL IS READ AT t = 3.2 ns (the end of the 3 ns precharge phase), because an nMOS load never settles.
 * Prediction (hand model): VDD - VTH, with VTH the constant-current threshold (Id = 100 nA * W/L, the
@@ -24,7 +26,7 @@ EREF blcopy 0 bl 0 1
 IREF vdd gref {100n*wld/0.15}
 XREF gref gref blcopy 0 sky130_fd_pr__nfet_01v8 W={wld} L=0.15
 XREF2 vdd vdd blcopy 0 sky130_fd_pr__nfet_01v8 W={wld} L=0.15
-.ic v(bl)=0.6 v(blb)=0.9
+.ic v(bl)=0.45 v(blb)=0.65
 .control
 set noaskquit
 save v(bl) v(blb) v(gref) @m.xref2.msky130_fd_pr__nfet_01v8[vth]
