@@ -60,7 +60,36 @@ proc ext_pex {top withR} {
         ext2spice hierarchy off
         ext2spice subcircuit top on
         ext2spice -p extfiles -o $top.pexc.spice
+        sort_caps $top.pexc.spice
     }
+}
+
+# sort_caps: rewrite a flat netlist's coupling capacitors in a fixed order: each pair of nodes once (the two
+# names sorted, parallel entries summed), zero values dropped, sorted and renumbered. Magic writes them in hash
+# order, with the pair's node order and the split of parallel entries changing from run to run; ngspice's
+# matrix order, and with it its time steps and run time (3 to 30+ min for the same tile bench), followed it.
+proc sort_caps {file} {
+    set fh [open $file]; set lines [split [read $fh] \n]; close $fh
+    set out {}; set at -1
+    array set cap {}
+    foreach l $lines {
+        if {[regexp {^C\d+ (\S+) (\S+) ([0-9.eE+-]+)([fp])} $l -> a b v u]} {
+            if {$at < 0} { set at [llength $out]; lappend out "" }
+            if {$u eq "p"} { set v [expr {$v*1000.0}] }
+            set k [lsort [list $a $b]]
+            set cap($k) [expr {[info exists cap($k)] ? $cap($k) + $v : $v}]
+            continue
+        }
+        if {[regexp {^C\d+ \S+ \S+ 0(\s|$)} $l]} continue
+        lappend out $l
+    }
+    if {$at < 0} return
+    set i 0; set cl {}
+    foreach k [lsort [array names cap]] {
+        if {$cap($k) > 0} { lappend cl [format "C%d %s %s %.6gf" [incr i] {*}$k $cap($k)] }
+    }
+    set out [lreplace $out $at $at {*}$cl]
+    set fh [open $file w]; puts -nonewline $fh [join $out \n]; close $fh
 }
 
 # cell_area: the repeated-unit area of a cell (its FIXED_BBOX when set, else its bounding box), in m2.

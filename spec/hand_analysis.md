@@ -153,6 +153,13 @@ Pull-down strength: the charge moves through the pull-down channel within the wr
 minimum width W = 0.42 um, Cs falls by 7x and alpha falls below 0.15 V (planted fault).
 **Verdict: confirmed**; the spec holds alpha >= 0.15 V at every code and corner (alpha window row).
 
+*Update after the extracted tile (2026-12-16, third session; no limit changed):* the written line of the extracted
+column carries ~32 fF, not 13 fF: 16.5 fF of wire and coupling plus the junctions of the 16 access devices, the
+precharge (now with a pMOS equalizer half), the keeper, the column mux and, when selected, the data line. With the
+first sink (sized on an 18 fF bench load) code 0 gave ~0.13 V at ss 1.6 V 85 C on the tile and its writes of one
+polarity failed; the sink was enlarged (cells/wdrv_alpha, code-0 MOS area x2.0) and the benches now load the line
+with 32 fF: code 0 >= 0.165 V at ss/fs 1.6 V, code 3 <= 0.38 V at ff 1.8 V (extracted leaves).
+
 ## 6. Read, sense and the cycle budget (ss, 1.6 V)
 
 Read current: the cell pulls its bitline from Vpc ~ 0.80 V through PG (Vgs = 1.6 V, source at the 0 node)
