@@ -61,7 +61,8 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 
 ## CI time
 `make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on 2 cores
-(this machine pinned with taskset, so `nproc` reports 2): 29 min 12 s wall, 87 passed, 0 failed (docs/ci_time.md).
+(this machine pinned with taskset, so `nproc` reports 2): 46 min 8 s wall, 95 passed, 0 failed, with the tile
+benches (docs/ci_time.md).
 The sweep driver runs as many ngspice jobs as `nproc` reports; the ngspice sweeps are most of the time.
 
 ## Tools

@@ -1,5 +1,18 @@
 # CI time of `make test`
 
+## 2026-12-16, third session: 2 cores, with the tile benches
+Clean clone of main at commit 79b0ad9, `taskset -c 6,7 bash .ci/run` (nproc 2, so 2 ngspice jobs at a time), while
+other simulations ran on the machine's other cores: 95 passed, 0 failed; wall 46 min 8 s ("test time 2768 s").
+Largest steps: tile pattern bench 545 s (16 cycles, code 0, tt / ss 1.6 V 85 C / ff 1.8 V 85 C, schematic and
+extracted), planted faults 556 s (six recipes; the bitline-open fault now also runs the pattern test on the
+extracted faulty tile), tile cycle bench 346 s, tile energy bench 252 s, bitcell write bench 178 s, switch-timer
+bench 157 s (was 517 s: step ceiling 10 ps), sense-latch Monte Carlo 145 s, row-decoder bench 94 s (was 265-350 s).
+Margin against the 60 min limit: about 14 min. Each tile ngspice run needs ~2.5 GB of memory.
+An earlier run of the same benches (commit dfe730f) took 61 min 29 s: the extracted tile's capacitors came out of
+Magic in a different order on every extraction, and a tile bench then ran 3 to 30+ minutes for the same circuit;
+scripts/magic_job.tcl now writes them in a fixed order.
+
+
 ## 2026-12-16, second session: 2 cores
 Measured on a clean clone of main (commit 81db83a: RD read path, flat C-only extracted tile, bitline-open fault),
 `taskset -c 0,1 bash .ci/run` on this machine (8 cores, the run pinned to two of them; `nproc` then reports 2, so

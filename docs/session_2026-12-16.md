@@ -67,3 +67,27 @@ to VDD, access mis-sized) are all caught; missing the tile bitline-open fault (n
   Cycle (sch, ss 1.6 V 85 C, code 3): write 5.64 ns, read 2.74 ns. Energy (tt 1.8 V, code 3): ratio 0.169 sch.
 - Calibration bench (helper): schematic worst error 9.4 mV (ff 1.8 V code 3), extracted not run.
 - CI on 2 cores: 29 min 12 s, 87 passed; bitline-open fault caught by LVS.
+
+## Third session (same day)
+- precharge_nload: CMOS bitline equalizer. The nMOS equalizer (gate PCH) has about one threshold of gate drive
+  once both lines are near VDD-VTH; a read's imbalance survived the precharge on the extracted tile at ss 1.6 V.
+  Added a low-VT pMOS half (W 2, L 0.35, gate PCHB, own n-well tied to the load supply): a standard pMOS left
+  100 mV of a 300 mV imbalance after 3 ns at ss -40 C (worse than none, 69 mV), the lvt device < 0.1 mV. Cell
+  2.88 x 7.92 um (was 4.32 high); DRC 0, LVS match; tile routes PCHB to every column (joined to the baseline's
+  PCHB in the gap). Tile 109.36 x 98.00 um, 3243 transistors.
+- wdrv_alpha: the extracted column loads the written line with ~32 fF (not 18 fF): code 0 gave ~0.13 V at ss
+  1.6 V 85 C on the tile and writes of one polarity failed. Sink MOS area for code 0 doubled (W 2.0, L 0.45/
+  0.20/0.47); the benches load the line with 32 fF; alpha code 0 >= 0.166 V (ss -40 C ext), code 3 <= 0.377 V
+  (ff 1.8 V 85 C ext). DRC 0, LVS match; the poly-spacing fault recipe moved with the gate.
+- precharge_level bench: both lines now start below VDD-VTH at every corner (BLB at 0.9 V lay above the
+  0.77 V level at ss -40 C; with the CMOS equalizer the error read 80.5 mV, now 24.8 mV, limit 50 mV).
+- Tile benches moved to bench/ and into CI: read strobe tdev 1.2 ns (the extracted word line takes ~0.8 ns to rise
+  at ss 1.6 V 85 C), precharge 1.0 ns after WEN falls (it started under the falling word line), Gear
+  integration. Pattern: 0 errors, all 40 cycles, every code, tt 1.8 V 27 C and ss 1.6 V 85 C at both views,
+  ff 1.8 V 85 C schematic all codes and extracted codes 0-2 (code 3 extracted did not finish). Cycle (code 3):
+  write 6.04 ns, read 3.14 ns at ss 1.6 V 85 C both views; at ss 1.6 V -40 C the extracted tile fails rewrites
+  after a read (docs/tile_signoff.md). Energy ratio (code 3): 0.19-0.21 column supply, 0.36-0.38 with periphery.
+- Extraction: the flat C-only netlist is now written in a fixed order (Magic's hash order made the same bench run
+  3 to 30+ minutes); switch-timer and row-decoder benches step at 10 ps (4-5x faster, figures within 0.4 ps).
+- Calibration bench on the extracted tile: one 140 ns transient did not finish in 60 min (trapezoidal) nor in
+  60 min (Gear); it stays in bench/wip.
