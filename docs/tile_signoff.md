@@ -32,8 +32,8 @@ pattern_errors tt 1.8 27 sch 1 0
 pattern_errors tt 1.8 27 sch 2 0
 pattern_errors tt 1.8 27 sch 3 0
 ```
-Not finished: ff 1.8 V 85 C extracted at code 3 (a first run was stopped after 45 min without a result, a second
-one was still running at the end of the session); its 16-cycle CI form at code 0 passes.
+Not finished: ff 1.8 V 85 C extracted at code 3 (a first run was stopped after 45 min without a result, a second,
+on the fixed-order netlist, after 48 min); its 16-cycle CI form at code 0 passes. Why this one run is slow is open.
 
 ## Cycle time (code 3, bisection of the precharge phase 0.3-3.0 ns, 3 steps)
 
