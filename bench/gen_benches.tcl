@@ -281,7 +281,8 @@ if {[lindex $argv 0] eq "-probe"} {
     set exp [ops_expected $ops]
     set stim [stimuli $ops]
     set w "v(sae) v(q0) v(q1) v(qx) v(xtile.wl0) v(xtile.sw0) v(xtile.bl0) v(xtile.blb0) v(xtile.bl1) v(xtile.blb1) v(xtile.blx) v(xtile.blbx) v(xtile.wlen) v(xtile.open) v(xtile.xwd0.cn) v(xtile.dl0) v(xtile.dlb0) v(wen) v(pch) v(we0) v(rd) v(xtile.xc0_0.q) v(xtile.xc0_0.qb) v(xtile.xc0_1.q) v(xtile.xc0_1.qb) v(xtile.xc0_0.s) v(xtile.wl15) v(xtile.sw15) v(xtile.xc15_0.q) v(xtile.xc15_0.qb) v(xtile.xc15_1.q) v(xtile.xc15_1.qb) v(xtile.xc15_0.s)"
-    set f [open [file join $here .. .. build bench_dev probe.spice] w]
+    file mkdir [file join $here .. build bench_dev]
+    set f [open [file join $here .. build bench_dev probe.spice] w]
     puts $f "* probe\n.param tcyc_w=8.4n tcyc_r=5.5n tcyc_v=5.5n\n[common_head]$stim.csparam tcyc_w={tcyc_w} tcyc_r={tcyc_r} tcyc_v={tcyc_v} tstart={tstart}\n.control\nset noaskquit\nsave $w\nlet tstop = $::tstop\ntran 100p \$&tstop 0 100p uic\n[check_block $exp 1]let errs = errs_R + errs_V\necho \"RESULT probe_errors \$&errs\"\nwrdata {\$outdir}/wave.txt $w\n.endc"
     close $f
     puts "probe written"

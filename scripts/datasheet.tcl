@@ -75,6 +75,14 @@ proc plots {} {
     return [expr {$s eq "" ? "_no plots (run make sim, gnuplot needed)_\n" : $s}]
 }
 
+# count_dev: transistors in subcircuit c, from per = {name {own_devices {subcircuit instances}}}.
+proc count_dev {per c} {
+    if {![dict exists $per $c]} { return 0 }
+    lassign [dict get $per $c] n subs
+    foreach x $subs { incr n [count_dev $per $x] }
+    return $n
+}
+
 # tile_summary: tile size and pins (build/tile/tile.info, written by tile/tile.tcl) and the transistor count of
 # the generated schematic and of the extracted tile.
 proc tile_summary {} {
@@ -87,10 +95,10 @@ proc tile_summary {} {
         }
         if {[regexp -line {^pins (.*)$} $t -> pins]} { append s "- Pins ([llength $pins]), in schematic order: `$pins`\n" }
     } else { append s "_no tile layout (run make)_\n" }
-    foreach {what f} {extracted build/signoff/tile/tile.pexc.spice} {
-        if {![file exists $f]} continue
+    set f build/signoff/tile/tile.pexc.spice
+    if {[file exists $f]} {
         set n [regexp -all -line {^X\S*\s.*sky130_fd_pr__[np]fet} [read_file $f]]
-        append s "- Transistors in the $what tile netlist ($f): $n\n"
+        append s "- Transistors in the extracted tile netlist ($f): $n\n"
     }
     if {[file exists build/tile/tile.spice]} {
         # the generated schematic is hierarchical: count each leaf's devices times its instances
@@ -103,12 +111,6 @@ proc tile_summary {} {
             lassign [dict get $per $cur] n subs
             if {[lsearch -glob $l sky130_fd_pr__*] >= 0} { incr n } else { lappend subs [lindex $l end] }
             dict set per $cur [list $n $subs]
-        }
-        proc ::count_dev {per c} {
-            if {![dict exists $per $c]} { return 0 }
-            lassign [dict get $per $c] n subs
-            foreach x $subs { incr n [count_dev $per $x] }
-            return $n
         }
         if {[dict exists $per tile]} { append s "- Transistors in the generated tile schematic (build/tile/tile.spice): [count_dev $per tile]\n" }
     }

@@ -589,9 +589,10 @@ save $TOP
 gds write $TOP
 select top cell
 puts "XA0=$XA0 XE=$XE XB=$XB taps=[tapxs] XVDD=$XVDD XSTK=$XSTK"
-puts "TILE N=$N H=$H bbox_um [lmap v [box values] {expr {$v/200.0}}] pins [llength $PINS]"
+set bbox [lmap v [box values] {expr {$v/200.0}}]
+puts "TILE N=$N H=$H bbox_um $bbox pins [llength $PINS]"
 # the tile's size and pins for the datasheet (build/tile/<top>.info)
 set fh [open [file join $out $TOP.info] w]
-puts $fh "bbox_um [lmap v [box values] {expr {$v/200.0}}]\npins $PIN_ORDER"
+puts $fh "bbox_um $bbox\npins $PIN_ORDER"
 close $fh
 quit -noprompt
