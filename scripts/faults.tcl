@@ -58,7 +58,13 @@ proc run_check {chk} {
     return [list $failed [string trim $msg]]
 }
 
-set recipes $argv
+set recipes {}
+foreach a $argv {
+    # a bare name is a recipe in tests/cases/faults
+    if {![file exists $a]} { set a [file join tests cases faults [file rootname $a].tcl] }
+    if {![file exists $a]} { die "no fault recipe '[file rootname [file tail $a]]' in tests/cases/faults" }
+    lappend recipes $a
+}
 if {![llength $recipes]} { set recipes [lsort [glob -nocomplain tests/cases/faults/*.tcl]] }
 if {![llength $recipes]} { die "no fault recipes in tests/cases/faults" }
 need_pdk

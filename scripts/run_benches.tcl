@@ -60,6 +60,7 @@ if {![llength $benches]} {
 }
 set rc 0
 foreach b $benches {
+    if {![file exists $b]} { die "bench '$b' not found (give its path, e.g. cells/sense_latch/bench/sa_delay.spice)" }
     set b [file normalize $b]
     set rel [string range $b [string length $root/] end]
     set name [file rootname [file tail $b]]

@@ -300,7 +300,8 @@ set Y_PC  [expr {-$GP-$HPC}]
 set Y_WD  [expr {$Y_PC-$HWD}]
 set Y_MX  [expr {$Y_WD-7.44}]
 set GS 0.40                    ;# gap between the sense latch row (n-well at its top) and the mux row (p-tap at its bottom)
-set Y_SA  [expr {$Y_MX-$GS-10.4}]
+set HSA [leaf_height sense_latch 5.76 12.4]  ;# sense latch height (12.40 with the data-line equalizer row)
+set Y_SA  [expr {$Y_MX-$GS-$HSA}]
 set Y_AM  [expr {$YTOP+$GA}]
 
 for {set c 0} {$c < $N} {incr c} {
@@ -312,7 +313,7 @@ for {set c 0} {$c < $N} {incr c} {
         set k [expr {$c/2}]
         place colmux2 XMX$k $x $Y_MX
         place sense_latch XSA$k $x $Y_SA
-        foreach dx {1.92 3.84} { vwire metal2 [expr {$x+$dx}] [expr {$Y_SA+10.35}] [expr {$Y_MX+0.05}] 0.30 }
+        foreach dx {1.92 3.84} { vwire metal2 [expr {$x+$dx}] [expr {$Y_SA+$HSA-0.05}] [expr {$Y_MX+0.05}] 0.30 }
     }
 }
 # baseline column periphery
@@ -321,7 +322,7 @@ set Y_WDX [expr {$Y_WD+$HWD-5.45}]   ;# baseline driver top aligned with the row
 place wdrv_full XWDX $XB $Y_WDX
 place colmux2 XMXX $XB $Y_MX
 place sense_latch XSAX $XB $Y_SA
-foreach dx {1.92 3.84} { vwire metal2 [expr {$XB+$dx}] [expr {$Y_SA+10.35}] [expr {$Y_MX+0.05}] 0.30 }
+foreach dx {1.92 3.84} { vwire metal2 [expr {$XB+$dx}] [expr {$Y_SA+$HSA-0.05}] [expr {$Y_MX+0.05}] 0.30 }
 place amux_pad XAMX $XB $Y_AM
 
 # rail y ranges (relative to the cell origin) of the periphery cells, by net, from the port labels
@@ -329,7 +330,7 @@ foreach {rw cell nets} {
     pc precharge_nload {VSS VSS VDD VPCL PCH PCH PCHB PCHB}
     wd wdrv_alpha      {VSS VSS PCH PCH VDD VDD T0 T0 T1 T1}
     mx colmux2         {VSS VSS CSB CSB CS CS VDD VDD}
-    sa sense_latch     {VSS VSS SAE SAE VDD VDD}
+    sa sense_latch     {VSS VSS SAE SAE VDD VDD PCHB PCHB}
     am amux_pad        {VSS VSS PAD_BL PAD_BL PAD_BLB PAD_BLB VDD VDD}
 } {
     foreach {lab net} $nets { lassign [dict get $LEAF($cell) $lab] - - a - b; set RAIL($rw,$net) [list $a $b] }
@@ -422,7 +423,7 @@ for {set c 0} {$c <= $N} {incr c} {
 
 # ---------------------------------------------------------------- baseline column periphery wiring
 # rails shared with the array periphery: VSS, VDD, SAE, PAD buses
-foreach {rw net} {mx VSS mx VDD sa VSS sa VDD sa SAE am VSS am VDD am PAD_BL am PAD_BLB} { rail $rw $net [expr {$XE-0.1}] [expr {$XB+0.1}] }
+foreach {rw net} {mx VSS mx VDD sa VSS sa VDD sa SAE sa PCHB am VSS am VDD am PAD_BL am PAD_BLB} { rail $rw $net [expr {$XE-0.1}] [expr {$XB+0.1}] }
 # baseline bitlines from the write driver down to the mux, and both mux inputs on them
 vwire metal2 [expr {$XB+0.48}] [expr {$Y_MX+7.3}] [expr {$Y_WDX+0.1}] 0.30
 vwire metal2 [expr {$XB+2.40}] [expr {$Y_MX+7.3}] [expr {$Y_WDX+0.1}] 0.30
@@ -456,6 +457,9 @@ via1 $xpj [railc pc PCHB]
 vwire metal2 $xpj [expr {$Y_PC+2.325}] [railc pc PCHB] 0.32
 via1 $xpj [expr {$Y_PC+2.325}]
 rect metal1 [expr {$xpj-0.16}] [expr {$Y_PC+2.18}] [expr {$XB+0.1}] [expr {$Y_PC+2.47}]
+# the sense latches' PCHB rail (data-line equalizers) rises on met2 in the gap to the precharge row's PCHB rail
+set xpd [expr {$XE+0.5}]
+via1 $xpd [railc sa PCHB]; vwire metal2 $xpd [railc sa PCHB] [railc pc PCHB] 0.32; via1 $xpd [railc pc PCHB]
 pin PCHB metal1 [expr {$XB+1.2}] [expr {$Y_PC+2.18}] [expr {$XB+1.6}] [expr {$Y_PC+2.47}]
 pin VPCX metal1 [expr {$XB+1.2}] [expr {$Y_PC+0.19}] [expr {$XB+1.6}] [expr {$Y_PC+0.49}]
 

@@ -21,9 +21,8 @@
 * (pad_core = bus) with 10 pF || 10 MOhm on its pad, DC-solved in a second circuit written to
 * $outdir/padload.cir at the run's corner and temperature (the kit pad in the same matrix as the tile stalls
 * KLU at the first ps). The 10 pF sets only the settling time, not the level.
-* ONE transient (one operating point, 14 cycles): the patterns follow each other and the sources are
-* re-programmed between them (stop / alter / resume, every change scheduled in a quiet part of the cycle):
-*   0-20 ns reference (every SEL low: pad disconnected), 20-50 W, 50-80 P, 80-110 R1, 110-140 R2.
+* Five transients, each from the operating point: 20 ns reference (every SEL low: pad disconnected), then
+* 30 ns for each of W, P, R1, R2 (sources re-programmed with alter before each run).
 * Reference: alpha_bl = v(BL0) just before WE (5.45 ns) minus v(BL0) after WE fell (6.6 ns), 2nd cycle.
 * alpha_cal_err = |alpha_inferred - alpha_bl|; alpha_pad_reading = P_pre - P_w (raw pad difference);
 * pad_pre, pad_w, pad_ref1, pad_ref2 = the readings.
@@ -32,7 +31,9 @@
 * operating point (word lines low, so the cells do not touch the bitlines beyond leakage).
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 .param t1v={code>1.5 ? vdd : 0}
-.options klu reltol=1e-3 abstol=1e-12 vntol=1e-6
+* tolerances of the tile benches, Gear, 0.3 fF per node (bench/gen_benches.tcl): with reltol 1e-3, abstol 1e-12
+* the extracted tile did not finish one run in 60 min; with these it takes ~3 min
+.options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 method=gear cshunt=3e-16
 VVDD vddp 0 {vdd}
 VVDDA vdda 0 {vdd}
 VVPCL vpcl 0 PULSE({vdd} {vdd} 1 50p 50p 1 2)
@@ -88,9 +89,8 @@ let vr2 = vdd - 0.9
 set vr1_s = "$&vr1"
 set vr2_s = "$&vr2"
 set vdd_s = "$&vdd"
-* ---- one transient; first stop at the end of the reference (pad disconnected, 2 cycles)
-stop when time > 19.5n
-tran 20p 140.3n 0 200p
+* ---- reference: 2 cycles, pad disconnected (every SEL low); alpha on the bitline itself, 2nd cycle
+tran 20p 20n 0 200p
 meas tran vpre_bl find v($blnode) at=15.45n
 meas tran vw_bl find v($blnode) at=16.6n
 meas tran vblb_w find v($blbnode) at=16.6n
@@ -98,23 +98,23 @@ let abl = vpre_bl - vw_bl
 set abl_s = "$&abl"
 set vpre_s = "$&vpre_bl"
 set vw_s = "$&vw_bl"
+set vblbw_s = "$&vblb_w"
 echo "INFO ref vpre $&vpre_bl vw $&vw_bl blb_after_we $&vblb_w alpha $&abl"
 * ---- sampled patterns, pad connected 2 ns per cycle: 1 W (window after WE), 2 P (before WE), 3 R1 and
 * 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline; PCH falls in 1 ns,
 * ending at the same 3.05 ns, so the load's channel charge flows back to VPCL, not onto the line).
-* Pattern k starts at S = (3k-1) T: cycle S..S+T settles at l1, Q1 = charge over S+T..S+2T (bus at l1),
-* bus steps to l2 at S+2T (0.2 ns ramp, SEL off), Q2 = charge over S+2T+0.2n..S+3T+0.2n.
-let lprev = 0.8
-let l1v = vector(5)
-let l2v = vector(5)
-let tsv = vector(5)
-let bprev = 1.0
-let vpprev = vdd
+* PAD_BLB is forced where its own probe would settle: the level of BLB (in W the keeper holds BLB near the
+* precharge level). Forced at the written level instead, BLB fell ~0.3 V in every W window and its coupling
+* to BL (extracted: adjacent lines) pulled the W reading ~10 mV low.
+* One transient of 3 cycles per pattern, sources set before it (alter, then a fresh tran - no
+* stop/resume: on the extracted tile a resumed run after re-programmed sources stalled at the next
+* edge): cycle 0-T settles with the bus at l1, Q1 = charge over T..2T (bus at l1), the bus steps to
+* l2 = l1 + 30 mV at 2T (0.2 ns ramp, SEL off), Q2 = charge over 2T+0.2n..3T+0.2n.
 foreach run 1 2 3 4
   if $run = 1
     set ts = 6.7e-9
     set gx = "0.944 * $vw_s"
-    set bx = "0.93 * $vw_s"
+    set bx = "0.944 * $vblbw_s"
     set wev = $vdd_s
     set vpcl = $vdd_s
     set pchw = 2.9n
@@ -123,11 +123,11 @@ foreach run 1 2 3 4
   if $run = 2
     set ts = 3.3e-9
     set gx = "0.947 * $vpre_s"
-    set bx = "0.93 * $vpre_s"
+    set bx = "0.947 * $vpre_s"
   end
   if $run = 3
     set gx = "0.966 * $vr1_s - 0.047"
-    set bx = "0.93 * $vr1_s"
+    set bx = "0.966 * $vr1_s - 0.047"
     set wev = 0
     set vpcl = $vr1_s
     set pchw = 1.9n
@@ -135,67 +135,37 @@ foreach run 1 2 3 4
   end
   if $run = 4
     set gx = "0.966 * $vr2_s - 0.047"
-    set bx = "0.93 * $vr2_s"
+    set bx = "0.966 * $vr2_s - 0.047"
     set vpcl = $vr2_s
   end
   let l1 = $gx - 0.015
   let l2 = l1 + 0.03
   let vblbg = $bx
-  let s0 = (3 * $run - 1) * $tp
-  let tb1 = s0 + 0.25e-9
-  let tm = s0 + 2 * $tp
-  let c1 = s0 + $tp
-  let c3a = tm + 0.2e-9
-  let c4a = c3a + $tp
-  let tstop1 = tm - 0.5e-9
-  let tstop2 = s0 + 3 * $tp - 0.5e-9
-  * program the pattern (now at ~S - 0.5 ns: PCH low, WE low, SEL off)
-  alter @vvpcl[pulse] = [ $&vpprev $vpcl $&s0 50p 50p 1 2 ]
+  set l1_s = "$&l1"
+  set l2_s = "$&l2"
+  set vblbg_s = "$&vblbg"
+  alter @vvpcl[pulse] = [ $vpcl $vpcl 1 50p 50p 1 2 ]
   alter @vpch[pulse] = [ 0 $vdd_s 0.1n 50p $pchf $pchw $tp ]
   alter @vwe[pulse] = [ 0 $wev 5.5n 50p 50p 0.9n $tp ]
   alter @vsel[pulse] = [ 0 $vdd_s $ts 50p 50p 2.0n $tp ]
   alter @vselb[pulse] = [ $vdd_s 0 $ts 50p 50p 2.0n $tp ]
-  alter @vf1[pulse] = [ $&lprev $&l1 $&tb1 0.2n 0.2n 1 2 ]
-  alter @vf2[pulse] = [ $&bprev $&vblbg $&tb1 0.2n 0.2n 1 2 ]
-  delete all
-  stop when time > $&tstop1
-  resume
-  * bus l1 -> l2 at S + 2T
-  alter @vf1[pulse] = [ $&l1 $&l2 $&tm 0.2n 0.2n 1 2 ]
-  delete all
-  if $run < 4
-    stop when time > $&tstop2
-  end
-  resume
-  let lprev = l2
-  let bprev = vblbg
-  let vpprev = $vpcl
-  let l1v[$run] = l1
-  let l2v[$run] = l2
-  let tsv[$run] = $ts
-end
-* ---- per pattern: Q(V) = qa + qb V from the two forced levels
-foreach run 1 2 3 4
-  let s0 = (3 * $run - 1) * $tp
-  let c1 = s0 + $tp
-  let tm = s0 + 2 * $tp
-  let c3a = tm + 0.2e-9
-  let c4a = c3a + $tp
-  meas tran n1a find v(nq) at=$&c1
-  meas tran n1b find v(nq) at=$&tm
-  meas tran n2a find v(nq) at=$&c3a
-  meas tran n2b find v(nq) at=$&c4a
+  alter @vf1[pulse] = [ $l1_s $l2_s 20n 0.2n 0.2n 1 2 ]
+  alter @vf2[pulse] = [ $vblbg_s $vblbg_s 1 0.2n 0.2n 1 2 ]
+  tran 20p 30.3n 0 200p
+  meas tran n1a find v(nq) at=10n
+  meas tran n1b find v(nq) at=20n
+  meas tran n2a find v(nq) at=20.2n
+  meas tran n2b find v(nq) at=30.2n
   let q1 = (n1b - n1a) * 100e-15
   let q2 = (n2b - n2a) * 100e-15
-  let lv = l1v[$run]
-  let qb = (q2 - q1) / (l2v[$run] - lv)
-  let qav = q1 - qb * lv
+  let qb = (q2 - q1) / ($l2_s - $l1_s)
+  let qav = q1 - qb * $l1_s
   set qa$run = "$&qav"
   set qb$run = "$&qb"
-  let tw = c1 + tsv[$run] - 0.05e-9
+  let tw = 10e-9 + $ts - 0.05e-9
   meas tran vbw find v($blnode) at=$&tw
   set vbw$run = "$&vbw"
-  echo "INFO run $run level $&lv q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
+  echo "INFO run $run level $l1_s q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
 end
 * ---- the pad side: kit analog pad + 10 pF || 10 MOhm, DC current drawn from the bus at 0.6 and 1.2 V
 echo "* padload: kit analog pad with the instrument load, bus side forced" > $outdir/padload.cir

@@ -1,11 +1,11 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797393316
+timestamp 1797428016
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
 << nwell >>
-rect 0 1000 1152 2080
+rect 0 1000 1152 2480
 << nmos >>
 rect 143 230 173 350
 rect 245 230 315 350
@@ -23,6 +23,7 @@ rect 612 1670 642 1910
 rect 714 1670 744 1910
 rect 816 1670 846 1910
 << pmoslvt >>
+rect 541 2100 611 2300
 rect 103 1140 173 1440
 rect 245 1140 315 1440
 rect 407 1140 477 1440
@@ -207,6 +208,26 @@ rect 1009 273 1068 307
 rect 1102 273 1121 307
 rect 1009 230 1121 273
 << pdiff >>
+rect 324 2285 541 2300
+rect 324 2251 367 2285
+rect 401 2251 541 2285
+rect 324 2217 541 2251
+rect 324 2183 367 2217
+rect 401 2183 541 2217
+rect 324 2149 541 2183
+rect 324 2115 367 2149
+rect 401 2115 541 2149
+rect 324 2100 541 2115
+rect 611 2285 828 2300
+rect 611 2251 751 2285
+rect 785 2251 828 2285
+rect 611 2217 828 2251
+rect 611 2183 751 2217
+rect 785 2183 828 2217
+rect 611 2149 828 2183
+rect 611 2115 751 2149
+rect 785 2115 828 2149
+rect 611 2100 828 2115
 rect 234 1875 306 1910
 rect 234 1841 253 1875
 rect 287 1841 306 1875
@@ -434,6 +455,12 @@ rect 764 273 798 307
 rect 926 273 960 307
 rect 1068 273 1102 307
 << pdiffc >>
+rect 367 2251 401 2285
+rect 367 2183 401 2217
+rect 367 2115 401 2149
+rect 751 2251 785 2285
+rect 751 2183 785 2217
+rect 751 2115 785 2149
 rect 253 1841 287 1875
 rect 253 1773 287 1807
 rect 253 1705 287 1739
@@ -554,6 +581,11 @@ rect 865 1981 899 2015
 rect 933 1981 967 2015
 rect 1001 1981 1035 2015
 << poly >>
+rect 541 2407 611 2425
+rect 541 2373 559 2407
+rect 593 2373 611 2407
+rect 541 2300 611 2373
+rect 541 2074 611 2100
 rect 306 1910 336 1936
 rect 408 1910 438 1936
 rect 510 1910 540 1936
@@ -641,6 +673,7 @@ rect 407 146 473 180
 rect 507 146 745 180
 rect 407 136 745 146
 << polycont >>
+rect 559 2373 593 2407
 rect 559 1589 593 1623
 rect 121 1521 155 1555
 rect 304 1521 338 1555
@@ -652,6 +685,16 @@ rect 141 393 175 427
 rect 977 393 1011 427
 rect 473 146 507 180
 << locali >>
+rect 559 2407 593 2423
+rect 559 2357 593 2373
+rect 367 2285 401 2301
+rect 367 2217 401 2251
+rect 367 2149 401 2183
+rect 367 2099 401 2115
+rect 751 2285 785 2301
+rect 751 2217 785 2251
+rect 751 2149 785 2183
+rect 751 2099 785 2115
 rect 101 1981 117 2015
 rect 219 1981 253 2015
 rect 253 1875 287 1891
@@ -819,6 +862,9 @@ rect 763 31 797 65
 rect 899 31 933 65
 rect 1035 31 1051 65
 << viali >>
+rect 559 2373 593 2407
+rect 367 2183 401 2217
+rect 751 2183 785 2217
 rect 151 1981 185 2015
 rect 287 1981 321 2015
 rect 423 1981 457 2015
@@ -857,6 +903,18 @@ rect 695 31 729 65
 rect 831 31 865 65
 rect 967 31 1001 65
 << metal1 >>
+rect 0 2407 1152 2420
+rect 0 2373 559 2407
+rect 593 2373 1152 2407
+rect 0 2360 1152 2373
+rect 352 2226 416 2232
+rect 352 2174 358 2226
+rect 410 2174 416 2226
+rect 352 2168 416 2174
+rect 736 2226 800 2232
+rect 736 2174 742 2226
+rect 794 2174 800 2226
+rect 736 2168 800 2174
 rect 0 2015 1152 2046
 rect 0 1981 151 2015
 rect 185 1981 287 2015
@@ -988,6 +1046,16 @@ rect 0 22 550 31
 rect 602 22 1152 31
 rect 0 0 1152 22
 << via1 >>
+rect 358 2217 410 2226
+rect 358 2183 367 2217
+rect 367 2183 401 2217
+rect 401 2183 410 2217
+rect 358 2174 410 2183
+rect 742 2217 794 2226
+rect 742 2183 751 2217
+rect 751 2183 785 2217
+rect 785 2183 794 2217
+rect 742 2174 794 2183
 rect 166 1555 218 1564
 rect 166 1521 175 1555
 rect 175 1521 209 1555
@@ -1021,6 +1089,16 @@ rect 559 31 593 65
 rect 593 31 602 65
 rect 550 22 602 31
 << metal2 >>
+rect 354 2232 414 2480
+rect 738 2232 798 2480
+rect 352 2226 416 2232
+rect 352 2174 358 2226
+rect 410 2174 416 2226
+rect 352 2168 416 2174
+rect 736 2226 800 2232
+rect 736 2174 742 2226
+rect 794 2174 800 2226
+rect 736 2168 800 2174
 rect 160 1564 224 1570
 rect 160 1512 166 1564
 rect 218 1512 224 1564
@@ -1036,8 +1114,8 @@ rect 122 264 128 316
 rect 64 258 128 264
 rect 66 0 126 258
 rect 162 195 222 1506
-rect 354 1322 414 2080
-rect 738 1322 798 2080
+rect 354 1322 414 2168
+rect 738 1322 798 2168
 rect 928 1632 992 1638
 rect 928 1580 934 1632
 rect 986 1580 992 1632
@@ -1079,20 +1157,22 @@ rect 602 22 608 74
 rect 544 16 608 22
 rect 1026 0 1086 258
 << comment >>
-rect 0 0 1152 2080
+rect 0 0 1152 2480
 << labels >>
-rlabel metal2 354 2020 414 2080 0 DL
+rlabel metal2 354 2420 414 2480 0 DL
 port 1 nsew
-rlabel metal2 738 2020 798 2080 0 DLB
+rlabel metal2 738 2420 798 2480 0 DLB
 port 2 nsew
 rlabel metal1 0 140 60 186 0 SAE
 port 3 nsew
-rlabel metal2 66 0 126 60 0 Q
+rlabel metal1 0 2360 60 2420 0 PCHB
 port 4 nsew
-rlabel metal2 1026 0 1086 60 0 QB
+rlabel metal2 66 0 126 60 0 Q
 port 5 nsew
-rlabel metal1 0 1950 60 2046 0 VDD
+rlabel metal2 1026 0 1086 60 0 QB
 port 6 nsew
-rlabel metal1 0 0 60 96 0 VSS
+rlabel metal1 0 1950 60 2046 0 VDD
 port 7 nsew
+rlabel metal1 0 0 60 96 0 VSS
+port 8 nsew
 << end >>

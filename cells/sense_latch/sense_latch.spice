@@ -6,7 +6,15 @@
 *   difference from any common mode; DL > DLB gives A=1, B=0, Q=1, QB=0. Outputs valid while SAE stays high.
 * Low-VT devices in the latch rows: at ss -40 C, 1.6 V the standard devices have VTn+|VTp| > VDD, so a
 * standard latch starting at 0.65-0.72 V barely conducts (0.8 ns+); the lvt pair resolves in ~0.3 ns.
-.subckt sense_latch DL DLB SAE Q QB VDD VSS
+* Data-line equalizer (fourth session): the isolated latch hands its high node (VDD) back to the data line
+* when SAE falls; the nMOS bitline loads can only pull a line up, and at ss -40 C the mux no longer conducts
+* at DL ~0.9-1.0 V, so the data line stayed ~0.2 V above its bitline into the next write and shared that
+* charge into the lowered bitline (extracted tile, ss 1.6 V -40 C: the rewrite after a read failed). XEQD
+* (lvt pMOS, gate PCHB) joins DL and DLB during the precharge, so the pair enters the write equal (a
+* common-mode step only).
+.subckt sense_latch DL DLB SAE PCHB Q QB VDD VSS
+* row E (lvt, W=1): data-line equalizer, on while PCHB is low (precharge)
+XEQD DL PCHB DLB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
 * row N1 (lvt, W=2): transmission-gate nMOS, latch nMOS, tail (two fingers)
 XGNA A SAEB DL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
 XN1 A B S VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35

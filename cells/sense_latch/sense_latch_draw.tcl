@@ -1,4 +1,4 @@
-# sense_latch_draw.tcl: paints the isolated cross-coupled sense latch (one column pair, 5.76 x 10.40 um)
+# sense_latch_draw.tcl: paints the isolated cross-coupled sense latch (one column pair, 5.76 x 12.40 um)
 # and its DRC context. Run from anywhere:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc sense_latch_draw.tcl
 # Saves sense_latch.mag and sense_latch_ctx.mag.
@@ -15,7 +15,8 @@
 #   P1 (W=1.5, lvt): DL|SAE|A|B|H|B|Q  QB|A|H|A|B|SAE|DLB  (gate pMOS, latch pMOS, output pMOS);
 #   SAE li track (y 7.69), SAEB li track (y 8.03) with the head poly bar contact;
 #   P0 (W=1.2): SAEB|SAE|VDD|SAEB|H|SAEB|VDD|SAEB|H|SAEB|VDD|SAE|SAEB  (inverter pMOS, 4-finger head);
-#   VDD rail + n-tap. H reaches P0 on met1 verticals x 2.37 / 3.39 from the P1 H join.
+#   VDD rail + n-tap; row E (lvt pMOS, W 1): DL|PCHB|DLB equalizer, PCHB met1 rail (11.80-12.10).
+#   H reaches P0 on met1 verticals x 2.37 / 3.39 from the P1 H join.
 #   met2: DL x=1.92 and DLB x=3.84 enter at the top (as colmux2 leaves them); Q x=0.48 and QB x=5.28
 #   leave at the bottom; SAE x=0.96 (rail up to the SAE track), SAEB x=4.80, VSS x=2.88 (tail source
 #   to the rail across the SAE rail). x=1.44 and 4.32 stay free of met2 for the SW lines.
@@ -25,7 +26,7 @@ source [file join $here .. colmux2 rp_layout.tcl]
 cd $here
 
 set Wc 5.76
-set Hc 10.40
+set Hc 12.40
 # row diffusion extents (y) and widths
 set N0 {1.15 1.75}
 set N1 {2.33 4.33}
@@ -180,14 +181,25 @@ proc draw_sense_latch {} {
     # P0 VDD contacts to the tap row
     foreach x {1.86 2.88 3.90} { vli $x [mid $P0] 9.99 }
 
-    # ports in schematic order: DL DLB SAE Q QB VDD VSS
+    # --- row E above the VDD rail: data-line equalizer (lvt pMOS W 1, L 0.35, gate PCHB), source/drain
+    # contacts under the DL / DLB met2 lines (x 1.92 / 3.84), gate contact on the PCHB rail (y 11.80-12.10)
+    strip p h 11.00 1.62 1.00 {{c 0.60} {d 0.485} {g 0.35} {d 0.485} {c 0.60}}
+    col 2.705 3.055 10.37 12.125
+    pcont 2.88 11.95 v
+    mcon 2.88 11.95
+    R pfetlvt 2.705 10.50 3.055 11.50
+    foreach x {1.92 3.84} { mcon $x 11.00 v ; via1 $x 11.00 }
+    R metal1 0 11.80 $Wc 12.10
+
+    # ports in schematic order: DL DLB SAE PCHB Q QB VDD VSS
     pin DL 1 metal2 1.77 [expr {$Hc-0.30}] 2.07 $Hc
     pin DLB 2 metal2 3.69 [expr {$Hc-0.30}] 3.99 $Hc
     pin SAE 3 metal1 0 0.70 0.30 0.93
-    pin Q 4 metal2 0.33 0 0.63 0.30
-    pin QB 5 metal2 5.13 0 5.43 0.30
-    pin VDD 6 metal1 0 9.75 0.30 10.23
-    pin VSS 7 metal1 0 0 0.30 0.48
+    pin PCHB 4 metal1 0 11.80 0.30 12.10
+    pin Q 5 metal2 0.33 0 0.63 0.30
+    pin QB 6 metal2 5.13 0 5.43 0.30
+    pin VDD 7 metal1 0 9.75 0.30 10.23
+    pin VSS 8 metal1 0 0 0.30 0.48
     R comment 0 0 $Wc $Hc
     save sense_latch
 }

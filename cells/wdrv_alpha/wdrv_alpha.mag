@@ -1,21 +1,22 @@
 magic
 tech sky130A
 magscale 1 2
-timestamp 1797413145
+timestamp 1797431704
 << checkpaint >>
 rect -2001260 -2001260 2001260 2001260
 << nmos >>
+rect 117 1660 147 1860
+rect 429 1660 459 1860
+rect 357 1280 387 1480
+rect 95 520 215 920
+rect 271 520 305 920
+rect 361 520 431 920
+rect 117 160 147 244
+<< nmoslvt >>
 rect 117 2210 147 2610
 rect 224 2210 254 2610
 rect 310 2210 340 2610
 rect 418 2210 448 2610
-rect 117 1660 147 1860
-rect 429 1660 459 1860
-rect 357 1280 387 1480
-rect 95 520 185 920
-rect 241 520 281 920
-rect 337 520 431 920
-rect 117 160 147 244
 << ndiff >>
 rect 60 2598 117 2610
 rect 60 2222 72 2598
@@ -55,14 +56,14 @@ rect 38 908 95 920
 rect 38 532 50 908
 rect 84 532 95 908
 rect 38 520 95 532
-rect 185 908 241 920
-rect 185 532 196 908
-rect 230 532 241 908
-rect 185 520 241 532
-rect 281 908 337 920
-rect 281 532 292 908
-rect 326 532 337 908
-rect 281 520 337 532
+rect 215 908 271 920
+rect 215 532 226 908
+rect 260 532 271 908
+rect 215 520 271 532
+rect 305 908 361 920
+rect 305 532 316 908
+rect 350 532 361 908
+rect 305 520 361 532
 rect 431 908 488 920
 rect 431 532 442 908
 rect 476 532 488 908
@@ -85,8 +86,8 @@ rect 470 1672 504 1848
 rect 312 1292 346 1468
 rect 398 1292 432 1468
 rect 50 532 84 908
-rect 196 532 230 908
-rect 292 532 326 908
+rect 226 532 260 908
+rect 316 532 350 908
 rect 442 532 476 908
 rect 72 172 106 232
 rect 218 172 252 232
@@ -136,26 +137,26 @@ rect 389 1534 399 1568
 rect 345 1518 399 1534
 rect 357 1480 387 1518
 rect 357 1254 387 1280
-rect 325 1194 379 1210
-rect 325 1160 335 1194
-rect 369 1162 379 1194
-rect 369 1160 431 1162
-rect 325 1144 431 1160
-rect 229 1108 283 1124
-rect 229 1074 239 1108
-rect 273 1074 283 1108
-rect 229 1058 283 1074
+rect 349 1194 403 1210
+rect 349 1160 359 1194
+rect 393 1162 403 1194
+rect 393 1160 431 1162
+rect 349 1144 431 1160
+rect 251 1108 305 1124
+rect 251 1074 261 1108
+rect 295 1074 305 1108
+rect 251 1058 305 1074
 rect 83 1008 137 1024
 rect 83 974 93 1008
 rect 127 976 137 1008
-rect 127 974 185 976
-rect 83 958 185 974
-rect 95 920 185 958
-rect 241 920 281 1058
-rect 337 920 431 1144
-rect 95 494 185 520
-rect 241 494 281 520
-rect 337 494 431 520
+rect 127 974 215 976
+rect 83 958 215 974
+rect 95 920 215 958
+rect 271 920 305 1058
+rect 361 920 431 1144
+rect 95 494 215 520
+rect 271 494 305 520
+rect 361 494 431 520
 rect 105 332 159 348
 rect 105 298 115 332
 rect 149 298 159 332
@@ -169,8 +170,8 @@ rect 115 2024 149 2058
 rect 427 2004 461 2038
 rect 115 1914 149 1948
 rect 355 1534 389 1568
-rect 335 1160 369 1194
-rect 239 1074 273 1108
+rect 359 1160 393 1194
+rect 261 1074 295 1108
 rect 93 974 127 1008
 rect 115 298 149 332
 << locali >>
@@ -204,18 +205,18 @@ rect 312 1276 346 1292
 rect 398 1468 432 1484
 rect 432 1292 476 1300
 rect 398 1266 476 1292
-rect 335 1194 369 1210
-rect 335 1144 369 1160
-rect 239 1108 273 1124
-rect 239 1058 273 1074
+rect 359 1194 393 1210
+rect 359 1144 393 1160
+rect 261 1108 295 1124
+rect 261 1058 295 1074
 rect 93 1008 127 1024
 rect 93 958 127 974
 rect 50 908 84 924
 rect 50 484 84 532
-rect 196 908 230 924
-rect 196 484 230 532
-rect 292 908 326 924
-rect 292 484 326 532
+rect 226 908 260 924
+rect 226 484 260 532
+rect 316 908 350 924
+rect 316 484 350 532
 rect 442 908 476 1266
 rect 442 484 476 532
 rect 50 450 476 484
@@ -242,8 +243,8 @@ rect 271 1730 305 1764
 rect 470 1730 504 1764
 rect 355 1534 389 1568
 rect 312 1350 346 1384
-rect 335 1160 369 1194
-rect 239 1074 273 1108
+rect 359 1160 393 1194
+rect 261 1074 295 1108
 rect 93 974 127 1008
 rect 115 298 149 332
 rect 100 50 134 84
@@ -315,13 +316,13 @@ rect 299 1341 303 1393
 rect 355 1341 359 1393
 rect 299 1327 359 1341
 rect 0 1194 576 1210
-rect 0 1160 335 1194
-rect 369 1160 576 1194
+rect 0 1160 359 1194
+rect 393 1160 576 1194
 rect 0 1152 576 1160
-rect 329 1148 375 1152
+rect 353 1148 399 1152
 rect 0 1108 576 1120
-rect 0 1074 239 1108
-rect 273 1074 576 1108
+rect 0 1074 261 1108
+rect 295 1074 576 1108
 rect 0 1062 576 1074
 rect 356 1020 416 1031
 rect 0 1017 576 1020

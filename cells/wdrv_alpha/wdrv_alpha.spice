@@ -20,16 +20,23 @@
 * A source follower (gates at VDD): it holds the line near VDD-VTH and sources current only when the
 * cell's charge sharing (old low node and the floating common source S filling from the bitline when
 * WL rises) pulls the line down.
+* Sink re-split (fourth session, 2026-12-16): L 0.45/0.20/0.47 -> 0.60/0.17/0.35, the same total (code 3
+* unchanged) with a larger always-on part: at ss 1.6 V -40 C on the extracted tile code 0 (0.166 V) lost the
+* rewrite to the cell's charge (3 errors in 16 cycles with lvt keepers); with XPD0 at L 0.60 it passed.
+* Keepers low-VT (fourth session, 2026-12-16): with standard devices the two-high follower stops near
+* VDD - VTn(body) ~0.6 V at ss 1.6 V -40 C, under the 0.79 V line it should hold; the unwritten bitline then
+* sagged 0.1 V while the cell's low node and common source filled from it (extracted tile, code 0: the write
+* differential fell from 0.16 V to ~0.03 V at word-line fall). lvt keepers halved the pattern errors there.
 .subckt wdrv_alpha BL BLB D DB WE T0 T1 PCH VDD VSS
 XSEL  BL  D   X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XSELB BLB DB  X   VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XWE   X   WE  CN  VSS sky130_fd_pr__nfet_01v8 W=1.0 L=0.15
 XRST  CN  PCH VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
-XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.45
-XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.20
-XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.47
-XKWB  VDD WE  KB  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
-XKD   KB  D   BLB VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
-XKWA  VDD WE  KA  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
-XKDB  KA  DB  BL  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.15
+XPD0  CN  VDD CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.60
+XPD1  CN  T0  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.17
+XPD2  CN  T1  CN  VSS sky130_fd_pr__nfet_01v8 W=2.0 L=0.35
+XKWB  VDD WE  KB  VSS sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.15
+XKD   KB  D   BLB VSS sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.15
+XKWA  VDD WE  KA  VSS sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.15
+XKDB  KA  DB  BL  VSS sky130_fd_pr__nfet_01v8_lvt W=2.0 L=0.15
 .ends wdrv_alpha

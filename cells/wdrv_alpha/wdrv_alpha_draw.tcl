@@ -5,13 +5,13 @@
 #   0.19-0.49 VSS rail + substrate tap
 #   row R 0.80-1.22  XRST (W 0.42): VSS | PCH | CN          PCH rail 1.43-1.72
 #   li bar 2.25-2.42 joins every CN contact
-#   row C 2.60-4.60  XPD0..2 (W 2.0, L 0.45/0.20/0.47): CN | VDD | CN | T0 | CN | T1 | CN
+#   row C 2.60-4.60  XPD0..2 (W 2.0, L 0.60/0.17/0.35): CN | VDD | CN | T0 | CN | T1 | CN
 #                    VDD rail 4.81-5.10, T0 rail 5.31-5.60, T1 rail 5.76-6.05
 #   row A 6.40-7.40  XWE (W 1.0): X | WE | CN              WE rail 7.61-7.90
 #   row B 8.30-9.30  XSEL, XSELB (W 1.0): BL | D | X | DB | BLB   D rail 9.51-9.80, DB rail 9.96-10.25
 #   gate contacts of row K 10.04-10.81 (DB onto the DB rail, D by li down to the D rail, WE by met1/via1
 #                    onto the WE met2 riser at x 0.80-1.12 from the WE rail)
-#   row K 11.05-13.05 keepers (W 2.0): BL | DB | KA | WE | VDD | WE | KB | D | BLB
+#   row K 11.05-13.05 keepers (W 2.0, low-VT): BL | DB | KA | WE | VDD | WE | KB | D | BLB
 #                    (VDD reaches it by a met2 riser at x 1.935-2.09 from the VDD rail)
 # X joins rows A and B by a met2 strap between BL and BLB (x 1.29-1.795); CN rises in li at x 2.21, joined
 # to the row-A CN contact (x 1.99) by a li bar at y 6.33-6.50.
@@ -32,6 +32,9 @@ proc draw_keepers {} {
     set y0 11.05
     lassign [mos_row n 0.30 $y0 2.0 {c {g 0.15} {d 0.385} {g 0.15} c {g 0.15} {d 0.39} {g 0.15} c}] \
         xbl xgdb xgwa xvdd xgwb xgd xblb
+    # low-VT keepers (fourth session): a standard-VT follower stops ~VTn(body) under VDD, below the
+    # 0.7-0.8 V bitline at ss 1.6 V -40 C, and let the unwritten line sag ~0.1 V under the cell's charge
+    foreach xg [list $xgdb $xgwa $xgwb $xgd] { R nfetlvt $xg $y0 [expr {$xg+0.15}] [expr {$y0+2.0}] }
     # DB gate: poly down to a contact at y 10.12, mcon onto the DB rail (poly pad keeps 0.21 from row B's D pad)
     R poly $xgdb 10.29 [expr {$xgdb+0.15}] [expr {$y0-0.13}]
     pcont [expr {$xgdb-0.01}] 10.12
@@ -75,12 +78,15 @@ proc draw_wdrv_alpha {} {
     gate_pc $xpch 0.15 1.35 1.49
     R li $xcnr 0.78 [expr {$xcnr+0.17}] 2.42
     # row C: charge-sink pull-downs (MOS channel capacitors on CN)
-    lassign [mos_row n 0.19 2.60 2.0 {c {g 0.45} c {g 0.20} c {g 0.47} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
+    lassign [mos_row n 0.19 2.60 2.0 {c {g 0.60} c {g 0.17} c {g 0.35} c}] xc1 xg0 xc2 xg1 xc3 xg2 xc4
     foreach xc [list $xc1 $xc2 $xc3 $xc4] { R li $xc 2.25 [expr {$xc+0.17}] 2.95 }
     R li $xc1 2.25 [expr {$xc4+0.17}] 2.42
-    gate_pc $xg0 0.45 4.73 4.87
-    gate_pc $xg1 0.20 4.73 5.37
-    gate_pc $xg2 0.47 4.73 5.80
+    gate_pc $xg0 0.60 4.73 4.87
+    # T0 gate (L 0.17): contact 0.05 left of the stub so its pad keeps 0.21 from the T1 contact's pad corner
+    R poly $xg1 4.73 [expr {$xg1+0.17}] 5.38
+    pcont [expr {$xg1-0.05}] 5.37
+    mcon_at [expr {$xg1-0.05}] 5.37
+    gate_pc $xg2 0.35 4.73 5.80
     # CN rises to row A in li
     R li $xc4 4.50 [expr {$xc4+0.17}] 6.50
     # row A: XWE, X | WE | CN, CN contact at x 1.99 (X must stay left of the VDD met2 riser at 1.935);

@@ -13,7 +13,7 @@ VDD vdd 0 {vdd}
 VSAE sae 0 PULSE(0 {vdd} 0.2n 50p 50p 2n 5n)
 VDL dl 0 {vcm}
 VDLB dlb 0 {vcm}
-XSA dl dlb sae q qb vdd 0 sense_latch
+XSA dl dlb sae vdd q qb vdd 0 sense_latch
 CQ q 0 10f
 CQB qb 0 10f
 .control

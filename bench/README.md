@@ -30,7 +30,11 @@ Timing parameters (`.param`, override with `-params` of sweep.tcl):
 | tsae | 1.0 ns | SAE width |
 
 All tile benches integrate with Gear (`.option method=gear`): with the default trapezoidal rule the extracted tile
-at ss 1.6 V ran 5-6 times longer (up to 20+ minutes for 16 cycles) with the same result.
+at ss 1.6 V ran 5-6 times longer (up to 20+ minutes for 16 cycles) with the same result. They also set
+`cshunt=3e-16` (0.3 fF from every node to ground): without it some extracted runs pinned the time step at ~1e-16 s
+on one edge (pattern ss 1.6 V -40 C code 0 stuck at 57.004 ns for 15+ min; ff 1.8 V 85 C code 3 never finished in
+48 min; cycle ss 1.6 V 85 C stuck in its second trial). 0.1 fF fixed the pattern runs but not the cycle run;
+0.3 fF and 1 fF finish it in ~6 min with the same cycle times; 10 aF did not help.
 
 What the benches need from the tile (either view):
 - `xtile.xc<r>_<c>.q/.qb`, `xtile.xcx<r>.q/.qb` (schematic) or `xtile.xc<r>_<c>/q` ... (flat extracted tile) for

@@ -1,6 +1,6 @@
 # Measurement plan: bitline levels and alpha through the analog pads
 
-Owner: calibration helper (issue 7). Bench: `bench/calibration.spice` (whole tile, schematic or extracted view,
+Owner: calibration helper (issue 7). Bench: `bench/wip/calibration.spice` (not yet in CI) (whole tile, schematic or extracted view,
 plus the kit's `sky130_fd_io__top_analog_pad` and a 10 pF || 10 MOhm instrument). Plot: `tclsh scripts/plots.tcl`
 -> `build/plots/calibration.png`. Numbers below are from that bench; see "Expected readings".
 
@@ -128,15 +128,21 @@ isolated line. The remaining 0-9.4 mV (largest at ff 1.8 V, code 3, where alpha 
   at two levels 30 mV apart near the reading, the charge the line delivers per cycle Q(V) is counted, and the
   reading is where Q(V) = T I_load(V). This is exact for the average level (the 10 pF only sets the time to
   get there and a 0.15 mV ripple).
-* One transient and one operating point for the whole run (14 cycles, 140 ns): reference (pad disconnected,
-  2 cycles), then W, P, R1, R2 with 3 cycles each (settle at l1, count at l1, count at l2); the sources are
-  re-programmed between patterns with ngspice `stop` / `alter` / `resume`, every change scheduled where it
-  disturbs nothing (PCH low, WE low, SEL off). The first version ran 5 transients (190 ns, 5 operating points).
+* Five transients, each from the operating point (fourth session): the reference (pad disconnected, 2 cycles,
+  20 ns), then W, P, R1, R2 with 3 cycles each (settle at l1, count at l1, count at l2), the sources set with
+  `alter` before each `tran`. The earlier single transient with `stop` / `alter` / `resume` stalled on the
+  extracted tile at the first edge after a re-programming (ss 1.6 V: stuck at 30.13 ns for an hour).
+* PAD_BLB is forced where its own probe would settle, the level of BLB: in W the keeper holds BLB near the
+  precharge level. Forced at the written level (the earlier bench), BLB was dragged ~0.3 V down in every W
+  window and its coupling to BL on the extracted tile (adjacent lines) pulled the W reading ~10 mV low; the
+  schematic has no such coupling, which is why the error showed only on the extracted view.
 * The charge is counted by an integrator in the bench (FQ: current of the forcing source into CQ = 100 fF),
   not by `meas integ i(vf1)`: after each source edge ngspice takes a first-order step, and the trapezoid sum
   of the saved currents then misses up to ~0.1 fC per cycle (2-3 mV of reading, 17 mV on P_pre at tt 1.8 V;
   with method=gear the same integral differed by 1.6 fC). The integrator uses the circuit's own formula.
-  Remaining cycle-to-cycle noise of the counted charge: ~0.01-0.04 fC (reltol 1e-3 vs 1e-4).
+  Remaining cycle-to-cycle noise of the counted charge: ~0.01-0.04 fC (reltol 1e-3 vs 1e-4). Tolerances are
+  now those of the tile benches (reltol 2e-3, abstol 1e-10, vntol 1e-5, Gear, cshunt 0.1 fF): with reltol 1e-3 /
+  abstol 1e-12 one extracted run did not finish in 60 min; now one takes ~3 min.
 * I_load(V) comes from the kit's sky130_fd_io__top_analog_pad with the 10 pF || 10 MOhm load, DC-solved in a
   second small circuit ($outdir/padload.cir, now at the run's corner and temperature): g = 1.0013e-7 S,
   i0 = -0.16 nA at tt 27 C. With the kit pad in the same matrix as the tile, ngspice's KLU stalls at the first
@@ -144,8 +150,7 @@ isolated line. The remaining 0-9.4 mV (largest at ff 1.8 V, code 3, where alpha 
 * Cost: about 17 s of netlist expansion (the kit's model library), ~5 s operating point, the rest transient;
   70-80 s per run with two runs side by side on this (shared) machine, ~2 min alone under load. Each ngspice
   process holds ~2.5 GB: more than ~8 at once exhaust this 24 GB machine (the out-of-memory killer fired).
-* Extracted view: not run yet on the fixed tile netlist. The R+C tile netlist used first
-  (build/signoff/tile/tile.pexrc.spice) joined VDDA and VSS through extresist's resistor network (VDDA drew
-  0.34 A); the tile's extracted view is now the flat coupling-C netlist (tile.pexc.spice), see README.md.
+* Extracted view: the flat coupling-C tile netlist (tile.pexc.spice); see section 4 for its results. (The R+C
+  tile netlist first tried joined VDDA and VSS through extresist's resistor network; README.md.)
 * Not simulated: 85 C / -40 C, sf/fs, mismatch between columns, the tester's VPCL accuracy (an error dV in
   vr2-vr1 scales alpha by dV/0.2 V: 1 mV -> 0.5 %).

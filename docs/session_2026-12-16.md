@@ -91,3 +91,28 @@ to VDD, access mis-sized) are all caught; missing the tile bitline-open fault (n
   3 to 30+ minutes); switch-timer and row-decoder benches step at 10 ps (4-5x faster, figures within 0.4 ps).
 - Calibration bench on the extracted tile: one 140 ns transient did not finish in 60 min (trapezoidal) nor in
   60 min (Gear); it stays in bench/wip.
+
+## Fourth session (same day)
+- The ss 1.6 V -40 C extracted failure (rewrite after a read) had two causes, found by adding devices to a copy of
+  the extracted tile netlist before drawing anything:
+  1. Data lines left high after a read: the isolated latch hands its VDD node back to DL when SAE falls; at
+     -40 C neither half of the mux conducts at DL ~0.9 V and the nMOS loads only pull up, so DL stayed ~0.15 V
+     above its bitline and leaked into the next lowered bitline (BLB 0.60 -> 0.70 V before the word line).
+     sense_latch gets a data-line equalizer (lvt pMOS W 1 L 0.35 between DL and DLB, gate PCHB; new row above the
+     VDD rail, cell 5.76 x 12.40 um, pin PCHB); the tile runs the latches' PCHB rail up the baseline gap to the
+     precharge row's. Pattern code 0 errors 14 -> 7; the cycle bench passes at -40 C again.
+  2. Too little write differential left at -40 C: the cell's low node and common source fill from the unwritten
+     bitline when the word line rises; the two-high standard-VT keeper stops near VDD - VTn(body), under the
+     0.79 V line, so that line sagged 0.1 V. Keepers now lvt (errors 7 -> 3), and the write driver's sink is
+     re-split (L 0.45/0.20/0.47 -> 0.60/0.17/0.35: same total, code 3 unchanged, code 0 larger): 0 errors at every
+     code, 16 cycles, extracted, ss 1.6 V -40 C.
+- Simulator: `cshunt=3e-16` in every tile bench (0.3 fF per node). Several extracted runs pinned the time step at
+  ~1e-16 s on a switch-opening edge (pattern ss -40 C code 0; ff 1.8 V 85 C code 3, which never finished; cycle
+  ss 1.6 V 85 C in trial 1 or 2); with it they finish in 4-6 min; cycle times unchanged (6.04 / 3.14 ns).
+- Calibration bench (still bench/wip): five 20-30 ns transients instead of one resumed 140 ns run (which stalled
+  on the extracted tile), the tile benches' tolerances (the old reltol 1e-3 / abstol 1e-12 were the reason for
+  >60 min; now ~3 min per extracted run), and PAD_BLB forced at BLB's own level (forced at the written level it
+  dragged BLB 0.3 V down in each W window and the BL-BLB coupling of the extracted layout pulled the W reading
+  ~10 mV low: tt 1.8 V code 3 error 24 -> 0.7 mV). Still over 10 mV at 1.6 V (ext tt 14.2 mV, sch ss 16.0 mV):
+  the P window does not settle at ~0.8 V with the mux at 1.6 V (bench/wip/README.md).
+- Clear errors for a bench path or a fault recipe that does not exist (run_benches.tcl, faults.tcl).

@@ -1,6 +1,6 @@
-# sense_latch: isolated cross-coupled-inverter sense latch (5.76 x 10.40 um = 59.9 um2, same footprint)
+# sense_latch: isolated cross-coupled-inverter sense latch with a data-line equalizer (5.76 x 12.40 um = 71.4 um2)
 
-Pins and order unchanged: `DL DLB SAE Q QB VDD VSS`; DL/DLB met2 x=1.92/3.84 at the top edge, Q/QB met2
+Pins: `DL DLB SAE PCHB Q QB VDD VSS` (PCHB added in the fourth session, met1 rail y 11.80-12.10); DL/DLB met2 x=1.92/3.84 at the top edge, Q/QB met2
 x=0.48/5.28 at the bottom edge, VSS (0-0.48), SAE (0.70-0.93), VDD (9.75-10.23) met1 rails, n-well at the
 top edge (now from y=5.00); x=1.44/4.32 stay free of met2 for SW. The tile places it with no change.
 
@@ -24,7 +24,7 @@ trip current at the same point). lvt and standard gates are kept >= 0.58 um apar
 
 Sizes (W/L um): row N1 lvt W=2: gates L=0.15, latch nMOS L=0.35, tail 2x L=0.15; row P1 lvt W=1.5: gates
 L=0.35 (lvt pfet minimum), latch pMOS L=0.35, output pMOS L=0.35; row N0 W=0.6: reset L=0.15, pull-down
-L=0.35, SAE inverter 4x L=0.15; row P0 W=1.2: inverter 2x, head 4x (L=0.15). 34 devices.
+L=0.35, SAE inverter 4x L=0.15; row P0 W=1.2: inverter 2x, head 4x (L=0.15); row E (lvt) W=1: data-line equalizer L=0.35. 35 devices.
 The head width was the main lever on the extracted delay (2 fingers: 0.568 ns, 4 fingers: 0.488 ns at
 ss 1.6 V 27 C), then latch L 0.45 -> 0.35 and the 4-finger inverter (0.411 ns).
 
@@ -63,7 +63,17 @@ Sign-off: DRC sense_latch_ctx (2 abutted) and sense_latch 0 errors drc(full); LV
 errors; PEX build/signoff/sense_latch/sense_latch.pexrc.spice. Tile (size 16) DRC 0 and LVS pass unchanged.
 
 ## Open problems
-- SAE-fall write-back onto DL/DLB (above). A cleaner fix is a second inverter (SAED) on the gates' pMOS so
-  the gates reconnect only after the head is off, plus equalizing A/B before reconnect; not done (no room
-  in the 10.40 um height without re-flowing the rows).
+- SAE-fall write-back onto DL/DLB (above): its effect on the next write is removed by the data-line equalizer
+  (below); the write-back itself stays (a few fC per read that the precharge now absorbs).
 - lvt devices are new to the project (the kit's standard lvt models and Magic types nfetlvt/pfetlvt).
+
+## Data-line equalizer (fourth session, 2026-12-16)
+After a read the latch's high node (at VDD) rejoins its data line when SAE falls and lifts it to ~1.0 V. The
+nMOS bitline loads only pull up, and at ss 1.6 V -40 C neither half of the mux conducts at DL ~0.9 V (the
+pMOS is body-biased off, the nMOS has ~0.8 V of drive), so the line stayed there (measured on the extracted
+tile: DLB 0.94 V against a 0.79 V bitline, 9 ns after the read). The next write of that column lowered BLB
+to 0.60 V, then the mux leaked the data line's charge into it and BLB came back to 0.70 V before the word
+line rose: the rewrite after a read failed (pattern, code 0: 14 errors). A lvt pMOS (W 1, L 0.35, gate PCHB)
+between DL and DLB equalizes the pair in every precharge; it is off (gate at VDD) in reads and writes.
+Checked first with the device added to the extracted tile netlist, then drawn: row E above the VDD rail
+(cell 10.40 -> 12.40 um high), DRC 0, LVS match.
