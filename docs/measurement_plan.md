@@ -86,7 +86,32 @@ Both pads read at once: PAD_BLB gives the same for the BLB side (pattern with D 
 5. alpha(code) = (P_pre - P_w) (vr2 - vr1)/(P_r2 - P_r1). Repeat 2-5 for each code, each supply.
 6. Trim: pick the code whose alpha is closest to the target; store per die.
 
-## 4. Expected readings (simulation, schematic view of the whole tile, 27 C)
+## 4. Expected readings
+
+### 4.0 Fourth session: code 0, the tile with data-line equalizers and lvt keepers, schematic and extracted, 27 C
+From `bench/wip/calibration.spice` (build/cal_c0.txt of the session's sweep). Limit 10 mV: met at 1.8 V (worst 8.6 mV,
+schematic tt), not at 1.6 V (worst 16.0 mV, schematic ss; extracted tt 14.2 mV, ss 13.9 mV). At 1.6 V the P window
+sits at ~0.75-0.80 V where the analog mux is weakest and the line does not settle in 2 ns (the counted charge per
+volt in P is ~2/3 of that in W, R1, R2), so P and the references see different gains. Extracted ff 1.6 V did
+not finish in 18 min (a stalled time step; the tile benches' 0.3 fF node shunt did not cure it here).
+
+| corner | VDD | view | P_r1 (V) | P_r2 (V) | P_pre (V) | P_w (V) | G | alpha inferred (mV) | alpha on bitline (mV) | error (mV) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 1.8 | sch | 0.6332 | 0.8260 | 0.9790 | 0.6684 | 1.037 | 322.1 | 330.7 | 8.6 |
+| tt | 1.8 | ext | 0.6722 | 0.8623 | 0.9896 | 0.7812 | 1.052 | 219.3 | 223.6 | 4.4 |
+| tt | 1.6 | sch | 0.4415 | 0.6361 | 0.7994 | 0.5334 | 1.027 | 273.4 | 283.6 | 10.3 |
+| tt | 1.6 | ext | 0.4772 | 0.6697 | 0.7993 | 0.6324 | 1.039 | 173.4 | 187.6 | 14.2 |
+| ss | 1.8 | sch | 0.6316 | 0.8255 | 0.9382 | 0.6242 | 1.031 | 323.8 | 330.9 | 7.1 |
+| ss | 1.8 | ext | 0.6732 | 0.8539 | 0.9418 | 0.7408 | 1.107 | 222.5 | 217.3 | 5.2 |
+| ss | 1.6 | sch | 0.4418 | 0.6347 | 0.7470 | 0.4897 | 1.037 | 266.9 | 282.9 | 16.0 |
+| ss | 1.6 | ext | 0.4777 | 0.6630 | 0.7494 | 0.5933 | 1.080 | 168.5 | 182.4 | 13.9 |
+| ff | 1.8 | sch | 0.6340 | 0.8225 | 1.0183 | 0.7074 | 1.061 | 329.8 | 334.5 | 4.6 |
+| ff | 1.8 | ext | 0.6707 | 0.8634 | 1.0344 | 0.8200 | 1.038 | 222.6 | 229.1 | 6.6 |
+| ff | 1.6 | sch | 0.4421 | 0.6354 | 0.8454 | 0.5772 | 1.035 | 277.6 | 284.7 | 7.1 |
+| ff | 1.6 | ext | (did not finish in 18 min) | | | | | | |
+
+### 4.1 Second session (schematic, earlier tile and bench; kept for the trend over codes)
+Schematic view of the whole tile, 27 C.
 From `bench/calibration.spice` (sweep results, e.g. build/dev_cal/cal_ss16.txt; per run the ngspice.log under
 build/sweep/calibration/). Pad readings are what a 10 pF || 10 MOhm meter shows on PAD_BL once settled
 (T = 10 ns; R1/R2 at VPCL = VDD-1.1 / VDD-0.9 V, P and W at VPCL = VDD). G = (vr2-vr1)/(P_r2-P_r1). alpha on
@@ -114,7 +139,7 @@ Worst error so far 9.4 mV (ff 1.8 V, code 3; limit 10 mV), then 5.5 mV (ss 1.6 V
 difference under-reads alpha by 3-6 % (G = 1.03-1.06);
 the first version of the bench reported 6-12 % (G = 1.05-1.11) because its charge integral was wrong (see 5).
 
-### 4.1 Residual error and its cause
+### 4.2 Residual error and its cause
 The bitline in R1/R2 does not sit exactly at VPCL when the window opens: the falling PCH edge kicks it
 ~48 mV low (0.652 V for vr1 = 0.7 V at tt 1.8 V; the bench prints the level). The kick is nearly the same at
 vr1 and vr2, so it cancels in G except for its difference over the 0.2 V span. Second, the precharge has a

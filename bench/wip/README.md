@@ -10,8 +10,9 @@ Status (2026-12-16, fourth session):
   extracted run takes ~3 min (the single resumed 140 ns run with reltol 1e-3 / abstol 1e-12 did not finish in
   60 min). PAD_BLB is forced at BLB's own level (forced at the written level it dragged BLB down in each W window
   and the extracted BL-BLB coupling pulled the W reading ~10 mV low).
-- Errors, code 0, 27 C (this bench, the tile of the fourth session): extracted tt 1.8 V 4.4 mV, ss 1.8 V 5.2 mV,
-  tt 1.6 V 14.2 mV; schematic tt 1.8 V 8.6 mV, ss 1.8 V 7.1 mV, tt 1.6 V 10.3 mV, ss 1.6 V 16.0 mV (limit 10 mV).
+- Errors, code 0, 27 C (this bench, the tile of the fourth session; table in docs/measurement_plan.md 4.0):
+  extracted tt/ss/ff 1.8 V 4.4/5.2/6.6 mV, tt/ss 1.6 V 14.2/13.9 mV (ff 1.6 V did not finish in 18 min);
+  schematic 1.8 V 8.6/7.1/4.6 mV, 1.6 V 10.3/16.0/7.1 mV (limit 10 mV).
   At 1.6 V the P window (3.3-5.3 ns, at ~0.8 V where the analog mux is weakest at 1.6 V) does not settle: the
   counted charge per volt (the line's effective capacitance) is 2/3 of that of the other patterns (ext 53 fF
   against 77-82 fF), so P sees another gain than R1/R2, which the formula assumes equal. Next: a longer P window
