@@ -1,4 +1,36 @@
-# Tile sign-off runs (2026-12-16, third session)
+# Tile sign-off runs (2026-12-16)
+
+## Fourth session: the tile with data-line equalizers, lvt keepers and the re-split write sink
+
+Tile of commit 73efe18: 109.36 x 100.00 um (bbox -17.22..92.14 x -42.36..57.64 um), DRC 0 (Magic full), LVS match,
+32 x 32 builds and is DRC-clean. Runs below on that tile (build/signoff_runs/*.txt, `figure corner VDD temp view
+code value`), all tile benches with cshunt 0.3 fF.
+
+Pattern, 16 cycles (CI short length), extracted, ss 1.6 V -40 C - the corner that failed in the third session:
+0 errors at codes 0, 1, 2, 3 (before: code 0 14 errors; with the data-line equalizer alone 7; plus lvt keepers
+3; plus the re-split sink 0).
+
+Pattern, all 40 cycles, ss 1.6 V -40 C:
+```
+pattern_errors ss 1.6 -40 ext 0 1
+pattern_errors ss 1.6 -40 ext 1 0
+pattern_errors ss 1.6 -40 ext 2 0
+pattern_errors ss 1.6 -40 sch 0 0
+pattern_errors ss 1.6 -40 sch 1 0
+pattern_errors ss 1.6 -40 sch 2 0
+pattern_errors ss 1.6 -40 sch 3 0
+pattern_errors ss 1.6 -40 ext 3 (stalled, killed after 29 min)
+```
+The extracted code-0 error is one bit (read 13, row 15, mux half 1, Q7: the last column, next to the baseline
+gap) read back as 1 where 0 was written (not probed further). Code 0 at ss 1.6 V -40 C on the extracted tile is therefore still
+marginal over the full march; codes 1 and 2 pass; the extracted code-3 run stalled (killed after 29 min; its
+16-cycle run passed). Per the spec plan the extracted view is signed off at 85 C (xtemp); see below.
+
+Cycle time, code 3, extracted, ss 1.6 V 85 C (cycle bench, bisection): write 6.04 ns, read 3.14 ns, with 0.3 fF
+and with 1 fF node shunt alike; ss 1.6 V -40 C extracted with the data-line equalizer only: trials at 8.4/5.5 ns
+and 7.05/4.15 ns pass (the third session's tile passed none).
+
+## Third session
 
 Closing runs of the tile benches outside CI, on the tile of commit 79b0ad9's layout (the pattern runs at tt and
 ss 1.6 V 85 C used the extracted netlist before the capacitor ordering fix; same circuit, different element order).
