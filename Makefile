@@ -45,8 +45,9 @@ lvs: check-env ## netgen LVS of every leaf and the tile (pins, sizes, no propert
 pex: check-env ## R+C extracted netlists of every leaf and the tile
 	@rc=0; for t in $(PEX_TOPS); do $(TCL) scripts/signoff.tcl pex $$t || rc=1; done; exit $$rc
 
-area: check-env ## repeated-unit area of the cells the spec's area row measures
-	@rc=0; for t in $(AREA_TOPS); do $(TCL) scripts/signoff.tcl area $$t || rc=1; done; exit $$rc
+area: check-env ## repeated-unit area of the cells the spec's area row measures, and every leaf's size (datasheet)
+	@rc=0; for t in $(AREA_TOPS); do $(TCL) scripts/signoff.tcl area $$t || rc=1; done; \
+	for t in $(filter-out $(AREA_TOPS),$(CELLS)); do $(TCL) scripts/signoff.tcl size $$t || rc=1; done; exit $$rc
 
 sim: check-env ## every bench over the full sign-off coverage, schematic and extracted views
 	$(TCL) scripts/run_benches.tcl -profile signoff

@@ -43,6 +43,13 @@ proc check_trim {t} {
     if {![string is integer -strict $t] || $t < 0 || $t > 3} { die "trim code '$t' out of range (0 to 3)" }
 }
 
+# bench_name: a bench's name for its results file and run folders, CELL__BENCH for a leaf's bench (two cells may share a bench name).
+proc bench_name {bench} {
+    set name [file rootname [file tail $bench]]
+    if {[regexp {cells/([^/]+)/bench/[^/]+$} [file normalize $bench] -> cell]} { set name ${cell}__$name }
+    return $name
+}
+
 # results_dir: where results files go (build/results, or the planted fault's own folder).
 proc results_dir {root} {
     if {[info exists ::env(FAULT_DIR)]} { return [file join $::env(FAULT_DIR) results] }

@@ -7,19 +7,20 @@ source [file join $root scripts common.tcl]
 source [file join $root spec spec.tcl]
 cd $root
 
-# results_of: every results line (as a list) of one figure across build/results.
-proc results_of {fig} {
+# results_of: every results line (as a list) of one figure across build/results (or the files matching src).
+proc results_of {fig {src *}} {
     set out {}
-    foreach f [glob -nocomplain build/results/*.txt] {
+    foreach f [glob -nocomplain build/results/$src.txt] {
         foreach l [split [read_file $f] \n] { if {[lindex $l 0] eq $fig} { lappend out $l } }
     }
     return $out
 }
 
-# trim_table: a markdown table of one figure per code (columns) per corner/supply/temp/view (rows).
-proc trim_table {fig scale unit} {
+# trim_table: a markdown table of one figure per code (columns) per corner/supply/temp/view (rows), from every
+# results file or only from the bench src (e.g. precharge_nload__precharge_level).
+proc trim_table {fig scale unit {src *}} {
     set rows {}; set codes {}
-    foreach l [results_of $fig] {
+    foreach l [results_of $fig $src] {
         lassign $l f c v t view code val
         set key "$c $v $t $view"
         dict set rows $key $code [format %.1f [expr {$val*$scale}]]
@@ -62,7 +63,7 @@ proc signoff_status {} {
             set t [read_file $d/$top.lvs.txt]
             set lvs [expr {[string first "Circuits match uniquely." $t] >= 0 && [string first "Property errors" $t] < 0 ? "match" : "MISMATCH"}]
         }
-        if {[file exists $d/$top.area.txt] && [regexp {AREA (\S+) (\S+)} [read_file $d/$top.area.txt] -> w h]} { set area [format "%.2f x %.2f" $w $h] }
+        if {[file exists $d/$top.area.txt] && [regexp {AREA (\S+) (\S+)} [read_file $d/$top.area.txt] -> w h]} { set area [format "%.2f x %.2f = %.1f um2" $w $h [expr {$w*$h}]] }
         append s "| $top | $drc | $lvs | $area |\n"
     }
     return $s
@@ -71,7 +72,7 @@ proc signoff_status {} {
 # plots: the list of plots gnuplot made under build/plots.
 proc plots {} {
     set s ""
-    foreach p [lsort [glob -nocomplain build/plots/*.png]] { append s "- [file tail $p]: ../$p\n" }
+    foreach p [lsort [glob -nocomplain build/plots/*.png]] { append s "- [file tail $p]:\n\n  !\[[file rootname [file tail $p]]\](../$p)\n\n" }
     return [expr {$s eq "" ? "_no plots (run make sim, gnuplot needed)_\n" : $s}]
 }
 
@@ -148,11 +149,12 @@ append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -
 append d "## Specification table (brief figure beside ours; worst case over the sign-off coverage)\n\n$spec\n\n"
 append d "## Tile\n\n[tile_summary]\n"
 append d "## Sign-off status and leaf areas\n\n[signoff_status]\n"
-append d "## Alpha per trim code\n\n[trim_table alpha 1000 mV]\n"
-append d "## Precharge level (read 3.0 ns after PCH rises)\n\n[trim_table precharge_level 1000 mV]\n"
+append d "## Alpha per trim code\n\n[trim_table alpha 1000 mV wdrv_alpha__write_alpha]\n"
+append d "## Precharge level (read 3.0 ns after PCH rises)\n\nLow-swing column (nMOS loads, precharge_nload), the level and its distance from the hand-analysis VDD-VTH(body):\n\n[trim_table precharge_level 1000 mV precharge_nload__precharge_level]\n[trim_table precharge_err 1000 mV precharge_nload__precharge_level]\nBaseline column (pMOS, precharge_pfull):\n\n[trim_table precharge_level 1000 mV precharge_pfull__precharge_full]\n"
 append d "## Sense latch delay\n\n[trim_table sa_delay 1e12 ps]\n"
 append d "## Switch-to-word-line delay per code\n\n[trim_table ssw_delay 1e12 ps]\n"
 append d "## Pattern test (March C- with checkerboard on the corner words; errors per code)\n\n[trim_table pattern_errors 1 errors]\n"
+append d "## Alpha calibration through the analog pad (docs/measurement_plan.md)\n\nAlpha on the bitline:\n\n[trim_table alpha_bl 1000 mV calibration]\nAlpha inferred from the pad readings by the plan's formula:\n\n[trim_table alpha_inferred 1000 mV calibration]\nError |inferred - bitline| (limit 10 mV):\n\n[trim_table alpha_cal_err 1000 mV calibration]\n"
 append d "## Cycle time (shortest passing cycle, bisection of the precharge phase)\n\nWrite cycle:\n\n[trim_table write_cycle 1e9 ns]\nRead cycle:\n\n[trim_table read_cycle 1e9 ns]\n"
 append d "## Energy per write-read cycle, low-swing vs baseline column\n\n[energy_table]\n"
 append d "## Monte Carlo\n\nWrite margin at the lowest code:\n\n[mc_stats write_margin_mc 1000 mV]\nSense-latch offset:\n\n[mc_stats sa_offset 1000 mV]\n"

@@ -6,7 +6,10 @@
 #   calibration.png         alpha on the bitline vs alpha inferred from the pad readings, and the error per code
 #                           (build/results/calibration.txt, bench/calibration.spice)
 #   mc_write_margin.png     histogram of write_margin_mc (build/results/bitcell_ls__mc_write.txt)
-#   butterfly_<name>.png    any build/**/butterfly*.txt waveform (wrdata columns: x1 y1 x2 y2 ...)
+#   butterfly_hold/read.png hold and read butterflies (build/sweep/bitcell_ls__*_snm/*/butterfly.txt)
+#   write_waves.png         BL/BLB per trim code (build/sweep/wdrv_alpha__write_alpha/*/write_wave.txt)
+#   bitline_swing.png       low-swing written bitline vs the baseline's full swing (+ wdrv_full__write_full)
+#   energy_bars.png         energy per write-read cycle, low-swing vs baseline column (build/results/energy.txt)
 # Without gnuplot it prints a warning and exits 0 (the plots are a convenience, not a check).
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -25,6 +28,8 @@ proc results_rows {file figs} {
 # run_gnuplot: run a gnuplot script text; report (not die) on failure.
 proc run_gnuplot {script name} {
     set f [file join $::plotdir $name.gp]
+    # names such as bitcell_ls print as they are (no subscripts): plain text after the terminal line
+    regsub {\n} $script "\nset termoption noenhanced\n" script
     write_file $f $script
     if {[catch {exec gnuplot $f 2>@1} msg]} { puts "plots: $name failed: $msg"; return 0 }
     puts "plots: [file join $::plotdir $name.png]"
@@ -111,27 +116,84 @@ proc plot_mc_histogram {file} {
     run_gnuplot $gp mc_write_margin
 }
 
-# find_files: files under DIR (recursive) whose name matches PATTERN.
-proc find_files {dir pattern} {
-    set out [glob -nocomplain -types f -directory $dir $pattern]
-    foreach d [glob -nocomplain -types d -directory $dir *] {
-        if {[file tail $d] eq "plots"} continue
-        set out [concat $out [find_files $d $pattern]]
-    }
+# wave_runs: the run folders of a bench (build/sweep/NAME/RUN) that hold FILE, for the showcase points
+# tt 1.8 V 27 C, ss 1.6 V 85 C and ff 1.8 V 85 C (either view, any code), as {label path}.
+proc wave_runs {name file {codes -}} {
+    set out {}
+    foreach pt {tt_1.8_27 ss_1.6_85 ff_1.8_85} { foreach view {sch ext} { foreach code $codes {
+        set f [file join $::build sweep $name ${pt}_${view}_c$code $file]
+        if {[file exists $f]} { lappend out [list "[string map {_ { }} $pt] $view[expr {$code ne "-" ? " code $code" : ""}]" $f] }
+    }}}
     return $out
 }
 
-# plot_butterflies: one PNG per butterfly waveform file (wrdata pairs: x1 y1 x2 y2; both curves on one plot).
-proc plot_butterflies {dir} {
-    set files [find_files $dir butterfly*.txt]
-    if {![llength $files]} { puts "plots: no butterfly*.txt under $dir, skipped"; return }
-    foreach f $files {
-        set name butterfly_[string map {/ _} [string range [file rootname $f] [string length $dir/] end]]
-        set gp "set terminal pngcairo size 700,700\nset output '[file join $::plotdir $name.png]'\n"
-        append gp "set size square\nset grid\nset title '[file tail $f]'\nset xlabel 'V(Q) (V)'\nset ylabel 'V(QB) (V)'\n"
-        append gp "plot '$f' using 1:2 with lines title 'inverter 1', '$f' using 4:3 with lines title 'inverter 2 (mirrored)'\n"
-        run_gnuplot $gp $name
+# plot_butterflies: hold and read butterfly curves (Seevinck half-cells, wrdata columns u x1 u y1 u x2 u y2).
+proc plot_butterflies {} {
+    foreach kind {hold read} {
+        set runs [wave_runs bitcell_ls__${kind}_snm butterfly.txt]
+        if {![llength $runs]} { puts "plots: no $kind butterfly data, skipped"; continue }
+        set plots {}; set i 0
+        foreach r $runs {
+            lassign $r label f
+            lappend plots "'$f' using 2:4 with lines lc [incr i] title '$label', '$f' using 6:8 with lines lc $i notitle"
+        }
+        set gp "set terminal pngcairo size 800,800\nset output '[file join $::plotdir butterfly_$kind.png]'\n"
+        append gp "set size square\nset grid\nset key bottom left font ',8'\nset title '$kind butterfly (bitcell_ls, switch closed, bitlines at the nMOS precharge level)'\n"
+        append gp "set xlabel 'V(Q) (V)'\nset ylabel 'V(QB) (V)'\nplot [join $plots {, }]\n"
+        run_gnuplot $gp butterfly_$kind
     }
+}
+
+# plot_write_waves: the written and the unwritten bitline per trim code (wdrv_alpha with the nMOS-load
+# precharge and one cell), and, on a second plot, the low-swing written line beside the baseline's full swing.
+proc plot_write_waves {} {
+    set runs [wave_runs wdrv_alpha__write_alpha write_wave.txt {0 1 2 3}]
+    if {![llength $runs]} { puts "plots: no write waveforms, skipped"; return }
+    set plots {}; set i 0
+    foreach r $runs {
+        lassign $r label f
+        if {![string match "tt 1.8 27 *" $label]} continue
+        lappend plots "'$f' using (\$1*1e9):2 with lines lc [incr i] title '$label BL', '$f' using (\$1*1e9):4 with lines lc $i dt 2 notitle"
+    }
+    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir write_waves.png]'\nset grid\nset key bottom left font ',8'\n"
+    append gp "set title 'write per trim code, tt 1.8 V 27 C: BL written (solid), BLB held (dashed); WE 3.6 ns, WL 4.6-7.1 ns'\n"
+    append gp "set xlabel 't (ns)'\nset ylabel 'V (V)'\nset xrange \[3:7.3\]\nplot [join $plots {, }]\n"
+    run_gnuplot $gp write_waves
+    set base [wave_runs wdrv_full__write_full write_wave.txt]
+    if {![llength $base]} return
+    set plots {}; set i 0
+    foreach r [concat $runs $base] {
+        lassign $r label f
+        if {![string match "tt 1.8 27 *" $label] || [regexp {code [12]} $label]} continue
+        set who [expr {[string first wdrv_full $f] >= 0 ? "baseline (pMOS precharge, full swing)" : "low-swing"}]
+        lappend plots "'$f' using (\$1*1e9):2 with lines lw 2 lc [incr i] title '$who, $label'"
+    }
+    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir bitline_swing.png]'\nset grid\nset key top right font ',8'\n"
+    append gp "set title 'written bitline: low-swing column (codes 0 and 3) vs the full-swing baseline, tt 1.8 V 27 C'\n"
+    append gp "set xlabel 't (ns)'\nset ylabel 'V(BL) (V)'\nset xrange \[0:7.3\]\nset yrange \[-0.05:1.9\]\nplot [join $plots {, }]\n"
+    run_gnuplot $gp bitline_swing
+}
+
+# plot_energy_bars: energy per write-read cycle of the low-swing and the baseline column per corner/supply/view.
+proc plot_energy_bars {file} {
+    set rows [results_rows $file {energy_ls energy_base}]
+    if {![llength $rows]} { puts "plots: no energy rows in $file, skipped"; return }
+    array set e {}
+    foreach r $rows { lassign $r fig c v t view code x; set e($c\ ${v}V\ $view,$fig) [expr {$x*1e15}]; set k($c\ ${v}V\ $view) 1 }
+    set dat ""
+    foreach key [lsort [array names k]] {
+        set a [expr {[info exists e($key,energy_ls)] ? $e($key,energy_ls) : "NaN"}]
+        set b [expr {[info exists e($key,energy_base)] ? $e($key,energy_base) : "NaN"}]
+        append dat "\"$key\" $a $b\n"
+    }
+    set dfile [file join $::plotdir energy.dat]
+    write_file $dfile $dat
+    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir energy_bars.png]'\n"
+    append gp "set style data histograms\nset style histogram cluster gap 1\nset style fill solid 0.6 border -1\nset boxwidth 0.9\n"
+    append gp "set grid ytics\nset xtics rotate by -30 font ',8'\nset ylabel 'energy per write-read cycle, one column (fJ)'\n"
+    append gp "set title 'low-swing column vs full-swing baseline, same bench ([file tail $file])'\n"
+    append gp "plot '$dfile' using 2:xtic(1) title 'low-swing', '' using 3 title 'baseline'\n"
+    run_gnuplot $gp energy_bars
 }
 
 set build [file join $root build]
@@ -145,4 +207,6 @@ set res [results_dir $root]
 plot_alpha_per_code [file join $res wdrv_alpha__write_alpha.txt]
 plot_calibration [file join $res calibration.txt]
 plot_mc_histogram [file join $res bitcell_ls__mc_write.txt]
-plot_butterflies $build
+plot_butterflies
+plot_write_waves
+plot_energy_bars [file join $res energy.txt]

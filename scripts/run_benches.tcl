@@ -63,8 +63,7 @@ foreach b $benches {
     if {![file exists $b]} { die "bench '$b' not found (give its path, e.g. cells/sense_latch/bench/sa_delay.spice)" }
     set b [file normalize $b]
     set rel [string range $b [string length $root/] end]
-    set name [file rootname [file tail $b]]
-    if {[regexp {cells/([^/]+)/bench/} $rel -> cell]} { set name ${cell}__$name }
+    set name [bench_name $b]
     set codes [header_list $b codes -]
     # a bench may name a smaller code set for the short CI form (only where no spec row needs every code)
     if {$opt(-profile) eq "short"} { set codes [header_list $b shortcodes $codes] }

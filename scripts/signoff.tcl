@@ -6,6 +6,7 @@
 #   tclsh scripts/signoff.tcl pex   <top> [-c]      (R+C by default, -c for C only)
 #   tclsh scripts/signoff.tcl klayout <top>         (KLayout deck on build/tile/<top>.gds)
 #   tclsh scripts/signoff.tcl area  <top>           (repeated-unit area -> build/results/<top>__area.txt)
+#   tclsh scripts/signoff.tcl size  <top>           (the same size, build/signoff/<top>/<top>.area.txt only: datasheet)
 # Layout cells are looked up in cells/*/, tile/ and build/tile/. Exit 0 only on a clean result.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -117,14 +118,15 @@ proc do_pex {root top withR} {
     puts "PEX $top: $net"
 }
 
-# do_area: the cell-area figure of a layout cell, written as a results file for the spec check.
-proc do_area {root top} {
+# do_area: the repeated-unit size of a layout cell (build/signoff/<top>/<top>.area.txt); with results 1 also
+# the cell-area figure as a results file for the spec check (only the cells of the spec's area row).
+proc do_area {root top {results 1}} {
     set out [run_magic $root area $top]
     set rep [file join $out $top.area.txt]
     if {![file exists $rep] || ![regexp {AREA (\S+) (\S+) (\S+) (\S+)} [read_file $rep] -> w h a src]} {
         die "area of $top not measured (see $out/area.magic.log)"
     }
-    write_file [file join [results_dir $root] ${top}__area.txt] "cell_area - - - ext - $a\n"
+    if {$results} { write_file [file join [results_dir $root] ${top}__area.txt] "cell_area - - - ext - $a\n" }
     puts [format "AREA %s: %.3f x %.3f um = %.3f um2 (%s)" $top $w $h [expr {$a*1e12}] $src]
 }
 
@@ -157,7 +159,7 @@ proc do_klayout {root top} {
 }
 
 set argv [lassign $argv cmd top]
-if {$cmd eq "" || $top eq ""} { die "usage: signoff.tcl drc|lvs|pex <top> ..." }
+if {$cmd eq "" || $top eq ""} { die "usage: signoff.tcl drc|lvs|pex|area|size|klayout <top> ..." }
 need_pdk
 switch $cmd {
     drc { do_drc $root $top }
@@ -171,7 +173,8 @@ switch $cmd {
         do_lvs $root $top $schs $schtop
     }
     area { do_area $root $top }
+    size { do_area $root $top 0 }
     klayout { do_klayout $root $top }
     pex { do_pex $root $top [expr {[lindex $argv 0] ne "-c"}] }
-    default { die "unknown sign-off command '$cmd' (drc, lvs or pex)" }
+    default { die "unknown sign-off command '$cmd' (drc, lvs, pex, area, size or klayout)" }
 }

@@ -99,7 +99,21 @@ proc fmt {row x} {
     return [format %.3g $y]
 }
 
-# check_row: judge one row; returns {status worst where margin note}.
+# worst_of: the worst value of a row's results (by its op) and where it was seen, or {"" ""} when there is none.
+proc worst_of {row rs} {
+    set worst ""; set where ""
+    foreach r $rs {
+        set v [dict get $r value]
+        if {$worst eq "" || ([dict get $row op] eq "min" ? $v < $worst : $v > $worst)} {
+            set worst $v
+            set where "[dict get $r corner] [dict get $r vdd]V [dict get $r temp]C [dict get $r view][expr {[dict get $r code] ne "-" ? " code [dict get $r code]" : ""}]"
+            if {[dict get $row corners] eq "-"} { set where [dict get $r view] }
+        }
+    }
+    return [list $worst $where]
+}
+
+# check_row: judge one row; returns {status worst where margin note worst_sch worst_ext}.
 proc check_row {row results profile} {
     set mine [lmap r $results { if {[matches $r $row]} { set r } else continue }]
     set missing {}
@@ -108,17 +122,18 @@ proc check_row {row results profile} {
         foreach r $mine { if {[point_has $r $p]} { set hit 1; break } }
         if {!$hit} { lappend missing [join $p /] }
     }
-    set worst ""; set where ""
     foreach r $mine {
         set v [dict get $r value]
-        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return [list FAIL "?" "[dict get $r src]" "" "non-numeric value '$v'"] }
-        if {$worst eq "" || ([dict get $row op] eq "min" ? $v < $worst : $v > $worst)} {
-            set worst $v
-            set where "[dict get $r corner] [dict get $r vdd]V [dict get $r temp]C [dict get $r view][expr {[dict get $r code] ne "-" ? " code [dict get $r code]" : ""}]"
-            if {[dict get $row corners] eq "-"} { set where [dict get $r view] }
-        }
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return [list FAIL "?" "[dict get $r src]" "" "non-numeric value '$v'" - -] }
     }
-    if {$worst eq ""} { return [list FAIL - - - "no measurement"] }
+    lassign [worst_of $row $mine] worst where
+    if {$worst eq ""} { return [list FAIL - - - "no measurement" - -] }
+    # the worst case of each view, for the datasheet's schematic and extracted columns
+    set perview {}
+    foreach view {sch ext} {
+        set w [lindex [worst_of $row [lmap r $mine { if {[dict get $r view] eq $view} { set r } else continue }]] 0]
+        lappend perview [expr {$w eq "" ? "-" : [fmt $row $w]}]
+    }
     set lim [dict get $row limit]
     set margin [expr {[dict get $row op] eq "min" ? $worst - $lim : $lim - $worst}]
     set status [expr {$margin >= 0 ? "PASS" : "FAIL"}]
@@ -130,7 +145,7 @@ proc check_row {row results profile} {
         set status FAIL
         set note "no measurement at [llength $missing] point(s), e.g. [lrange $missing 0 1]"
     }
-    return [list $status [fmt $row $worst] $where [fmt $row $margin] $note]
+    return [list $status [fmt $row $worst] $where [fmt $row $margin] $note {*}$perview]
 }
 
 array set opt [list -results [file join $root build results] -profile signoff -out "" -views ""]
@@ -143,18 +158,18 @@ if {$opt(-profile) ni {signoff short}} { die "unknown profile '$opt(-profile)' (
 set results [load_results $opt(-results)]
 set pass 0; set fail 0
 set lines {}
-set hdr "%-16s %-24s %-42s %-16s %-10s %-34s %-9s %s"
-lappend lines [format $hdr row "brief row" "brief figure" "our limit" worst "worst at" margin verdict]
-lappend lines [string repeat - 170]
+set hdr "%-16s %-24s %-60s %-18s %-10s %-34s %-9s %-9s %-9s %s"
+lappend lines [format $hdr row "brief row" "brief figure" "our limit" worst "worst at" margin "worst sch" "worst ext" verdict]
+lappend lines [string repeat - 210]
 foreach row $::SPEC {
-    lassign [check_row $row $results $opt(-profile)] st worst where margin note
+    lassign [check_row $row $results $opt(-profile)] st worst where margin note wsch wext
     set op [expr {[dict get $row op] eq "min" ? ">=" : "<="}]
     set lim "$op [fmt $row [dict get $row limit]] [dict get $row unit]"
     set name [dict get $row id]
     set bf [dict get $row figure_b]
     set br [dict get $row brief]
     if {[dict get $row derived] ne ""} { set bf "([dict get $row derived]) $bf" }
-    lappend lines [format $hdr $name [string range $br 0 23] [string range $bf 0 41] $lim $worst $where $margin "$st[expr {$note ne "" ? " ($note)" : ""}]"]
+    lappend lines [format $hdr $name [string range $br 0 23] [string range $bf 0 59] $lim $worst $where $margin $wsch $wext "$st[expr {$note ne "" ? " ($note)" : ""}]"]
     if {$st eq "PASS"} { incr pass } else { incr fail }
 }
 lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed"

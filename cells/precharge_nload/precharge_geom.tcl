@@ -73,7 +73,8 @@ proc draw_precharge {name type} {
     pin BLB [incr ib] metal2 2.25 0 2.55 $Hc
     # boundary
     box 0um 0um [um $Wc] [um $Hc]
-    property FIXED_BBOX "0 0 [expr {int($Wc*200)}] [expr {int($Hc*200)}]"
+    # FIXED_BBOX in 1/100 um: this magic (magscale 1 2) doubles the value when it saves (as in wdrv_alpha)
+    property FIXED_BBOX "0 0 [expr {round($Wc*100)}] [expr {round($Hc*100)}]"
     save $name
     return [list $xbl $xg1 $xmid $xg2 $xblb $xbl2 $xge $xblb2]
 }

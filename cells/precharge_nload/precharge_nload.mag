@@ -211,5 +211,5 @@ port 3 nsew
 rlabel metal2 450 0 510 1584 0 BLB
 port 4 nsew
 << properties >>
-string FIXED_BBOX 0 0 1152 3168
+string FIXED_BBOX 0 0 576 1584
 << end >>

@@ -131,5 +131,5 @@ port 2 nsew
 rlabel metal2 450 0 510 1584 0 BLB
 port 3 nsew
 << properties >>
-string FIXED_BBOX 0 0 1152 3168
+string FIXED_BBOX 0 0 576 1584
 << end >>

@@ -185,5 +185,5 @@ port 5 nsew
 rlabel metal1 0 38 576 98 0 VSS
 port 6 nsew
 << properties >>
-string FIXED_BBOX 0 0 1152 2180
+string FIXED_BBOX 0 0 576 1090
 << end >>

@@ -39,7 +39,8 @@ proc draw_wdrv_full {} {
     pin DB 4 metal1 0.07 5.01 [expr {$Wc-0.07}] 5.30
     pin WE 5 metal1 0.07 2.41 [expr {$Wc-0.07}] 2.70
     pin VSS 6 metal1 0 0.19 $Wc 0.49
-    property FIXED_BBOX "0 0 [expr {int($Wc*200)}] [expr {int($Hc*200)}]"
+    # FIXED_BBOX in 1/100 um: this magic (magscale 1 2) doubles the value when it saves (as in wdrv_alpha)
+    property FIXED_BBOX "0 0 [expr {round($Wc*100)}] [expr {round($Hc*100)}]"
     save wdrv_full
 }
 draw_wdrv_full

@@ -81,4 +81,5 @@ if lobe2 lt lobe1
   let snm = lobe2
 end
 echo "RESULT hold_snm $&snm"
+wrdata {$outdir}/butterfly.txt v(x1) v(y1) v(x2) v(y2)
 .endc

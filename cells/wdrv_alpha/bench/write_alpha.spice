@@ -57,4 +57,5 @@ echo "RESULT alpha $&alpha"
 echo "RESULT bl_written $&vb1"
 echo "RESULT blb_disturb $&dist"
 echo "RESULT keeper_droop $&droop"
+wrdata {$outdir}/write_wave.txt v(bl) v(blb)
 .endc

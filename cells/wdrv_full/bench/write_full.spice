@@ -35,4 +35,5 @@ echo "RESULT precharge_level $&vpre"
 echo "RESULT bl_written $&vb1"
 echo "RESULT write_t10 $&t10"
 echo "RESULT blb_disturb $&dist"
+wrdata {$outdir}/write_wave.txt v(bl) v(blb)
 .endc
