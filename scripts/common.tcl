@@ -50,6 +50,16 @@ proc bench_name {bench} {
     return $name
 }
 
+# ncores: how many ngspice jobs to run at once: SWEEP_JOBS when set (a caller that runs several drivers side by
+# side shares the cores out), else the number of cores this process may use.
+proc ncores {} {
+    if {[info exists ::env(SWEEP_JOBS)] && [string is integer -strict $::env(SWEEP_JOBS)] && $::env(SWEEP_JOBS) > 0} {
+        return $::env(SWEEP_JOBS)
+    }
+    if {[catch {exec nproc} n]} { set n 2 }
+    return $n
+}
+
 # results_dir: where results files go (build/results, or the planted fault's own folder).
 proc results_dir {root} {
     if {[info exists ::env(FAULT_DIR)]} { return [file join $::env(FAULT_DIR) results] }

@@ -58,6 +58,56 @@ proc run_check {chk} {
     return [list $failed [string trim $msg]]
 }
 
+# run_recipe: plant one recipe's fault in copies under build/faults/<id>/ and run its checks; returns the table
+# rows {id check verdict message} and counts every missed check in ::missed.
+proc run_recipe {r} {
+    array set fault {mag {} sch {} checks {}}
+    source $r
+    set id [file rootname [file tail $r]]
+    set dir [file normalize [file join build faults $id]]
+    file delete -force $dir
+    set ::env(FAULT_DIR) $dir
+    copy_mags [file join $dir mag]
+    foreach {cell cmds} $fault(mag) { edit_mag [file join $dir mag] $cell $cmds }
+    foreach {cell sub} $fault(sch) { edit_sch [file join $dir sch] $cell {*}$sub }
+    set rows {}
+    foreach chk $fault(checks) {
+        set setup [string match "setup:*" [lindex $chk 0]]
+        if {$setup} { set chk [lrange $chk 1 end] }
+        lassign [run_check $chk] caught msg
+        if {$setup} {
+            if {$caught} { lappend rows [list $id "setup [lindex $chk 0]" ERROR $msg]; incr ::missed }
+            continue
+        }
+        lappend rows [list $id [lrange $chk 0 1] [expr {$caught ? "caught" : "MISSED"}] $msg]
+        if {!$caught} { incr ::missed }
+    }
+    unset ::env(FAULT_DIR)
+    return $rows
+}
+
+# child_done: collect the table rows a recipe's child process printed; an unreadable child counts as missed.
+proc child_done {h r} {
+    append ::cbuf($h) [read $h]
+    if {![eof $h]} return
+    fconfigure $h -blocking 1
+    set failed [catch {close $h} err]
+    set n 0
+    foreach l [split $::cbuf($h) \n] {
+        if {[regexp {^ROW (.*)$} $l -> row]} { lappend ::table $row; incr n }
+        if {[regexp {^MISSED (\d+)$} $l -> m]} { incr ::missed $m }
+    }
+    if {!$n} {
+        lappend ::table [list [file rootname [file tail $r]] recipe ERROR "no result: [string range [string trim $::cbuf($h)] end-300 end]"]
+        incr ::missed
+    }
+    unset ::cbuf($h)
+    incr ::nchild -1
+    set ::ctick 1
+}
+
+set child 0
+if {[lindex $argv 0] eq "-child"} { set child 1; set argv [lrange $argv 1 end] }
 set recipes {}
 foreach a $argv {
     # a bare name is a recipe in tests/cases/faults
@@ -70,31 +120,33 @@ if {![llength $recipes]} { die "no fault recipes in tests/cases/faults" }
 need_pdk
 set missed 0
 set table {}
-foreach r $recipes {
-    array unset fault
-    array set fault {mag {} sch {} checks {}}
-    source $r
-    set id [file rootname [file tail $r]]
-    set dir [file normalize [file join build faults $id]]
-    file delete -force $dir
-    set ::env(FAULT_DIR) $dir
-    copy_mags [file join $dir mag]
-    foreach {cell cmds} $fault(mag) { edit_mag [file join $dir mag] $cell $cmds }
-    foreach {cell sub} $fault(sch) { edit_sch [file join $dir sch] $cell {*}$sub }
-    foreach chk $fault(checks) {
-        set setup [string match "setup:*" [lindex $chk 0]]
-        if {$setup} { set chk [lrange $chk 1 end] }
-        lassign [run_check $chk] caught msg
-        if {$setup} {
-            if {$caught} { lappend table [list $id "setup [lindex $chk 0]" ERROR $msg]; incr missed }
-            continue
+if {$child} {
+    # one recipe in a child process: print its rows for the parent
+    foreach r $recipes { foreach row [run_recipe $r] { puts "ROW [list {*}$row]" } }
+    puts "MISSED $missed"
+    exit 0
+}
+if {[ncores] < 2 || [llength $recipes] < 2} {
+    foreach r $recipes { set table [concat $table [run_recipe $r]] }
+} else {
+    # the recipes run side by side, one ngspice job each; the recipes that simulate the tile start first
+    set queue [concat [lmap r $recipes { if {[regexp {bench bench/} [read_file $r]]} { set r } else continue }] \
+                      [lmap r $recipes { if {![regexp {bench bench/} [read_file $r]]} { set r } else continue }]]
+    set slots [ncores]
+    set nchild 0
+    while {[llength $queue] || $nchild} {
+        while {$nchild < $slots && [llength $queue]} {
+            set queue [lassign $queue r]
+            set h [open [list |env SWEEP_JOBS=1 tclsh [file join $root scripts faults.tcl] -child $r 2>@1] r]
+            fconfigure $h -blocking 0
+            set cbuf($h) ""
+            fileevent $h readable [list child_done $h $r]
+            incr nchild
         }
-        lappend table [list $id [lrange $chk 0 1] [expr {$caught ? "caught" : "MISSED"}] $msg]
-        if {!$caught} { incr missed }
+        vwait ::ctick
     }
-    unset ::env(FAULT_DIR)
 }
 puts [format "%-24s %-34s %-8s %s" fault check verdict message]
-foreach t $table { puts [format "%-24s %-34s %-8s %s" {*}$t] }
+foreach t [lsort -index 0 $table] { puts [format "%-24s %-34s %-8s %s" {*}$t] }
 if {$missed} { puts "planted faults: $missed check(s) missed their fault"; exit 1 }
 puts "planted faults: all caught"

@@ -8,13 +8,12 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
 source [file join $root spec spec.tcl]
+source [file join $root scripts sweep.tcl]
 
-# header_list: the words after a `*@key` line of a bench, or a default.
+# header_list: the words of a bench's `*@key` lines, or a default when it has none.
 proc header_list {bench key default} {
-    foreach l [split [read_file $bench] \n] {
-        if {[regexp "^\\*@$key\\s+(.*)$" $l -> v]} { return [string trim $v] }
-    }
-    return $default
+    set v [bench_header $bench $key]
+    return [expr {$v eq "" ? $default : $v}]
 }
 
 # bench_rows: the spec rows measured by a bench (matched on its path relative to the root).
@@ -23,9 +22,6 @@ proc bench_rows {rel} {
     foreach row $::SPEC { if {[string first $rel [dict get $row bench]] >= 0} { lappend out $row } }
     return $out
 }
-
-# union: the sorted union of several lists.
-proc union {args} { return [lsort -unique [concat {*}$args]] }
 
 # plan: list of {corners vdds temps} groups for a bench in a profile.
 proc plan {rel profile} {
@@ -58,7 +54,9 @@ if {![llength $benches]} {
     set benches [lsort [concat [glob -nocomplain [file join $root cells * bench *.spice]] \
                               [glob -nocomplain [file join $root bench *.spice]]]]
 }
-set rc 0
+# One pool for every run of every bench named: the long runs (tile benches, extracted view) start first, so
+# the short ones fill the cores around them instead of a bench waiting for its slowest run.
+set queue {}; set order {}
 foreach b $benches {
     if {![file exists $b]} { die "bench '$b' not found (give its path, e.g. cells/sense_latch/bench/sa_delay.spice)" }
     set b [file normalize $b]
@@ -67,27 +65,41 @@ foreach b $benches {
     set codes [header_list $b codes -]
     # a bench may name a smaller code set for the short CI form (only where no spec row needs every code)
     if {$opt(-profile) eq "short"} { set codes [header_list $b shortcodes $codes] }
-    # and parameters for the short form (e.g. fewer cycles), passed to sweep.tcl as -params
+    # and parameters for the short form (e.g. fewer cycles), passed to the deck after the bench's own .param
     set params [expr {$opt(-profile) eq "short" ? [header_list $b shortparams ""] : ""}]
     set views $opt(-views)
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
-    set all {}
-    set i 0
     set groups [plan $rel $opt(-profile)]
     if {[llength $opt(-groups)]} {
         set groups [lmap g $groups { if {$g in $opt(-groups)} { set g } else continue }]
         if {![llength $groups]} { die "none of the groups '$opt(-groups)' is in the plan of [file tail $b]" }
     }
-    foreach g $groups {
-        lassign $g c v t
-        set part [file join [results_dir $root] parts $name.[incr i].txt]
-        if {[catch {exec tclsh [file join $root scripts sweep.tcl] -bench $b -corners $c -vdd $v -temps $t \
-                       -codes $codes -views $views -params $params -out $part 2>@1} msg]} {
-            puts $msg; set rc 1
-        } else { puts $msg }
-        if {[file exists $part]} { append all [read_file $part] }
+    set points {}
+    foreach g $groups { lassign $g c v t; foreach view $views { foreach code $codes { lappend points [list $c $v $t $view $code] } } }
+    set tile [expr {"tile" in [bench_header $b]}]
+    foreach job [queue_runs $root $name $b $points $params] {
+        # rank: 3 tile extracted, 2 tile schematic, 1 extracted leaf, 0 schematic leaf
+        lappend queue [list [expr {2*$tile + ([lindex $job 4] eq "ext")}] $job]
     }
-    write_file [file join [results_dir $root] $name.txt] $all
+    lappend order $name $rel
 }
+# lsort is stable: within a rank the benches keep their order
+set queue [lmap q [lsort -integer -decreasing -index 0 $queue] { lindex $q 1 }]
+set t0 [clock milliseconds]
+run_pool $queue [ncores]
+set rc 0
+foreach {name rel} $order {
+    set res [expr {[dict exists $::results $name] ? [dict get $::results $name] : {}}]
+    write_file [file join [results_dir $root] $name.txt] "[join [lsort $res] \n]\n"
+    set cpu [format %.1f [expr {([dict exists $::runms $name] ? [dict get $::runms $name] : 0)/1000.0}]]
+    if {[dict exists $::errors $name]} {
+        set rc 1
+        puts "BENCH $rel: FAIL ([llength $res] figures, $cpu s of runs)"
+        foreach e [dict get $::errors $name] { puts "    error: bench $name rejected by ngspice at $e" }
+    } else {
+        puts "BENCH $rel: OK ([llength $res] figures, $cpu s of runs)"
+    }
+}
+puts "run_benches: [llength $queue] runs in [format %.1f [expr {([clock milliseconds]-$t0)/1000.0}]] s on [ncores] cores"
 exit $rc

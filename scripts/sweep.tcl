@@ -1,8 +1,9 @@
 #!/usr/bin/env tclsh
 # Sweep driver: runs one ngspice bench over corners, supplies, temperatures, trim codes and views,
-# in parallel, and writes the results file that the spec check reads.
+# in parallel, and writes the results file that the spec check reads. run_benches.tcl sources it for its
+# procs (deck writing and the job pool) and runs many benches in one pool.
 #   tclsh scripts/sweep.tcl -bench cells/X/bench/B.spice [-corners {tt ss}] [-vdd {1.8}] [-temps {27}]
-#         [-codes {-}] [-views {sch}] [-params {name=value ...}] [-out build/results/B.txt] [-jobs N]
+#         [-codes {-}] [-views {sch}] [-params {name=value ...}] [-out build/results/CELL__B.txt] [-jobs N]
 # Results lines: <figure> <corner> <vdd> <temp> <view> <code> <value>
 
 set root [file normalize [file join [file dirname [info script]] ..]]
@@ -82,45 +83,82 @@ proc write_deck {root bench run corner vdd temp view code params} {
     return $dir
 }
 
-# start_job: launch ngspice on one run folder, non-blocking.
-proc start_job {key dir} {
+# start_job: launch ngspice on one run; key = {tag corner vdd temp view code dir}, tag names the bench.
+proc start_job {key} {
+    set dir [lindex $key end]
     set h [open "|sh -c {cd [list $dir] && exec ngspice -b deck.spice 2>&1}" r]
     fconfigure $h -blocking 0
     set ::buf($h) ""
     set ::jobkey($h) $key
+    set ::jobstart($h) [clock milliseconds]
     fileevent $h readable [list job_read $h]
     incr ::running
 }
 
-# job_read: collect a job's output; on end of file record its results.
+# job_read: collect a job's output; on end of file record its results under its tag.
 proc job_read {h} {
     append ::buf($h) [read $h]
     if {![eof $h]} return
     fconfigure $h -blocking 1
     set failed [catch {close $h}]
     set key $::jobkey($h)
+    set tag [lindex $key 0]
+    set point [lrange $key 1 end-1]
     set out $::buf($h)
     write_file [file join [lindex $key end] ngspice.log] $out
+    dict incr ::runms $tag [expr {[clock milliseconds] - $::jobstart($h)}]
     set n 0
     foreach l [split $out \n] {
         if {[regexp {^RESULT\s+(\S+)\s+(\S+)} [string trim $l] -> fig val]} {
-            lappend ::results "$fig [lrange $key 0 end-1] $val"; incr n
+            dict lappend ::results $tag "$fig $point $val"; incr n
         }
     }
     if {$n == 0} {
         set why [lsearch -all -inline -regexp [split $out \n] {(?i)error|unknown|not found|fatal}]
-        lappend ::errors "[lrange $key 0 end-1]: ngspice gave no RESULT line[expr {$failed ? " (non-zero exit)" : ""}]: [join [lrange $why 0 3] { | }]"
+        dict lappend ::errors $tag "$point: ngspice gave no RESULT line[expr {$failed ? " (non-zero exit)" : ""}]: [join [lrange $why 0 3] { | }]"
     }
-    unset ::buf($h) ::jobkey($h)
+    unset ::buf($h) ::jobkey($h) ::jobstart($h)
     incr ::running -1
     set ::tick 1
 }
 
-# ncores: number of cores to use.
-proc ncores {} {
-    if {[catch {exec nproc} n]} { set n 2 }
-    return $n
+# run_pool: run every job of queue, at most jobs ngspice processes at a time; results and errors land in the
+# dicts ::results and ::errors (tag -> lines) and the summed run time in ::runms (tag -> ms).
+proc run_pool {queue jobs} {
+    set ::results {}; set ::errors {}; set ::runms {}; set ::running 0
+    while {[llength $queue] || $::running} {
+        while {$::running < $jobs && [llength $queue]} {
+            set queue [lassign $queue key]
+            start_job $key
+        }
+        vwait ::tick
+    }
 }
+
+
+# check_point: error unless corner, supply, temperature, trim code and view are known and in range.
+proc check_point {corner vdd temp code view} {
+    check_corner $corner
+    if {$code ne "-"} { check_trim $code }
+    if {![string is double -strict $vdd] || $vdd < 1.0 || $vdd > 1.98} { die "supply '$vdd' V out of range (1.0 to 1.98 V for 1.8 V devices)" }
+    if {![string is double -strict $temp] || $temp < -55 || $temp > 150} { die "temperature '$temp' C out of range" }
+    if {$view ni {sch ext}} { die "unknown view '$view' (sch or ext)" }
+}
+
+# queue_runs: write the deck of every point of a bench; returns the pool jobs, tagged tag.
+proc queue_runs {root tag bench points params} {
+    set q {}
+    foreach p $points {
+        lassign $p corner vdd temp view code
+        check_point $corner $vdd $temp $code $view
+        set dir [write_deck $root $bench "${corner}_${vdd}_${temp}_${view}_c$code" $corner $vdd $temp $view $code $params]
+        lappend q [list $tag $corner $vdd $temp $view $code $dir]
+    }
+    return $q
+}
+
+# The command line (skipped when another script sources this file for its procs).
+if {[file normalize [info script]] ne [file normalize $::argv0]} return
 
 array set opt [list -bench "" -corners tt -vdd 1.8 -temps 27 -codes - -views sch -params {} -out "" -jobs [ncores]]
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
@@ -130,35 +168,19 @@ foreach {k v} $argv {
 }
 need_pdk
 if {$opt(-bench) eq "" || ![file exists $opt(-bench)]} { die "bench '$opt(-bench)' not found" }
-foreach c $opt(-corners) { check_corner $c }
-foreach c $opt(-codes) { if {$c ne "-"} { check_trim $c } }
-foreach v $opt(-vdd) { if {![string is double -strict $v] || $v < 1.0 || $v > 1.98} { die "supply '$v' V out of range (1.0 to 1.98 V for 1.8 V devices)" } }
-foreach t $opt(-temps) { if {![string is double -strict $t] || $t < -55 || $t > 150} { die "temperature '$t' C out of range" } }
-foreach v $opt(-views) { if {$v ni {sch ext}} { die "unknown view '$v' (sch or ext)" } }
 if {[auto_execok ngspice] eq ""} { die "ngspice is not on PATH" }
 set name [bench_name $opt(-bench)]
 if {$opt(-out) eq ""} { set opt(-out) [file join [results_dir $root] $name.txt] }
-
-set queue {}
+set points {}
 foreach corner $opt(-corners) { foreach vdd $opt(-vdd) { foreach temp $opt(-temps) {
-    foreach view $opt(-views) { foreach code $opt(-codes) {
-        set run "${corner}_${vdd}_${temp}_${view}_c$code"
-        set dir [write_deck $root $opt(-bench) $run $corner $vdd $temp $view $code $opt(-params)]
-        lappend queue [list $corner $vdd $temp $view $code $dir]
-    }}
+    foreach view $opt(-views) { foreach code $opt(-codes) { lappend points [list $corner $vdd $temp $view $code] } }
 }}}
-set ::results {}; set ::errors {}; set ::running 0
 set t0 [clock milliseconds]
-while {[llength $queue] || $::running} {
-    while {$::running < $opt(-jobs) && [llength $queue]} {
-        set queue [lassign $queue key]
-        start_job $key [lindex $key end]
-    }
-    vwait ::tick
-}
-write_file $opt(-out) "[join [lsort $::results] \n]\n"
-puts "sweep $name: [llength $::results] figures from [expr {[clock milliseconds]-$t0}] ms -> [file tail $opt(-out)]"
-if {[llength $::errors]} {
-    foreach e $::errors { puts stderr "error: bench $name rejected by ngspice at $e" }
+run_pool [queue_runs $root $name $opt(-bench) $points $opt(-params)] $opt(-jobs)
+set res [expr {[dict exists $::results $name] ? [dict get $::results $name] : {}}]
+write_file $opt(-out) "[join [lsort $res] \n]\n"
+puts "sweep $name: [llength $res] figures from [expr {[clock milliseconds]-$t0}] ms -> [file tail $opt(-out)]"
+if {[dict exists $::errors $name]} {
+    foreach e [dict get $::errors $name] { puts stderr "error: bench $name rejected by ngspice at $e" }
     exit 1
 }
