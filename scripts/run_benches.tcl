@@ -3,7 +3,7 @@
 # The coverage of a bench (corners, supplies, temperatures, views) comes from the spec rows it feeds;
 # a bench that feeds no row runs at the five corners, both supplies, 27 C. Trim codes come from `*@codes`.
 #   tclsh scripts/run_benches.tcl -profile short|signoff [-benches {a.spice b.spice}] [-views {sch ext}]
-#         [-groups {{tt 1.8 27} ...}]   (only these corner/supply/temperature groups of the plan)
+#         [-groups {{tt 1.8 27} ...}]   (only these corner/supply/temperature points, from the bench's sign-off coverage)
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
@@ -21,6 +21,13 @@ proc bench_rows {rel} {
     set out {}
     foreach row $::SPEC { if {[string first $rel [dict get $row bench]] >= 0} { lappend out $row } }
     return $out
+}
+
+# expand: the single {corner vdd temp} points of a list of {corners vdds temps} groups.
+proc expand {groups} {
+    set out {}
+    foreach g $groups { lassign $g cs vs ts; foreach c $cs { foreach v $vs { foreach t $ts { lappend out [list $c $v $t] } } } }
+    return [lsort -unique $out]
 }
 
 # plan: list of {corners vdds temps} groups for a bench in a profile.
@@ -70,10 +77,12 @@ foreach b $benches {
     set views $opt(-views)
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
-    set groups [plan $rel $opt(-profile)]
+    set groups [expand [plan $rel $opt(-profile)]]
     if {[llength $opt(-groups)]} {
-        set groups [lmap g $groups { if {$g in $opt(-groups)} { set g } else continue }]
-        if {![llength $groups]} { die "none of the groups '$opt(-groups)' is in the plan of [file tail $b]" }
+        # named groups: any point of the bench's sign-off coverage (a planted fault may need one the short form skips)
+        set cover [expand [plan $rel signoff]]
+        foreach g $opt(-groups) { if {$g ni $cover} { die "group '$g' is not in the sign-off coverage of [file tail $b]" } }
+        set groups $opt(-groups)
     }
     set points {}
     foreach g $groups { lassign $g c v t; foreach view $views { foreach code $codes { lappend points [list $c $v $t $view $code] } } }
