@@ -1,34 +1,43 @@
 * calibration: alpha calibration through the analog pad, the steps of docs/measurement_plan.md on the tile.
 *@cells  tile
-*@figures alpha_cal_err alpha_pad_reading alpha_bl alpha_inferred pad_pre pad_w pad_ref1 pad_ref2 cal_gain cal_cb cal_settle_tau
+*@figures alpha_cal_err alpha_pad_reading alpha_bl alpha_inferred pad_pre pad_w pad_ref1 pad_ref2 cal_gain cal_cb cal_cb_pre cal_settle_tau
 *@codes 0 1 2 3
 * Method (docs/measurement_plan.md): the written bitline floats, so it cannot be held for the pad. It is
-* SAMPLED: the write cycle (T = 10 ns: PCH high 0.1-3.05 ns, WE0 5.5-6.45 ns, no word line: WEN = RD = 0)
-* repeats and SEL0/SELB0 connect column 0 to the pad bus for 2 ns once per cycle, either at 3.3 ns, before
-* WE (pattern P: reads the precharge level) or at 6.7 ns, after WE (pattern W: reads the written level);
-* 2 ns = 5-8 x Ron*Cb of the mux at its weakest (ss/tt 1.6 V, ~0.8 V): the line settles to the bus.
-* Per cycle the bitline (Cb) shares with the bus and the pad settles (in ~T*Cpad/Cb, ~3 us) where the
+* SAMPLED: the write cycle (T = 5 ns + 2 tw; tw = 8 ns: T = 21 ns) repeats with PCH high 0.1-3.05 ns, then
+* SEL0/SELB0 connect column 0 to the pad bus for tw once per cycle, either at 3.3 ns, before WE (pattern P:
+* reads the precharge level), or at 4.7 ns + tw, after WE (pattern W: reads the written level); WE0 is high
+* from 3.5 ns + tw for 0.9 ns (no word line: WEN = RD = 0).
+* Why tw = 8 ns (fifth session): at 1.6 V the P window sits at ~0.8 V where the transmission gate is weakest
+* (nMOS near off, pMOS at Vsg ~ 0.8 V): tau = Ron Cb up to ~2 ns. With the earlier 2 ns window the line gave
+* the bus only ~2/3 of its charge in P but all of it in W, R1, R2, so P saw another gain than the references
+* (errors 14-16 mV). With tw = 8 ns every window settles (cal_cb_pre vs cal_cb tells).
+* Per cycle the bitline (Cb) shares with the bus and the pad settles (in ~T*Cpad/Cb, ~6 us) where the
 * charge it gets per cycle equals T * I_load: P = (Vx + K)/G with G = 1 + T/(R Cb) + c/Cb (probe R and the
 * mux channel charge c*P returned at turn-off) - a gain/offset error of 5-15 %, not usable raw.
 * The sampler is calibrated in place by two REFERENCE patterns R1/R2: no write (WE low), VPCL (the
 * low-swing precharge-load supply) at vr1 = VDD-1.1 V / vr2 = VDD-0.9 V: the load, now a switch, sets the
 * bitline to ~vr; same window as P. Then (plan's formula)
 *   alpha_inferred = (P_pre - P_w) * (vr2 - vr1) / (P_r2 - P_r1)       (R, Cb, Cpad, c, K drop out).
-* Simulation shortcut (the full tile cannot run 4 x ~30 us): the pad settles where the charge the bitline
+* Simulation shortcut (the full tile cannot run 4 x ~60 us): the pad settles where the charge the bitline
 * delivers per cycle, Q(V), equals T * I_load(V). Q(V) = a + b V: the bus PAD_BL is FORCED at two levels
 * near the expected reading; per pattern 3 cycles: one settling cycle at l1, Q counted over one cycle at
 * l1 and one cycle at l2 = l1 + 30 mV; b ~ -Cb. I_load(V): the kit's sky130_fd_io__top_analog_pad
 * (pad_core = bus) with 10 pF || 10 MOhm on its pad, DC-solved in a second circuit written to
 * $outdir/padload.cir at the run's corner and temperature (the kit pad in the same matrix as the tile stalls
 * KLU at the first ps). The 10 pF sets only the settling time, not the level.
-* Five transients, each from the operating point: 20 ns reference (every SEL low: pad disconnected), then
-* 30 ns for each of W, P, R1, R2 (sources re-programmed with alter before each run).
-* Reference: alpha_bl = v(BL0) just before WE (5.45 ns) minus v(BL0) after WE fell (6.6 ns), 2nd cycle.
+* Five transients, each from the operating point: 2 cycles reference (every SEL low: pad disconnected), then
+* 3 cycles for each of W, P, R1, R2 (sources re-programmed with alter before each run).
+* Reference: alpha_bl = v(BL0) just before WE minus v(BL0) 0.15 ns after WE fell, 2nd cycle.
 * alpha_cal_err = |alpha_inferred - alpha_bl|; alpha_pad_reading = P_pre - P_w (raw pad difference);
-* pad_pre, pad_w, pad_ref1, pad_ref2 = the readings.
+* pad_pre, pad_w, pad_ref1, pad_ref2 = the readings; cal_cb / cal_cb_pre = charge per volt the line gives
+* the bus in W / in P (equal when both windows settle).
 * Column 0 (even: WE0, D0), all even columns written (D<k>=1, BL low), odd columns idle; baseline column
 * parked low (PCHB high, DX=DBX=WEX=1) so its off slice leaks ~0. No .ic: the cells start from the
 * operating point (word lines low, so the cells do not touch the bitlines beyond leakage).
+* tw: sampling window (s); override with -params tw=...
+* tps: P window start (PCH falls at 3.05 ns); tdw: WE fall to W window start
+.param tw=8e-9 tps=5.5e-9 tdw=1.5e-9
+.csparam tw=8e-9 tps=5.5e-9 tdw=1.5e-9
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 .param t1v={code>1.5 ? vdd : 0}
 * tolerances of the tile benches, Gear, 0.3 fF per node (bench/gen_benches.tcl): with reltol 1e-3, abstol 1e-12
@@ -43,10 +52,10 @@ VT0 t0 0 {t0v}
 VT1 t1 0 {t1v}
 VHI hi 0 {vdd}
 * cycle sources, re-programmed per pattern in .control
-VPCH pch 0 PULSE(0 {vdd} 0.1n 50p 50p 2.9n 10n)
-VWE we0 0 PULSE(0 {vdd} 5.5n 50p 50p 0.9n 10n)
-VSEL sel0 0 PULSE(0 0 6.7n 50p 50p 2n 10n)
-VSELB selb0 0 PULSE({vdd} {vdd} 6.7n 50p 50p 2n 10n)
+VPCH pch 0 PULSE(0 {vdd} 0.1n 50p 50p 2.9n {tps+2*tw+tdw+1.5n})
+VWE we0 0 PULSE(0 {vdd} {tps+tw+0.2n} 50p 50p 0.9n {tps+2*tw+tdw+1.5n})
+VSEL sel0 0 PULSE(0 0 {tps} 50p 50p {tw} {tps+2*tw+tdw+1.5n})
+VSELB selb0 0 PULSE({vdd} {vdd} {tps} 50p 50p {tw} {tps+2*tw+tdw+1.5n})
 * tile pins: A0-A3 WEN RD DLY0 DLY1 PCH PCHB WE0 WE1 T0 T1 CS CSB SAE D0-D7 DB0-DB7 Q0-Q7 QB0-QB7 DX DBX WEX
 * QX QBX SEL0-SEL16 SELB0-SELB16 PAD_BL PAD_BLB VDD VSS VDDA VPCL VDDAX VPCX
 XTILE 0 0 0 0 0 0 0 0 pch hi we0 0 t0 t1 0 hi 0
@@ -83,23 +92,58 @@ foreach cc tt ss ff sf fs
   end
 end
 save v($blnode) v($blbnode) v(nq)
-set tp = 10e-9
+* cycle: P window from tps, WE from tps + tw + 0.2 ns (0.9 ns flat, low again 1.0 ns later), W window
+* from WE low + tdw, T = tps + 2 tw + tdw + 1.5 ns (0.2 ns after the W window closes)
+let tpv = tps + 2 * tw + tdw + 1.5e-9
+let twev = tps + tw + 0.2e-9
+let tswv = twev + 1.0e-9 + tdw
+let tspv = tps
+set tsp = "$&tspv"
+set tp = "$&tpv"
+let t2v = 2 * tpv
+let t2bv = 2 * tpv + 0.2e-9
+let t3v = 3 * tpv + 0.2e-9
+let tendv = 3 * tpv + 0.3e-9
+set t2 = "$&t2v"
+set t2b = "$&t2bv"
+set t3 = "$&t3v"
+set tend = "$&tendv"
+set tw_s = "$&tw"
+set twe = "$&twev"
+set tsw = "$&tswv"
 let vr1 = vdd - 1.1
 let vr2 = vdd - 0.9
 set vr1_s = "$&vr1"
 set vr2_s = "$&vr2"
 set vdd_s = "$&vdd"
 * ---- reference: 2 cycles, pad disconnected (every SEL low); alpha on the bitline itself, 2nd cycle
-tran 20p 20n 0 200p
-meas tran vpre_bl find v($blnode) at=15.45n
-meas tran vw_bl find v($blnode) at=16.6n
-meas tran vblb_w find v($blbnode) at=16.6n
+let trefv = 2 * tpv
+let tprev = tpv + twev - 0.05e-9
+let twrv = tpv + tswv - 0.05e-9
+let tp1v = tpv + tspv - 0.05e-9
+let tp2v = tpv + tspv + 1e-9
+let tw2v = tpv + twev + 1.1e-9
+set tp1 = "$&tp1v"
+set tp2 = "$&tp2v"
+set tw2 = "$&tw2v"
+set tref = "$&trefv"
+set tpre = "$&tprev"
+set twr = "$&twrv"
+tran 20p $tref 0 200p
+meas tran vpre_bl find v($blnode) at=$tpre
+meas tran vw_bl find v($blnode) at=$twr
+meas tran vblb_w find v($blbnode) at=$twr
 let abl = vpre_bl - vw_bl
 set abl_s = "$&abl"
 set vpre_s = "$&vpre_bl"
 set vw_s = "$&vw_bl"
 set vblbw_s = "$&vblb_w"
 echo "INFO ref vpre $&vpre_bl vw $&vw_bl blb_after_we $&vblb_w alpha $&abl"
+* how the line moves between the windows' openings and WE (the column mux ties it to the data line DL)
+meas tran bl_p1 find v($blnode) at=$tp1
+meas tran bl_p2 find v($blnode) at=$tp2
+meas tran bl_w2 find v($blnode) at=$tw2
+echo "INFO ref bl at P window open $&bl_p1, +1 ns $&bl_p2, before WE $&vpre_bl; 0.1 ns after WE fell $&bl_w2, at W window open $&vw_bl"
 * ---- sampled patterns, pad connected 2 ns per cycle: 1 W (window after WE), 2 P (before WE), 3 R1 and
 * 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline; PCH falls in 1 ns,
 * ending at the same 3.05 ns, so the load's channel charge flows back to VPCL, not onto the line).
@@ -110,32 +154,40 @@ echo "INFO ref vpre $&vpre_bl vw $&vw_bl blb_after_we $&vblb_w alpha $&abl"
 * stop/resume: on the extracted tile a resumed run after re-programmed sources stalled at the next
 * edge): cycle 0-T settles with the bus at l1, Q1 = charge over T..2T (bus at l1), the bus steps to
 * l2 = l1 + 30 mV at 2T (0.2 ns ramp, SEL off), Q2 = charge over 2T+0.2n..3T+0.2n.
+* the forced levels sit near the expected reading (gain gk and offset ro seen in the fifth session's runs),
+* so the fitted Q(V) is not extrapolated far
+set gk = 0.92
+set ro = 0.036
+if $isext >= 0
+  set gk = 0.98
+  set ro = 0.02
+end
 foreach run 1 2 3 4
   if $run = 1
-    set ts = 6.7e-9
-    set gx = "0.944 * $vw_s"
-    set bx = "0.944 * $vblbw_s"
+    set ts = $tsw
+    set gx = "$gk * $vw_s"
+    set bx = "$gk * $vblbw_s"
     set wev = $vdd_s
     set vpcl = $vdd_s
     set pchw = 2.9n
     set pchf = 50p
   end
   if $run = 2
-    set ts = 3.3e-9
-    set gx = "0.947 * $vpre_s"
-    set bx = "0.947 * $vpre_s"
+    set ts = $tsp
+    set gx = "$gk * $vpre_s"
+    set bx = "$gk * $vpre_s"
   end
   if $run = 3
-    set gx = "0.966 * $vr1_s - 0.047"
-    set bx = "0.966 * $vr1_s - 0.047"
+    set gx = "$gk * $vr1_s - $ro"
+    set bx = "$gk * $vr1_s - $ro"
     set wev = 0
     set vpcl = $vr1_s
-    set pchw = 1.9n
-    set pchf = 1n
+    set pchw = 1.4n
+    set pchf = 3n
   end
   if $run = 4
-    set gx = "0.966 * $vr2_s - 0.047"
-    set bx = "0.966 * $vr2_s - 0.047"
+    set gx = "$gk * $vr2_s - $ro"
+    set bx = "$gk * $vr2_s - $ro"
     set vpcl = $vr2_s
   end
   let l1 = $gx - 0.015
@@ -146,24 +198,24 @@ foreach run 1 2 3 4
   set vblbg_s = "$&vblbg"
   alter @vvpcl[pulse] = [ $vpcl $vpcl 1 50p 50p 1 2 ]
   alter @vpch[pulse] = [ 0 $vdd_s 0.1n 50p $pchf $pchw $tp ]
-  alter @vwe[pulse] = [ 0 $wev 5.5n 50p 50p 0.9n $tp ]
-  alter @vsel[pulse] = [ 0 $vdd_s $ts 50p 50p 2.0n $tp ]
-  alter @vselb[pulse] = [ $vdd_s 0 $ts 50p 50p 2.0n $tp ]
-  alter @vf1[pulse] = [ $l1_s $l2_s 20n 0.2n 0.2n 1 2 ]
+  alter @vwe[pulse] = [ 0 $wev $twe 50p 50p 0.9n $tp ]
+  alter @vsel[pulse] = [ 0 $vdd_s $ts 50p 50p $tw_s $tp ]
+  alter @vselb[pulse] = [ $vdd_s 0 $ts 50p 50p $tw_s $tp ]
+  alter @vf1[pulse] = [ $l1_s $l2_s $t2 0.2n 0.2n 1 2 ]
   alter @vf2[pulse] = [ $vblbg_s $vblbg_s 1 0.2n 0.2n 1 2 ]
-  tran 20p 30.3n 0 200p
-  meas tran n1a find v(nq) at=10n
-  meas tran n1b find v(nq) at=20n
-  meas tran n2a find v(nq) at=20.2n
-  meas tran n2b find v(nq) at=30.2n
+  tran 20p $tend 0 200p
+  meas tran n1a find v(nq) at=$tp
+  meas tran n1b find v(nq) at=$t2
+  meas tran n2a find v(nq) at=$t2b
+  meas tran n2b find v(nq) at=$t3
   let q1 = (n1b - n1a) * 100e-15
   let q2 = (n2b - n2a) * 100e-15
   let qb = (q2 - q1) / ($l2_s - $l1_s)
   let qav = q1 - qb * $l1_s
   set qa$run = "$&qav"
   set qb$run = "$&qb"
-  let tw = 10e-9 + $ts - 0.05e-9
-  meas tran vbw find v($blnode) at=$&tw
+  let tbw = $tp + $ts - 0.05e-9
+  meas tran vbw find v($blnode) at=$&tbw
   set vbw$run = "$&vbw"
   echo "INFO run $run level $l1_s q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
 end
@@ -198,6 +250,7 @@ let vw_inf = $vr1_s + (pw - pr1) * gain
 let araw = pp - pw
 let err = abs(ainf - $abl_s)
 let cbe = -1 * $qb1
+let cbp = -1 * $qb2
 let tset = $tp * 10.2e-12 / cbe
 echo "RESULT alpha_cal_err $&err"
 echo "RESULT alpha_pad_reading $&araw"
@@ -209,6 +262,7 @@ echo "RESULT pad_ref1 $&pr1"
 echo "RESULT pad_ref2 $&pr2"
 echo "RESULT cal_gain $&gain"
 echo "RESULT cal_cb $&cbe"
+echo "RESULT cal_cb_pre $&cbp"
 echo "RESULT cal_settle_tau $&tset"
 echo "INFO vref $vr1_s $vr2_s; bitline before window in R1 R2: $vbw3 $vbw4"
 echo "INFO inferred vpre $&vpre_inf (bitline $vpre_s) vw $&vw_inf (bitline $vw_s)"
