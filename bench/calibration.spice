@@ -3,15 +3,15 @@
 *@figures alpha_cal_err alpha_pad_reading alpha_bl alpha_inferred pad_pre pad_w pad_ref1 pad_ref2 cal_gain cal_cb cal_cb_pre cal_settle_tau
 *@codes 0 1 2 3
 * Method (docs/measurement_plan.md): the written bitline floats, so it cannot be held for the pad. It is
-* SAMPLED: the write cycle (T = 5 ns + 2 tw; tw = 8 ns: T = 21 ns) repeats with PCH high 0.1-3.05 ns, then
-* SEL0/SELB0 connect column 0 to the pad bus for tw once per cycle, either at 3.3 ns, before WE (pattern P:
-* reads the precharge level), or at 4.7 ns + tw, after WE (pattern W: reads the written level); WE0 is high
-* from 3.5 ns + tw for 0.9 ns (no word line: WEN = RD = 0).
+* SAMPLED: the write cycle (T = 24.5 ns) repeats with PCH high 0.1-3.05 ns, then SEL0/SELB0 connect
+* column 0 to the pad bus for tw = 8 ns once per cycle, either at tps = 5.5 ns, before WE (pattern P: reads
+* the precharge level), or 1.5 ns after WE fell (pattern W: reads the written level); WE0 is high
+* 13.7-14.7 ns (no word line: WEN = RD = 0). Timing parameters tw, tps, tdw below.
 * Why tw = 8 ns (fifth session): at 1.6 V the P window sits at ~0.8 V where the transmission gate is weakest
 * (nMOS near off, pMOS at Vsg ~ 0.8 V): tau = Ron Cb up to ~2 ns. With the earlier 2 ns window the line gave
 * the bus only ~2/3 of its charge in P but all of it in W, R1, R2, so P saw another gain than the references
 * (errors 14-16 mV). With tw = 8 ns every window settles (cal_cb_pre vs cal_cb tells).
-* Per cycle the bitline (Cb) shares with the bus and the pad settles (in ~T*Cpad/Cb, ~6 us) where the
+* Per cycle the bitline (Cb) shares with the bus and the pad settles (in ~T*Cpad/Cb, 3-8 us) where the
 * charge it gets per cycle equals T * I_load: P = (Vx + K)/G with G = 1 + T/(R Cb) + c/Cb (probe R and the
 * mux channel charge c*P returned at turn-off) - a gain/offset error of 5-15 %, not usable raw.
 * The sampler is calibrated in place by two REFERENCE patterns R1/R2: no write (WE low), VPCL (the
@@ -27,7 +27,8 @@
 * KLU at the first ps). The 10 pF sets only the settling time, not the level.
 * Five transients, each from the operating point: 2 cycles reference (every SEL low: pad disconnected), then
 * 3 cycles for each of W, P, R1, R2 (sources re-programmed with alter before each run).
-* Reference: alpha_bl = v(BL0) just before WE minus v(BL0) 0.15 ns after WE fell, 2nd cycle.
+* Reference: alpha_bl = v(BL0) just before WE minus v(BL0) just before the W window opens (1.5 ns after WE
+* fell: the written line has settled with its data line), 2nd cycle, pad disconnected.
 * alpha_cal_err = |alpha_inferred - alpha_bl|; alpha_pad_reading = P_pre - P_w (raw pad difference);
 * pad_pre, pad_w, pad_ref1, pad_ref2 = the readings; cal_cb / cal_cb_pre = charge per volt the line gives
 * the bus in W / in P (equal when both windows settle).
@@ -41,7 +42,7 @@
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
 .param t1v={code>1.5 ? vdd : 0}
 * tolerances of the tile benches, Gear, 0.3 fF per node (bench/gen_benches.tcl): with reltol 1e-3, abstol 1e-12
-* the extracted tile did not finish one run in 60 min; with these it takes ~3 min
+* the extracted tile did not finish one run in 60 min; with these it takes ~3-5 min
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5 method=gear cshunt=3e-16
 VVDD vddp 0 {vdd}
 VVDDA vdda 0 {vdd}
@@ -93,7 +94,14 @@ foreach cc tt ss ff sf fs
 end
 save v($blnode) v($blbnode) v(nq)
 * cycle: P window from tps, WE from tps + tw + 0.2 ns (0.9 ns flat, low again 1.0 ns later), W window
-* from WE low + tdw, T = tps + 2 tw + tdw + 1.5 ns (0.2 ns after the W window closes)
+* from WE low + tdw, T = tps + 2 tw + tdw + 1.5 ns (0.2 ns after the W window closes); defaults: T = 24.5 ns,
+* P 5.5-13.6 ns, WE 13.7-14.7 ns, W 16.2-24.3 ns.
+* Why the windows open late: CS = 0 ties BL0 through the column mux to its sense latch's data line DL0.
+* PCH's falling edge kicks BL down but not DL; the two equalize through the mux over ~1 ns (schematic tt
+* 1.6 V: BL 0.800 V at 3.1 ns, 0.833 at 3.3 ns, 0.842 at 4 ns). After WE the written BL rises again as DL
+* shares (extracted tt 1.6 V: 0.623 V 0.1 ns after WE fell, 0.632 V 1.5 ns after). A window that opens in
+* such a transient sees another effective capacitance than the references; the earlier P window (3.3 ns)
+* did. alpha_bl is taken at the settled levels: BL just before WE minus BL just before the W window.
 let tpv = tps + 2 * tw + tdw + 1.5e-9
 let twev = tps + tw + 0.2e-9
 let tswv = twev + 1.0e-9 + tdw
@@ -144,9 +152,12 @@ meas tran bl_p1 find v($blnode) at=$tp1
 meas tran bl_p2 find v($blnode) at=$tp2
 meas tran bl_w2 find v($blnode) at=$tw2
 echo "INFO ref bl at P window open $&bl_p1, +1 ns $&bl_p2, before WE $&vpre_bl; 0.1 ns after WE fell $&bl_w2, at W window open $&vw_bl"
-* ---- sampled patterns, pad connected 2 ns per cycle: 1 W (window after WE), 2 P (before WE), 3 R1 and
-* 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline; PCH falls in 1 ns,
-* ending at the same 3.05 ns, so the load's channel charge flows back to VPCL, not onto the line).
+* ---- sampled patterns, pad connected tw per cycle: 1 W (window after WE), 2 P (before WE), 3 R1 and
+* 4 R2 (no write, VPCL = vr1 / vr2: the load passes a known level to the bitline). In R1/R2 PCH is high
+* 0.1-1.55 ns and falls in 3 ns (to 0 at 4.55 ns, 0.95 ns before the window): the load's channel charge
+* flows back to VPCL while it still conducts. With the earlier 1 ns edge the line sat 43 / 39 mV below
+* vr1 / vr2 (schematic tt 1.6 V): a kick that depends on the level is a gain error of the references
+* (2.2 %, 6 mV of alpha); with 3 ns 40 / 39 mV.
 * PAD_BLB is forced where its own probe would settle: the level of BLB (in W the keeper holds BLB near the
 * precharge level). Forced at the written level instead, BLB fell ~0.3 V in every W window and its coupling
 * to BL (extracted: adjacent lines) pulled the W reading ~10 mV low.

@@ -54,9 +54,10 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
   and is DRC-clean.
 - Tile benches (bench/, bench/README.md): pattern (March C- with checkerboard on the four corner words, baseline
   column in the same cycles), cycle time (bisection at ss 1.6 V) and energy (low-swing vs baseline column, each from
-  its own supplies) pass at the schematic and the extracted tile. The calibration bench of the measurement plan is
-  still in bench/wip/ (it now runs on the extracted tile in ~3 min, but its error exceeds 10 mV at 1.6 V; see
-  bench/wip/README.md).
+  its own supplies) pass at the schematic and the extracted tile. The calibration bench of the measurement plan
+  (bench/calibration.spice, fifth session: 8 ns sampling windows opened after the bitline has settled with its
+  data line, 3 ns PCH edge in the references) is in bench/ with the others; its errors are in
+  docs/measurement_plan.md 4.0.
 - Tile figures of the closing runs are in docs/tile_signoff.md; the datasheet (docs/datasheet.md) is generated from
   a CI run.
 
