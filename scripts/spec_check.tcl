@@ -44,6 +44,7 @@ proc in_list {x l} {
 proc required_points {row profile} {
     set pts {}
     set codes [dict get $row code]
+    if {$profile eq "short" && [dict exists $row shortcode]} { set codes [dict get $row shortcode] }
     set corners [dict get $row corners]; set vdds [dict get $row vdds]; set temps [dict get $row temps]
     if {$corners eq "-"} {
         foreach view [dict get $row views] { lappend pts [list - - - $view -] }
