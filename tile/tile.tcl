@@ -461,8 +461,7 @@ rect metal1 [expr {$xpj-0.16}] [expr {$Y_PC+2.18}] [expr {$XB+0.1}] [expr {$Y_PC
 # behind a VSS met2 shield on the array side: PCHB swings full rail at the end of every precharge while the
 # last column's BLB (met2, 0.33 um inside XE) is released; the bare riser at XE+0.5 coupled 1.55 fF into BLB15
 # (+50 mV kick per cycle, writes of Q7 at code 0 failed at ss 1.6 V -40 C on the extracted tile). The shield is
-# tied to the mux and write-driver rows' VSS rails (both bridged across the gap) and also screens the baseline
-# bitline extension (XB+0.48) from BLB15.
+# tied to the mux and write-driver rows' VSS rails (both bridged across the gap). Extracted BLB15-PCHB: 0.14 fF.
 set xpd [expr {$XE+0.85}]
 via1 $xpd [railc sa PCHB]; vwire metal2 $xpd [railc sa PCHB] [railc pc PCHB] 0.32; via1 $xpd [railc pc PCHB]
 set xsh [expr {$XE+0.30}]
@@ -557,11 +556,6 @@ proc array_place {} {
             hwire metal1 [expr {$XB-0.3}] [expr {$XB+0.1}] $y 0.23
         }
     }
-    # VSS met2 shield through the array gap, on the VSS rails: the baseline column's full-swing BL
-    # (XB+0.48) coupled 0.87 fF into BLB15 across the gap (~40 mV when BLX falls); 0.27 fF with the shield
-    set xsa [expr {$XE+$WT+0.6}]
-    vwire metal2 $xsa -0.3 [expr {$R*$H+0.3}] 0.30
-    for {set k 0} {$k <= $R} {incr k 2} { via1 $xsa [expr {$k*$H}] }
     # n-well continued left of the first tap column (its n-tap sits 0.06 um from its left edge)
     set nw [lindex [edge_nwell bitcell_tap] 0]
     set nwd [expr {$H-[lindex $nw 0]}]

@@ -27,6 +27,7 @@ the schematic's pin order. The timer's delay-code pin names are taken from the s
 | 33.9 | met3->met1 via stacks of the row lines (array rows), PCH strap (periphery rows) |
 | then | bitcell_tap column, 8 bit columns (2.88), tap column, 8 bit columns, tap column |
 | + 2.0 | gap (n-well spacing VDDA / VDDAX), baseline column, its tap column, VDDAX strap |
+| gap | VSS met2 shield next to BLB15 at XE+0.30 (periphery, sense latch to precharge row), the sense latches' PCHB riser at XE+0.85 behind it |
 
 | y | what |
 |---|---|
