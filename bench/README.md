@@ -46,4 +46,6 @@ WLEN; write threshold with the real bitline; the sense latch at low common mode;
 VDDA to VSS; the nMOS-only bitline equalizer (no overdrive near VDD-VTH: a read's imbalance survived the
 precharge; now CMOS, precharge_nload); the write driver's sink sized for an 18 fF estimate of the bitline (the
 extracted column is ~32 fF: alpha 0.13 V at code 0, ss 1.6 V; wdrv_alpha resized); the read strobe fired before
-the extracted word line was up (tdev 0.8 -> 1.2 ns); the precharge starting under a falling word line (tpcw).
+the extracted word line was up (tdev 0.8 -> 1.2 ns); the precharge starting under a falling word line (tpcw);
+the sense latches' PCHB riser in the baseline gap coupling 1.55 fF into BLB15 (a failed Q7 write at ss 1.6 V
+-40 C, code 0, extracted; the riser is now behind a VSS shield).

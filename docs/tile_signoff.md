@@ -1,5 +1,64 @@
 # Tile sign-off runs (2026-12-16)
 
+## Issue 5: the Q7 write at ss 1.6 V -40 C (extracted), a VSS shield in the baseline gap
+
+The fourth session's one extracted code-0 error (read 13, row 15, half 1, Q7 read 1 where 0 was written) was a
+write that did not flip the cell, and it was specific to column 15. Probes of the extracted run (first 29 ops,
+build/bench_dev/pp/, same bench with more saved nodes), cell differential Q-QB in the written sense at word-line
+fall, code 0:
+
+| write (op) | column 15 | column 13 (same word) |
+|---|---|---|
+| op 19, row 15 half 1, Q7 0->1 | +20 mV | +85 mV |
+| op 21, row 15 half 1, Q7 1->0 (read 13 reads it) | -56 mV (failed) | +63 mV |
+| schematic, both | +282 mV | +282 mV |
+
+Cause: the sense latches' PCHB riser (met2 at XE+0.5, added in the fourth session) ran 0.67 um from BLB15 over
+the mux, write-driver and precharge rows and coupled 1.55 fF into it. PCHB rises at every precharge end, when
+the bitlines are released: BLB15 stepped up ~+50 mV against BL15 (BLB15 0.815 V vs BL15 0.763 V just after PCH falls; column 13:
+0.760 V vs 0.759 V). That left op 19's write at +20 mV, op 20's read of that word developed only +3 mV on DL7-DLB7 at
+SAE (the other reads of that run: 82-158 mV) and left DL7/DLB7 at 0.85 V (DL6 0.81 V), and the rewrite op 21 then failed.
+Moving that one coupling capacitor to VSS in a copy of the extracted netlist was enough: read 13 passed (first 29 ops), column
+15 at +81 / +69 mV. The baseline column's full-swing BL also coupled 0.87 fF into BLB15 across the array gap
+(in this march its swings always aided column 15, since column 15 always writes the opposite bit).
+
+Fix (tile/tile.tcl): the riser moved to XE+0.85 behind a VSS met2 shield at XE+0.30 (sense-latch to precharge
+row, vias on the mux and write-driver rows' VSS rails). Extracted: BLB15-PCHB 1.55 -> 0.14 fF. No leaf and no
+schematic changed. Tile DRC 0 (drc(full)), LVS unique match, KLayout sky130A_mr (feol, beol) 0, size 32 DRC 0.
+
+A second VSS shield through the array gap (XE+WT+0.6, on the even VSS rails) cut the baseline BL coupling from
+0.87 to 0.27 fF and was DRC-clean, but it was dropped: with it the extracted tt 1.8 V 27 C short form stalled at
+11.60 ns (the PCH edge of the second write) for 14+ min with the bench's tolerances (also with cshunt 1 fF; with
+reltol 1e-3 it passed that edge; stopped at 102 ns), where the one-shield netlist runs in 2.7 min. With the march's data the
+baseline's swings only ever aid column 15; the coupling is still there for other data.
+
+Two-shield layout (not kept), for the record: pattern ss 1.6 V -40 C all 40 cycles 0 errors at codes 0-3 extracted
+(7.5-8.0 min per run); probe of the first 29 ops at code 0: column 15 +62 / +72 mV in ops 19 / 21, read 9
+DL7-DLB7 +134 mV; ff 1.8 V 85 C code 3 extracted, all 40 cycles: 0 errors in 7.0 min (the run that never
+finished before); short forms ss 1.6 V 85 C and ff 1.8 V 85 C extracted 0 errors.
+
+Final layout (one shield), pattern results (build/results/):
+```
+pattern_errors ss 1.6 -40 ext 0 0      all 40 cycles (8.6 min, two runs at a time on 3 cores)
+pattern_errors ss 1.6 -40 ext 1 0      all 40 cycles (8.7 min)
+pattern_errors ss 1.6 -40 ext 2 0      all 40 cycles (7.8 min)
+pattern_errors ss 1.6 -40 ext 3 0      all 40 cycles (7.8 min)
+pattern_errors tt 1.8 27 ext 0 0       16 cycles (3.3 min)
+pattern_errors ss 1.6 85 ext 0 0       16 cycles (3.5 min)
+pattern_errors ff 1.8 85 ext 0 0       16 cycles (3.0 min)
+```
+ff 1.8 V 85 C code 3, extracted, all 40 cycles, on this netlist: stopped after 15 min of CPU without a result
+(the same run on the two-shield netlist gave 0 errors in 7.0 min; run time on these netlists swings with small
+changes, as noted in the third and fourth sessions).
+The schematic is the same netlist for both layouts; its runs (all 40 cycles, ss 1.6 V -40 C, 4.1-5.4 min each;
+short forms at tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C) gave 0 errors.
+
+Margins left as they are (not errors, reported for the next session): at ss 1.6 V -40 C on the extracted tile
+every code-0 write ends with only ~50-90 mV across the cell at word-line fall (schematic: ~280 mV). The
+extracted word line rises 2.45 ns after WEN (schematic 1.65 ns) and falls 0.92 ns after WEN (0.64 ns), a
+2.07 ns pulse above 0.8 V instead of 2.59 ns; delay code 2 instead of 3 added ~10 mV. The word line is still at 0.3 V when
+the next precharge starts (tpcw 1.0 ns was set from ~0.65 ns at 85 C).
+
 ## Fourth session: the tile with data-line equalizers, lvt keepers and the re-split write sink
 
 Tile of commit 73efe18: 109.36 x 100.00 um (bbox -17.22..92.14 x -42.36..57.64 um), DRC 0 (Magic full), LVS match,
