@@ -457,9 +457,16 @@ via1 $xpj [railc pc PCHB]
 vwire metal2 $xpj [expr {$Y_PC+2.325}] [railc pc PCHB] 0.32
 via1 $xpj [expr {$Y_PC+2.325}]
 rect metal1 [expr {$xpj-0.16}] [expr {$Y_PC+2.18}] [expr {$XB+0.1}] [expr {$Y_PC+2.47}]
-# the sense latches' PCHB rail (data-line equalizers) rises on met2 in the gap to the precharge row's PCHB rail
-set xpd [expr {$XE+0.5}]
+# the sense latches' PCHB rail (data-line equalizers) rises on met2 in the gap to the precharge row's PCHB rail,
+# behind a VSS met2 shield on the array side: PCHB swings full rail at the end of every precharge while the
+# last column's BLB (met2, 0.33 um inside XE) is released; the bare riser at XE+0.5 coupled 1.55 fF into BLB15
+# (+50 mV kick per cycle, writes of Q7 at code 0 failed at ss 1.6 V -40 C on the extracted tile). The shield is
+# tied to the mux and write-driver rows' VSS rails (both bridged across the gap). Extracted BLB15-PCHB: 0.14 fF.
+set xpd [expr {$XE+0.85}]
 via1 $xpd [railc sa PCHB]; vwire metal2 $xpd [railc sa PCHB] [railc pc PCHB] 0.32; via1 $xpd [railc pc PCHB]
+set xsh [expr {$XE+0.30}]
+vwire metal2 $xsh [railc sa PCHB] [railc pc PCHB] 0.30
+via1 $xsh [railc mx VSS]; via1 $xsh [railc wd VSS]
 pin PCHB metal1 [expr {$XB+1.2}] [expr {$Y_PC+2.18}] [expr {$XB+1.6}] [expr {$Y_PC+2.47}]
 pin VPCX metal1 [expr {$XB+1.2}] [expr {$Y_PC+0.19}] [expr {$XB+1.6}] [expr {$Y_PC+0.49}]
 
