@@ -75,6 +75,8 @@ foreach b $benches {
     # and parameters for the short form (e.g. fewer cycles), passed to the deck after the bench's own .param
     set params [expr {$opt(-profile) eq "short" ? [header_list $b shortparams ""] : ""}]
     set views $opt(-views)
+    # and fewer views for the short form (*@shortviews), within the views asked for
+    if {$opt(-profile) eq "short"} { set views [lmap v $views { if {$v in [header_list $b shortviews $views]} { set v } else continue }] }
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
     set groups [expand [plan $rel $opt(-profile)]]

@@ -62,8 +62,10 @@ proc required_points {row profile} {
         # rows held at one corner only (cycle time: ss 1.6 V) keep that point
         if {![llength $cvt]} { lappend cvt [list [lindex $corners 0] [lindex $vdds 0] $x] }
     }
+    set views [dict get $row views]
+    if {$profile eq "short" && [dict exists $row shortviews]} { set views [dict get $row shortviews] }
     foreach p $cvt {
-        foreach view [dict get $row views] {
+        foreach view $views {
             if {$::VIEWS ne "" && $view ni $::VIEWS} continue
             foreach code $codes { lappend pts [concat $p $view $code] }
         }

@@ -7,7 +7,8 @@
 #   bench   the bench(es) that measure it   corners/vdds/temps: sign-off coverage ('-' = not corner dependent)
 #   xtemp   the temperature of the short CI form at the extreme corners (ss 1.6 V, ff 1.8 V), with why
 #   views   sch ext      reason  why our limit or coverage differs from the brief (empty when it does not)
-#   code    the trim codes the row needs ('-' = none); shortcode: fewer codes for the CI short form (default: code)
+#   code    the trim codes the row needs ('-' = none); shortcode / shortviews: fewer codes / views for the CI short
+#           form (default: code / views)
 # }
 # Rows marked derived="row" hold a figure that the brief row needs to be meaningful (e.g. the alpha window of
 # the write row); they never replace the brief's row.
@@ -120,8 +121,8 @@ spec_row calibration {
     brief "(measurement plan)" derived "alpha from pad readings" figure_b "(not in the brief table)"
     figure alpha_cal_err op max limit 0.010 unit mV scale 1000
     bench "bench/calibration.spice" corners {tt ss ff} vdds $ALLV temps {27} xtemp 27
-    views {sch ext} code {0 1 2 3} shortcode {0}
-    reason "alpha inferred from pad readings by the plan's formula must match the bitline within 10 mV; CI short form: code 0 only (a tile run takes 3-4 min), sign-off: every code"
+    views {sch ext} code {0 1 2 3} shortcode {0} shortviews {ext}
+    reason "alpha inferred from pad readings by the plan's formula must match the bitline within 10 mV; CI short form: code 0 on the extracted tile only (a run takes 3-4 min), sign-off: every code, both views"
 }
 spec_row cell_area {
     brief "Cell area" figure_b "at most 9 um2"

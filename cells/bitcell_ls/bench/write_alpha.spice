@@ -16,7 +16,7 @@
 * T1 T0 = binary trim code. Figures: write_ok (c1 wrote), write_margin = QB-Q of c1 at 7.05 ns (just before
 * the switch closes, > 0 = writes), nowrite_alpha0 = 1 if c2, c3 and c4 all kept their data (each also printed),
 * alpha_col = the alpha the driver made on c1's BL (v(BL) at 3.25 ns - at 3.8 ns).
-* alpha_min_write (characterization, not a spec row): bisection of the BL drop that writes c1 when BL is forced
+* alpha_min_write (characterization, not a spec row; code-0 run only): bisection of the BL drop that writes c1 when BL is forced
 * (ideal source, 500 ohm) to v(BL at 3.25 ns) - alpha from 3.3 ns to the end of WL, keeper and driver as in use.
 .param cbl=32f twl=3.0n tsw=3.8n twl0=4.3n aid=0 ideal=0
 .param t1v={code>1.5 ? vdd : 0}
@@ -87,7 +87,9 @@ echo "RESULT nowrite_alpha0 $&nw"
 echo "RESULT nowrite_hs_d1 $&n2"
 echo "RESULT nowrite_hs_d0 $&n3"
 echo "RESULT nowrite_same $&n4"
-* bisection of the smallest writing BL drop with an ideal drive, [0, 0.4] V, 7 steps (3 mV)
+* bisection of the smallest writing BL drop with an ideal drive, [0, 0.4] V, 7 steps (3 mV); the forced line does
+* not depend on the trim code, so it runs in the code-0 run only (7 more transients: most of a run's time)
+if code = 0
 set vp = "$&vpre"
 set lo = 0
 set hi = 0.4
@@ -113,4 +115,5 @@ while $n < 7
   set n = "$&nn"
 end
 echo "RESULT alpha_min_write $hi"
+end
 .endc

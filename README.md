@@ -39,25 +39,36 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 - The spec check fails a row that lacks a measurement at any required corner, supply, temperature, view or code.
 - While cells are still being built, `make test` lists spec rows whose bench does not exist yet as PENDING
   (neither passed nor failed); `make spec-check` fails them as "no measurement".
+- The short CI form holds each row at tt 1.8 V 27 C and at ss 1.6 V and ff 1.8 V (at the row's extreme
+  temperature). A row may name fewer trim codes for CI (`shortcode`: only the calibration row, code 0); `make` holds
+  every code.
+- `make test` runs every run of every bench in one pool of `nproc` ngspice jobs, with the tile and extracted runs
+  first. SWEEP_JOBS overrides the job count. Planted-fault recipes run side by side, one job each.
 
-## State of the tile (2026-12-16, third session)
+## State of the tile (2026-12-16, fifth session)
 - Leaves, each DRC-clean on Magic's drc(full) in a context with taps, LVS-matched with sizes, extracted with R and C,
   benched at both views: bitcell_ls (2.88 x 3.10 um = 8.93 um2), precharge_nload (nMOS loads and a CMOS bitline
   equalizer: nMOS on PCH, low-VT pMOS on PCHB), precharge_pfull, wdrv_alpha (charge-sharing alpha trim, its sink
-  sized for the extracted 32 fF column, plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch,
-  amux_pad, row_decoder (per-row word line and switch line), ssw_delay (trimmed switch-to-word-line delay, and an
-  RD read strobe that raises the word line with the source switch closed).
-- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column; DRC (Magic full and the kit's
-  KLayout deck) zero, netgen LVS match against the generated schematic. The tile's extracted view is a flat netlist
-  with coupling C only: on the whole tile Magic's extresist joins VDDA to VSS (a 5 Ohm path that neither the plain
-  extraction nor LVS shows), so R is extracted on the leaves only (scripts/common.tcl, PEX_C_ONLY). 32 x 32 builds
-  and is DRC-clean.
+  sized for the extracted 32 fF column, plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch
+  (with a data-line equalizer on PCHB), amux_pad, row_decoder (per-row word line and switch line), ssw_delay
+  (trimmed switch-to-word-line delay, and an RD read strobe that raises the word line with the source switch closed).
+  `make area` writes every leaf's size for the datasheet.
+- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column (109.36 x 100.00 um, 3243
+  transistors); DRC (Magic full and the kit's KLayout deck) zero, netgen LVS match against the generated schematic.
+  The sense latches' PCHB riser runs behind a VSS met2 shield (it coupled 1.55 fF into the last column's BLB and
+  cost a write at ss 1.6 V -40 C). The tile's extracted view is a flat netlist with coupling C only: on the whole
+  tile Magic's extresist joins VDDA to VSS (a 5 Ohm path that neither the plain extraction nor LVS shows), so R is
+  extracted on the leaves only (scripts/common.tcl, PEX_C_ONLY). 32 x 32 builds and is DRC-clean.
 - Tile benches (bench/, bench/README.md): pattern (March C- with checkerboard on the four corner words, baseline
-  column in the same cycles), cycle time (bisection at ss 1.6 V) and energy (low-swing vs baseline column, each from
-  its own supplies) pass at the schematic and the extracted tile. The calibration bench of the measurement plan
-  (bench/calibration.spice, fifth session: 8 ns sampling windows opened after the bitline has settled with its
-  data line, 3 ns PCH edge in the references) is in bench/ with the others; its errors are in
-  docs/measurement_plan.md 4.0.
+  column in the same cycles), cycle time (bisection at ss 1.6 V), energy (low-swing vs baseline column, each from
+  its own supplies) and the calibration bench of the measurement plan (docs/measurement_plan.md; alpha from the
+  analog pad within 6.9 mV of the bitline at every code, tt/ss/ff, 1.6/1.8 V, both views) all run in CI.
+- Known gaps (docs/session_2026-12-16.md, fifth session):
+  - A full `make` (every bench over the whole sign-off coverage) has not been run end to end.
+  - With its switch held closed, the cell still writes under the code-0 swing at 28 of 30 PVT points, so the
+    planted switch fault is caught by the write row only at fs 85 C.
+  - At tt the alpha codes span 0.26-0.35 V extracted: above the brief's 0.15-0.30 V window at codes 2-3, in steps
+    of about 30 mV.
 - Tile figures of the closing runs are in docs/tile_signoff.md; the datasheet (docs/datasheet.md) is generated from
   a CI run.
 

@@ -1,5 +1,18 @@
 # CI time of `make test`
 
+## 2026-12-16, fifth session: 2 cores, one ngspice pool
+All runs below are clean clones of main pinned with `taskset -c 6,7 bash .ci/run` (nproc 2), while this machine's
+other six cores ran other ngspice jobs (tile runs of the helpers or of the sign-off sweeps). That load slowed
+everything: the same Magic DRC of tile_32 took 29.6 s in the first run and 57.2 s in the second. The landed CI of
+the third session (stop 10) took 3659 s on the CI machine, against 2768 s for the same commit here. So a local
+figure should be scaled by about 1.3 for CI.
+- main at cccf8f5 (fourth session's tile, sequential benches): 94 passed, 1 failed (ssw_gate_vdd MISSED);
+  wall 40 min 46 s, user CPU 65 min 22 s; benches 31.5 min, planted faults ~7 min (sequential).
+- main at 9a02cdf (one pool for all bench runs, fault recipes side by side, ssw_gate_vdd fixed): 95 passed,
+  0 failed; wall 40 min 18 s, user CPU 74 min 12 s (the heavier load: DRC steps took 1.8-1.9x as long as in the
+  first run). Bench section: 154 runs, 1894 s wall against 1935 s of summed run time per core, so the two cores
+  stayed busy the whole time.
+
 ## 2026-12-16, third session: 2 cores, with the tile benches
 Clean clone of main at commit 79b0ad9, `taskset -c 6,7 bash .ci/run` (nproc 2, so 2 ngspice jobs at a time), while
 other simulations ran on the machine's other cores: 95 passed, 0 failed; wall 46 min 8 s ("test time 2768 s").

@@ -116,3 +116,32 @@ to VDD, access mis-sized) are all caught; missing the tile bitline-open fault (n
   ~10 mV low: tt 1.8 V code 3 error 24 -> 0.7 mV). Still over 10 mV at 1.6 V (ext tt 14.2 mV, sch ss 16.0 mV):
   the P window does not settle at ~0.8 V with the mux at 1.6 V (bench/wip/README.md).
 - Clear errors for a bench path or a fault recipe that does not exist (run_benches.tcl, faults.tcl).
+
+## Fifth session (same day)
+- CI was red on main: a clean-clone `make test` (2 cores) gave 94 passed, 1 failed. The ssw_gate_vdd fault was
+  MISSED: the write row still passed at the short form's points once the switch gate was tied to VDD. A sweep of the
+  faulty extracted cell at code 0 over all 30 corner/supply/temperature points showed that it still writes at 28 of
+  them. Only at fs 85 C does it fail (write_margin -1.24 V at 1.6 V, -1.38 V at 1.8 V; the healthy cell writes there
+  with +0.56 V and +0.88 V, every code, both views). The recipe's bench check now names those two points.
+  run_benches -groups accepts any point of a bench's sign-off coverage.
+  Design finding, left open: with the switch held closed, the cell can still be written by a swing of 0.17-0.3 V at
+  most corners. The pull-down stack (PD and SW in series) is weak against the access device; read SNM is 88 mV at
+  worst. So the switch is not what makes the low-swing write possible at most corners, as the brief assumes.
+- Tile (helper, branch pat): the one-bit error of the full march at ss 1.6 V -40 C extracted code 0 was a write
+  that did not flip (Q7, column 15). The sense latches' PCHB riser, added in the fourth session, ran 0.67 um from
+  BLB15 and coupled 1.55 fF into it, which kicked BLB15 by +50 mV at every precharge end. The riser now sits
+  behind a VSS met2 shield (0.14 fF left). Full 40-cycle march at ss 1.6 V -40 C, every code, sch and ext:
+  0 errors. Tile DRC 0 (Magic full and KLayout), LVS match, 32x32 DRC 0. No leaf changed.
+- Calibration (helper, branch cal): the bench left bench/wip. It uses 8 ns sampling windows, a 24.5 ns cycle,
+  P opened after the bitline has settled with its data line, and a 3 ns PCH fall in the references. 48-point
+  matrix (tt/ss/ff, 1.6/1.8 V, codes 0-3, sch and ext, 27 C): worst error 6.9 mV (sch tt 1.8 V code 3), 6.4 mV
+  ext; at 1.6 V 4.8 mV (was 16.0). In CI: code 0 at the three short points (spec row `shortcode {0}`).
+- CI time: every run of every bench now goes into one ngspice pool (tile and extracted runs first), and the fault
+  recipes run side by side. Bench section on 2 cores: 154 runs, wall 1894 s against 1935 s of summed run time,
+  so the two cores stayed busy the whole time. Numbers in docs/ci_time.md.
+- Datasheet: the spec table now has worst-case columns for the schematic and the extracted view. New plots:
+  butterfly (hold and read), write waveforms per code, low-swing against full-swing bitline, energy bars.
+  Per-leaf sizes come from `make area` (`signoff.tcl size`), and the precharge tables are split per bench.
+  Sweep run folders are named CELL__BENCH; the two write_alpha benches used to overwrite each other's folders.
+  The doubled FIXED_BBOX of precharge_nload, precharge_pfull and wdrv_full is fixed in both the .mag files and the
+  draw scripts (redrawn .mag files are identical; the tile bbox is unchanged).
