@@ -66,7 +66,7 @@ foreach t [env_list KLAYOUT_TOPS] { check "KLayout DRC $t" 0 [list tclsh scripts
 foreach t [env_list AREA_TOPS] { check "area $t" 0 [list tclsh scripts/signoff.tcl area $t] {AREA} }
 foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl pex $t] {PEX} }
 
-puts "== benches, short form (every run of every bench in one pool of [exec nproc] ngspice jobs)"
+puts "== benches, short form (every run of every bench in one pool of [ncores] ngspice jobs)"
 set benches [lsort [concat [glob -nocomplain cells/*/bench/*.spice] [glob -nocomplain bench/*.spice]]]
 set t [clock seconds]
 catch {exec tclsh scripts/run_benches.tcl -profile short -benches $benches 2>@1} out
@@ -79,7 +79,7 @@ foreach b $benches {
     incr FAIL; puts "FAIL  bench $b"
     foreach e [expr {$i >= 0 ? [lrange $lines $i $i+4] : [lrange $lines end-10 end]}] { puts "      $e" }
 }
-puts "benches: [expr {[clock seconds]-$t}] s wall ([lindex [split $out \n] end])"
+puts "benches: [expr {[clock seconds]-$t}] s wall ([lindex $lines end])"
 
 puts "== spec check, short form (tt 1.8 V 27 C, ss 1.6 V and ff 1.8 V at each row's extreme temperature)"
 catch {exec tclsh scripts/spec_check.tcl -profile short -out build/spec_check_short.txt 2>@1} out

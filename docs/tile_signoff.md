@@ -1,5 +1,45 @@
 # Tile sign-off runs (2026-12-16)
 
+
+## Fifth session: sign-off runs on the final tile (shielded PCHB riser, commit d2647f0)
+
+These runs come from `tclsh scripts/run_benches.tcl -profile signoff` on a clean clone, six ngspice jobs on a
+shared machine. They were stopped at 19:00 to leave the machine quiet for the CI timing run, so some points are
+missing. Figures are from each run's ngspice.log.
+
+Energy per write-read cycle, code 3, extracted tile, 27 C (energy_ratio is on the column supply,
+energy_ratio_total includes the periphery share; the paper's one-fifth is shown for comparison only):
+
+| corner | VDD | low-swing (fJ) | baseline (fJ) | ratio | ratio with periphery |
+|---|---|---|---|---|---|
+| tt | 1.6 | 93.6 | 517.7 | 0.181 | 0.321 |
+| tt | 1.8 | 133.1 | 680.1 | 0.196 | 0.317 |
+| ss | 1.6 | 90.1 | 489.7 | 0.184 | 0.333 |
+| ss | 1.8 | - | - | stalled: no result after 23.5 min, stopped | - |
+| ff | 1.6 | 97.0 | 524.9 | 0.185 | 0.313 |
+| ff | 1.8 | 138.2 | 701.4 | 0.197 | 0.308 |
+| sf | 1.6 | 90.4 | 485.0 | 0.186 | 0.333 |
+| sf | 1.8 | 127.8 | 636.0 | 0.201 | 0.330 |
+| fs | 1.6 | 95.3 | 536.6 | 0.178 | 0.310 |
+| fs | 1.8 | 136.9 | 720.9 | 0.190 | 0.305 |
+
+Limit 0.5 (column supply) and 0.7 (with periphery); the worst measured value is 0.201 / 0.333. The paper's figure
+is 0.2.
+
+Full 40-cycle pattern on the extracted tile: 0 errors at tt 1.8 V 27 C for codes 0, 1 and 2, and at ss 1.6 V 85 C
+for codes 0 and 2. Code 3 at tt, codes 1 and 3 at ss 85 C, and every ff 1.8 V 85 C run had not finished when the
+runs were stopped. The helper's runs on this layout add ss 1.6 V -40 C: 0 errors at every code, both views
+(section below).
+
+Cycle bench, ss 1.6 V -40 C, extracted: no result after 20 min (stopped). The CI point, ss 1.6 V 85 C, gives
+6.04 ns write and 3.14 ns read at both views (CI run of d2647f0).
+
+CI run of d2647f0, the tile benches' short forms (stopped once every tile run had finished; final tile):
+- pattern: 0 errors, 16 cycles, code 0, at tt 1.8 V 27 C (ext), ss 1.6 V 85 C (sch, ext) and ff 1.8 V 85 C (sch, ext).
+- energy ratio: tt 0.196 ext / 0.186 sch, ss 1.6 V 0.184 / 0.162, ff 1.8 V 0.197 / 0.195.
+- cycle: write 6.04 ns, read 3.14 ns at ss 1.6 V 85 C, sch and ext.
+- calibration error, code 0: tt 1.8 V 1.0 mV ext / 6.1 mV sch; ss 1.6 V 0.4 / 3.9 mV; ff 1.8 V 1.8 / 5.0 mV.
+
 ## Issue 5: the Q7 write at ss 1.6 V -40 C (extracted), a VSS shield in the baseline gap
 
 The fourth session's one extracted code-0 error (read 13, row 15, half 1, Q7 read 1 where 0 was written) was a
