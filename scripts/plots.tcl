@@ -63,6 +63,13 @@ proc plot_alpha_per_code {file} {
     run_gnuplot $gp alpha_per_code
 }
 
+# milli: an element of array arr (in the caller) times 1000, or NaN for gnuplot when it is missing.
+proc milli {arr key} {
+    upvar 1 $arr a
+    if {[info exists a($key)]} { return [expr {$a($key)*1000}] }
+    return NaN
+}
+
 # plot_calibration: alpha on the bitline and inferred from the pad per code (left) and the error (right).
 proc plot_calibration {file} {
     set rows [results_rows $file {alpha_bl alpha_inferred alpha_cal_err alpha_pad_reading}]
@@ -72,10 +79,10 @@ proc plot_calibration {file} {
     set dat ""; set p1 {}; set p2 {}; set i 0
     foreach k [lsort [array names keys]] {
         foreach code {0 1 2 3} {
-            set a [expr {[info exists val($k,$code,alpha_bl)] ? $val($k,$code,alpha_bl)*1000 : "NaN"}]
-            set b [expr {[info exists val($k,$code,alpha_inferred)] ? $val($k,$code,alpha_inferred)*1000 : "NaN"}]
-            set e [expr {[info exists val($k,$code,alpha_cal_err)] ? $val($k,$code,alpha_cal_err)*1000 : "NaN"}]
-            set r [expr {[info exists val($k,$code,alpha_pad_reading)] ? $val($k,$code,alpha_pad_reading)*1000 : "NaN"}]
+            set a [milli val $k,$code,alpha_bl]
+            set b [milli val $k,$code,alpha_inferred]
+            set e [milli val $k,$code,alpha_cal_err]
+            set r [milli val $k,$code,alpha_pad_reading]
             append dat "$code $a $b $e $r\n"
         }
         append dat "\n\n"

@@ -73,10 +73,11 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
   a CI run.
 
 ## CI time
-`make test` on a clean clone prints its own run time ("test time") before the summary line. Measured on 2 cores
-(this machine pinned with taskset, so `nproc` reports 2): 46 min 8 s wall, 95 passed, 0 failed, with the tile
-benches (docs/ci_time.md).
-The sweep driver runs as many ngspice jobs as `nproc` reports; the ngspice sweeps are most of the time.
+`make test` on a clean clone prints its own run time ("test time") before the summary line. Fifth session, commit
+ff65613, pinned to 2 cores with taskset (nproc 2), the machine otherwise quiet: the bench section (157 runs in one
+pool) took 2259 s. Whole-run figures and the earlier runs are in docs/ci_time.md. The landed CI of the third
+session took about 1.3 times the local figure. The sweep driver runs as many ngspice jobs as `nproc` reports
+(SWEEP_JOBS overrides it); the ngspice runs are most of the time.
 
 ## Tools
 All named tools are served on this machine; none is substituted. The switch-routing decision (per row) is in

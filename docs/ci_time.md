@@ -12,6 +12,10 @@ figure should be scaled by about 1.3 for CI.
   0 failed; wall 40 min 18 s, user CPU 74 min 12 s (the heavier load: DRC steps took 1.8-1.9x as long as in the
   first run). Bench section: 154 runs, 1894 s wall against 1935 s of summed run time per core, so the two cores
   stayed busy the whole time.
+- main at ff65613 (final tile with the shielded PCHB riser, calibration short form: code 0 on the extracted tile,
+  bitcell write bisection only in the code-0 run), machine quiet apart from this run: sign-off section 193 s of
+  checks, bench section 157 runs in 2259 s wall, spec check 16 passed, 0 failed. The whole-run figure is in the
+  session's closing note.
 
 ## 2026-12-16, third session: 2 cores, with the tile benches
 Clean clone of main at commit 79b0ad9, `taskset -c 6,7 bash .ci/run` (nproc 2, so 2 ngspice jobs at a time), while
