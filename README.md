@@ -74,8 +74,8 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 
 ## CI time
 `make test` on a clean clone prints its own run time ("test time") before the summary line. Fifth session, commit
-ff65613, pinned to 2 cores with taskset (nproc 2), the machine otherwise quiet: the bench section (157 runs in one
-pool) took 2259 s. Whole-run figures and the earlier runs are in docs/ci_time.md. The landed CI of the third
+ff65613, pinned to 2 cores with taskset (nproc 2), the machine otherwise quiet: 97 passed, 0 failed, 46 min 1 s
+wall (test time 2760 s, user CPU 86 min 53 s); the bench section (157 runs in one pool) took 2259 s. Whole-run figures and the earlier runs are in docs/ci_time.md. The landed CI of the third
 session took about 1.3 times the local figure. The sweep driver runs as many ngspice jobs as `nproc` reports
 (SWEEP_JOBS overrides it); the ngspice runs are most of the time.
 

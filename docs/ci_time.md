@@ -14,8 +14,10 @@ figure should be scaled by about 1.3 for CI.
   stayed busy the whole time.
 - main at ff65613 (final tile with the shielded PCHB riser, calibration short form: code 0 on the extracted tile,
   bitcell write bisection only in the code-0 run), machine quiet apart from this run: sign-off section 193 s of
-  checks, bench section 157 runs in 2259 s wall, spec check 16 passed, 0 failed. The whole-run figure is in the
-  session's closing note.
+  checks, bench section 157 runs in 2259 s wall, spec check 16 passed, 0 failed; whole run 97 passed, 0 failed,
+  46 min 1 s wall, user CPU 86 min 53 s (test time 2760 s). With the 1.3 factor seen before, CI would take about
+  60 min, so the next session must cut CI time first (candidates: the cycle bench's bisection steps in the short
+  form, a trimmed array for the short pattern form, sign-off checks run side by side).
 
 ## 2026-12-16, third session: 2 cores, with the tile benches
 Clean clone of main at commit 79b0ad9, `taskset -c 6,7 bash .ci/run` (nproc 2, so 2 ngspice jobs at a time), while
