@@ -91,7 +91,7 @@ proc child_done {h r} {
     append ::cbuf($h) [read $h]
     if {![eof $h]} return
     fconfigure $h -blocking 1
-    set failed [catch {close $h} err]
+    catch {close $h}
     set n 0
     foreach l [split $::cbuf($h) \n] {
         if {[regexp {^ROW (.*)$} $l -> row]} { lappend ::table $row; incr n }
@@ -130,8 +130,9 @@ if {[ncores] < 2 || [llength $recipes] < 2} {
     foreach r $recipes { set table [concat $table [run_recipe $r]] }
 } else {
     # the recipes run side by side, one ngspice job each; the recipes that simulate the tile start first
-    set queue [concat [lmap r $recipes { if {[regexp {bench bench/} [read_file $r]]} { set r } else continue }] \
-                      [lmap r $recipes { if {![regexp {bench bench/} [read_file $r]]} { set r } else continue }]]
+    set tile {}; set rest {}
+    foreach r $recipes { if {[regexp {bench bench/} [read_file $r]]} { lappend tile $r } else { lappend rest $r } }
+    set queue [concat $tile $rest]
     set slots [ncores]
     set nchild 0
     while {[llength $queue] || $nchild} {

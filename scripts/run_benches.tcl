@@ -76,7 +76,10 @@ foreach b $benches {
     set params [expr {$opt(-profile) eq "short" ? [header_list $b shortparams ""] : ""}]
     set views $opt(-views)
     # and fewer views for the short form (*@shortviews), within the views asked for
-    if {$opt(-profile) eq "short"} { set views [lmap v $views { if {$v in [header_list $b shortviews $views]} { set v } else continue }] }
+    if {$opt(-profile) eq "short"} {
+        set shortv [header_list $b shortviews $views]
+        set views [lmap v $views { if {$v in $shortv} { set v } else continue }]
+    }
     set onlyv [header_list $b views ""]
     if {$onlyv ne ""} { set views [lmap v $views { if {$v in $onlyv} { set v } else continue }] }
     set groups [expand [plan $rel $opt(-profile)]]
