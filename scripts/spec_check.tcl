@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # Spec check: holds every measured figure in build/results/*.txt against spec/spec.tcl.
-#   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}]
+#   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}] [-missing FILE]
 # (-views narrows the required views, used by the planted-fault runs that simulate one view only)
 # A row with a missing measurement (any required corner/supply/temperature/view/code) fails.
 # Prints one table, the brief's figure beside ours, and ends with "N passed, N failed".
@@ -125,6 +125,7 @@ proc check_row {row results profile} {
         foreach r $mine { if {[point_has $r $p]} { set hit 1; break } }
         if {!$hit} { lappend missing [join $p /] }
     }
+    foreach m $missing { lappend ::MISSING "[dict get $row id] $m" }
     foreach r $mine {
         set v [dict get $r value]
         if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return [list FAIL "?" "[dict get $r src]" "" "non-numeric value '$v'" - -] }
@@ -151,7 +152,8 @@ proc check_row {row results profile} {
     return [list $status [fmt $row $worst] $where [fmt $row $margin] $note {*}$perview]
 }
 
-array set opt [list -results [file join $root build results] -profile signoff -out "" -views ""]
+set ::MISSING {}
+array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing ""]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option '$k'" }
     set opt($k) $v
@@ -178,4 +180,6 @@ foreach row $::SPEC {
 lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed"
 puts [join $lines \n]
 if {$opt(-out) ne ""} { write_file $opt(-out) "[join $lines \n]\n" }
+# every required point without a measurement, one per line: <row> <corner>/<vdd>/<temp>/<view>/<code>
+if {$opt(-missing) ne ""} { write_file $opt(-missing) [expr {[llength $::MISSING] ? "[join $::MISSING \n]\n" : ""}] }
 exit [expr {$fail ? 1 : 0}]
