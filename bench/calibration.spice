@@ -1,9 +1,6 @@
 * calibration: alpha calibration through the analog pad, the steps of docs/measurement_plan.md on the tile.
 *@cells  tile
 *@figures alpha_cal_err alpha_pad_reading alpha_bl alpha_inferred pad_pre pad_w pad_ref1 pad_ref2 cal_gain cal_cb cal_cb_pre cal_settle_tau
-*@codes 0 1 2 3
-*@shortcodes 0
-*@shortviews ext
 * Method (docs/measurement_plan.md): the written bitline floats, so it cannot be held for the pad. It is
 * SAMPLED: the write cycle (T = 24.5 ns) repeats with PCH high 0.1-3.05 ns, then SEL0/SELB0 connect
 * column 0 to the pad bus for tw = 8 ns once per cycle, either at tps = 5.5 ns, before WE (pattern P: reads

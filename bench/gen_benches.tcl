@@ -310,8 +310,6 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 *@cells  tile
 *@figures pattern_errors pattern_cycles
 *@init tile_init
-*@codes 0 1 2 3
-*@shortcodes 0
 *@shortparams nshort=16
 * March C- on the four corner words with a checkerboard data background (march 0 = checkerboard,
 * 1 = inverse): rows 0 and 15 x mux half 0 (even columns: WE0, CS low) and half 1 (odd: WE1, CS high),
@@ -369,7 +367,6 @@ write_bench cycle.spice "* cycle: shortest write cycle and shortest read cycle a
 *@cells  tile
 *@figures write_cycle read_cycle
 *@init tile_init
-*@codes 3
 * The controller timing of pattern.spice (same parameters); only the precharge phase shrinks with the
 * cycle (precharge = cycle - active part: tact_w = [string trim {0.2n+twe+twen+tpcw}] = 5.4 ns with the
 * 2.5 ns word-line pulse, tact_r = 0.1n+tdev+tsae+0.2n = 2.5 ns). Trial sequence on corner words (row 15
@@ -378,7 +375,7 @@ write_bench cycle.spice "* cycle: shortest write cycle and shortest read cycle a
 * when every V read is right, the read cycle when every R read and every V read is right.
 * Search: the relaxed bound (precharge 3.0 ns) first, then nbis bisection steps between precharge
 * 0.3 ns and 3.0 ns for both cycles at once; the figure is the shortest passing cycle (resolution
-* 2.7 ns / 2^nbis). Alpha code 3 (*@codes 3): the cycle time is held with the code that writes;
+* 2.7 ns / 2^nbis). Alpha code 3 (the spec rows' code {3}): the cycle time is held with the code that writes;
 * whether every code writes is the pattern bench's and the write benches' question.
 .param tcyc_w=8.4n tcyc_r=5.5n tcyc_v=5.5n
 [common_head]$stim.csparam tact_w={tact_w} tact_r={tact_r} tstart={tstart} tcyc_v={tcyc_v}
@@ -472,12 +469,11 @@ set e "* energy: energy per column write + read of the low-swing columns and of 
 *@cells  tile
 *@init tile_init
 *@figures energy_ls energy_base energy_ratio energy_ratio_total energy_ls_total energy_base_total energy_ls_ctrl energy_base_ctrl energy_swline energy_periph energy_errors
-*@codes 3
 * Sequence (row 0): {write half 0, read half 0, write half 1, read half 1} x $nrep; every write inverts every
 * bit of its word (checkerboard data). The baseline column is written with the half-0 writes only, so
 * every column of the tile, low-swing or baseline, sees the same thing per repetition: one write of its
 * own, one write of the other half with its word line high (half-selected), two reads. Controller
-* timing as pattern.spice (write cycle 8.4 ns, read 5.5 ns); alpha code = code (*@codes 3: the largest
+* timing as pattern.spice (write cycle 8.4 ns, read 5.5 ns); alpha code = code (the spec rows' code {3}: the largest
 * alpha, the worst case for the ratio). Window: repetitions 2..$nrep, i.e. $ncyc write-read cycles.
 * Energy of a supply source = vdd x its charge in the window. Energy of a control line = vdd x the
 * positive charge its ideal source delivers (what a CMOS driver on VDD would draw; an ideal source takes

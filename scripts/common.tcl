@@ -18,16 +18,10 @@ proc need_pdk {} {
 # pdk_file: path of a file inside the sky130A kit.
 proc pdk_file {rel} { return [file join $::env(PDK_ROOT) sky130A $rel] }
 
-# Known process corners, supplies and temperatures of the project.
-set ::CORNERS    {tt ss ff sf fs}
-set ::MM_CORNERS {tt_mm ss_mm ff_mm sf_mm fs_mm}
-set ::TEMPS      {-40 27 85}
-set ::SUPPLIES   {1.6 1.8}
-set ::TRIM_CODES {0 1 2 3}
-# Layouts extracted with coupling C only (no R): on the whole tile Magic 8.3.629's extresist writes resistors
-# that join VDDA to the VSS network (a 5 Ohm DC path; the plain extraction and LVS show no such short), so the
-# tile's extracted view is the C-only netlist. Leaves keep R + C.
-set ::PEX_C_ONLY {tile tile_32}
+# The project's corners, supplies, temperatures, trim codes, views, short-form points, the view pairing and the
+# spec rows live in spec/spec.tcl; the coverage procs read them.
+source [file join [file dirname [file normalize [info script]]] .. spec spec.tcl]
+source [file join [file dirname [file normalize [info script]]] coverage.tcl]
 
 # pex_job: the extraction job (and netlist suffix) of a layout top: pexrc for R + C (withR 1), pexc otherwise
 # and always for the tops in PEX_C_ONLY.
@@ -38,9 +32,9 @@ proc check_corner {c} {
     if {$c ni $::CORNERS && $c ni $::MM_CORNERS} { die "unknown corner '$c' (known: $::CORNERS $::MM_CORNERS)" }
 }
 
-# check_trim: error unless t is a trim code 0..3.
+# check_trim: error unless t is one of the trim codes of spec/spec.tcl.
 proc check_trim {t} {
-    if {![string is integer -strict $t] || $t < 0 || $t > 3} { die "trim code '$t' out of range (0 to 3)" }
+    if {$t ni $::TRIM_CODES} { die "trim code '$t' out of range ([lindex $::TRIM_CODES 0] to [lindex $::TRIM_CODES end])" }
 }
 
 # bench_name: a bench's name for its results file and run folders, CELL__BENCH for a leaf's bench (two cells may share a bench name).

@@ -1,15 +1,19 @@
 #!/usr/bin/env tclsh
 # Spec check: holds every measured figure in build/results/*.txt against spec/spec.tcl.
 #   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}] [-missing FILE]
+#         [-unmet spec/unmet.tcl|none]
 # (-views narrows the required views, used by the planted-fault runs that simulate one view only)
-# A row with a missing measurement (any required corner/supply/temperature/view/code) fails.
-# Prints one table, the brief's figure beside ours, and ends with "N passed, N failed".
+# A row reads only the results files of its own bench(es). It fails on: a value out of limit, a required point
+# (corner/supply/temperature/view/code) with no measurement, a non-numeric value, a view or code the project does
+# not know, the same point reported twice with different values. A row whose every failing point is listed in
+# spec/unmet.tcl is UNMET (printed, not failed); a listed point that is measured and now passes fails the row
+# (the list must be kept true). Prints one table, the brief's figure beside ours, and ends with
+# "spec check (PROFILE): N passed, N failed, N unmet"; exits 1 on any FAIL.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
-source [file join $root spec spec.tcl]
 
-# load_results: every results line of a folder as a list of dicts.
+# load_results: every results line of a folder as a list of dicts (src is the file's root name).
 proc load_results {dir} {
     set out {}
     foreach f [lsort [glob -nocomplain -directory $dir *.txt]] {
@@ -20,86 +24,67 @@ proc load_results {dir} {
             if {$l eq "" || [string index $l 0] eq "#"} continue
             if {[llength $l] != 7} { die "[file tail $f]:$ln: results line needs 7 fields (figure corner vdd temp view code value): $l" }
             lassign $l fig c v t view code val
-            lappend out [dict create figure $fig corner $c vdd $v temp $t view $view code $code value $val src [file tail $f]]
+            lappend out [dict create figure $fig corner $c vdd $v temp $t view $view code $code value $val src [file rootname [file tail $f]]]
         }
     }
     return $out
 }
 
-# num_eq: true when two numbers written differently are the same value.
+# row_sources: the results files (root names) a row reads: bench_name of each bench, TOP__area for an area row.
+proc row_sources {row} {
+    set out {}
+    foreach w [dict get $row bench] {
+        if {[string match *.spice $w]} { lappend out [bench_name $w] }
+        if {[string match *.mag $w]} { lappend out [file rootname [file tail $w]]__area }
+    }
+    return $out
+}
+
+# num_eq: true when two values are the same ('-' only equals '-'; numbers by value, to 1 part in 1e9).
 proc num_eq {a b} {
     if {$a eq $b} { return 1 }
-    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a-$b) < 1e-9}] }
+    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a-$b) <= 1e-9*max(abs($a),abs($b))}] }
     return 0
 }
 
-# in_list: true when value x is in list l (numbers compared by value, '-' matches anything).
-proc in_list {x l} {
-    if {$l eq "-"} { return 1 }
-    foreach y $l { if {[num_eq $x $y]} { return 1 } }
-    return 0
-}
-
-# required_points: the {corner vdd temp view code} points a row must have for a profile.
-proc required_points {row profile} {
-    set pts {}
-    set codes [dict get $row code]
-    if {$profile eq "short" && [dict exists $row shortcode]} { set codes [dict get $row shortcode] }
-    set corners [dict get $row corners]; set vdds [dict get $row vdds]; set temps [dict get $row temps]
-    if {$corners eq "-"} {
-        foreach view [dict get $row views] { lappend pts [list - - - $view -] }
-        return $pts
-    }
-    if {$profile eq "signoff"} {
-        set cvt {}
-        foreach c $corners { foreach v $vdds { foreach t $temps { lappend cvt [list $c $v $t] } } }
-    } else {
-        set x [dict get $row xtemp]
-        set cvt {}
-        foreach {c v t} [list tt 1.8 27 ss 1.6 $x ff 1.8 $x ss_mm 1.6 $x fs_mm 1.6 $x] {
-            if {[in_list $c $corners] && [in_list $v $vdds] && [in_list $t $temps]} { lappend cvt [list $c $v $t] }
-        }
-        # rows held at one corner only (cycle time: ss 1.6 V) keep that point
-        if {![llength $cvt]} { lappend cvt [list [lindex $corners 0] [lindex $vdds 0] $x] }
-    }
-    set views [dict get $row views]
-    if {$profile eq "short" && [dict exists $row shortviews]} { set views [dict get $row shortviews] }
-    foreach p $cvt {
-        foreach view $views {
-            if {$::VIEWS ne "" && $view ni $::VIEWS} continue
-            foreach code $codes { lappend pts [concat $p $view $code] }
-        }
-    }
-    return $pts
-}
-
-# matches: true when a results line belongs to a row (figure and coverage).
+# matches: true when a results line belongs to a row: its figure, from the row's own results file (a line without
+# a trim code comes from a run made for a code-independent row and does not measure a row that has codes).
 proc matches {r row} {
-    if {[dict get $r figure] ne [dict get $row figure]} { return 0 }
-    if {[dict get $row corners] eq "-"} { return [in_list [dict get $r view] [dict get $row views]] }
-    foreach {k rk} {corner corners vdd vdds temp temps view views} {
-        if {![in_list [dict get $r $k] [dict get $row $rk]]} { return 0 }
+    if {[dict get $row code] ne "-" && [dict get $r code] eq "-"} { return 0 }
+    expr {[dict get $r figure] eq [dict get $row figure] && [dict get $r src] in [row_sources $row]}
+}
+
+# point_has: true when a results line covers a required point (a code-independent row takes a line at any code).
+proc point_has {r p} {
+    lassign $p c v t view code
+    foreach {k want} [list corner $c vdd $v temp $t view $view] {
+        if {![num_eq [dict get $r $k] $want]} { return 0 }
     }
+    if {$code ne "-" && ![num_eq [dict get $r code] $code]} { return 0 }
     return 1
 }
 
-# point_has: true when a results line covers a required point.
-proc point_has {r p} {
-    lassign $p c v t view code
-    if {$c ne "-" && ![num_eq [dict get $r corner] $c]} { return 0 }
-    if {$v ne "-" && ![num_eq [dict get $r vdd] $v]} { return 0 }
-    if {$t ne "-" && ![num_eq [dict get $r temp] $t]} { return 0 }
-    if {[dict get $r view] ne $view} { return 0 }
-    if {$code ne "-" && ![num_eq [dict get $r code] $code]} { return 0 }
+# in_point: true when an unmet entry's point (fields may be '*') names the point p.
+proc in_point {entry p} {
+    foreach e $entry x $p { if {$e ne "*" && ![num_eq $e $x]} { return 0 } }
     return 1
 }
 
 # fmt: a figure in the row's display unit.
 proc fmt {row x} {
+    if {![string is double -strict $x]} { return $x }
     set y [expr {$x * [dict get $row scale]}]
     if {abs($y) >= 100} { return [format %.0f $y] }
     if {abs($y) >= 10} { return [format %.1f $y] }
     return [format %.3g $y]
+}
+
+# where_of: a results line's point as text.
+proc where_of {row r} {
+    if {[dict get $row corners] eq "-"} { return [dict get $r view] }
+    set s "[dict get $r corner] [dict get $r vdd]V [dict get $r temp]C [dict get $r view]"
+    if {[dict get $r code] ne "-"} { append s " code [dict get $r code]" }
+    return $s
 }
 
 # worst_of: the worst value of a row's results (by its op) and where it was seen, or {"" ""} when there is none.
@@ -108,60 +93,111 @@ proc worst_of {row rs} {
     foreach r $rs {
         set v [dict get $r value]
         if {$worst eq "" || ([dict get $row op] eq "min" ? $v < $worst : $v > $worst)} {
-            set worst $v
-            set where "[dict get $r corner] [dict get $r vdd]V [dict get $r temp]C [dict get $r view][expr {[dict get $r code] ne "-" ? " code [dict get $r code]" : ""}]"
-            if {[dict get $row corners] eq "-"} { set where [dict get $r view] }
+            set worst $v; set where [where_of $row $r]
         }
     }
     return [list $worst $where]
 }
 
+# bad_data: the data errors of a row's results (non-numeric, unknown view or code, a point given two values).
+proc bad_data {row mine} {
+    set errs {}; set seen {}
+    foreach r $mine {
+        set v [dict get $r value]; set view [dict get $r view]; set code [dict get $r code]
+        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { lappend errs "non-numeric value '$v' at [where_of $row $r]" }
+        if {$view ni $::VIEWS} { lappend errs "wrong view '$view' (known: $::VIEWS)" }
+        if {$code ne "-" && $code ni $::TRIM_CODES} { lappend errs "wrong code '$code' (known: $::TRIM_CODES)" }
+        if {[dict get $row corners] ne "-"} {
+            foreach {k known} [list corner [concat $::CORNERS $::MM_CORNERS] vdd $::SUPPLIES temp $::TEMPS] {
+                if {![in_num [dict get $r $k] $known]} { lappend errs "wrong $k '[dict get $r $k]' at [where_of $row $r]" }
+            }
+        }
+        set k [list [dict get $r corner] [dict get $r vdd] [dict get $r temp] $view $code]
+        if {[dict exists $seen $k] && ![num_eq [dict get $seen $k] $v]} {
+            lappend errs "point [join $k /] reported twice with different values ([dict get $seen $k], $v)"
+        }
+        dict set seen $k $v
+    }
+    return $errs
+}
+
 # check_row: judge one row; returns {status worst where margin note worst_sch worst_ext}.
 proc check_row {row results profile} {
     set mine [lmap r $results { if {[matches $r $row]} { set r } else continue }]
-    set missing {}
-    foreach p [required_points $row $profile] {
-        set hit 0
-        foreach r $mine { if {[point_has $r $p]} { set hit 1; break } }
-        if {!$hit} { lappend missing [join $p /] }
+    set errs [bad_data $row $mine]
+    if {[llength $errs]} { return [list FAIL ? - - "[lindex $errs 0][expr {[llength $errs] > 1 ? " (+[expr {[llength $errs]-1}] more)" : ""}]" - -] }
+    set op [dict get $row op]; set lim [dict get $row limit]
+    set req [lmap p [row_points $row $profile] { if {$::VIEWS_ONLY ne "" && [lindex $p 3] ni $::VIEWS_ONLY} continue; set p }]
+    # per required point: missing, or failing (out of limit) with its worst value
+    set missing {}; set failing {}; set passing {}
+    foreach p $req {
+        set at [lmap r $mine { if {[point_has $r $p]} { set r } else continue }]
+        if {![llength $at]} { lappend missing $p; continue }
+        set w [lindex [worst_of $row $at] 0]
+        if {($op eq "min" ? $w - $lim : $lim - $w) < 0} { lappend failing [list $p $w] } else { lappend passing $p }
     }
-    foreach m $missing { lappend ::MISSING "[dict get $row id] $m" }
-    foreach r $mine {
-        set v [dict get $r value]
-        if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return [list FAIL "?" "[dict get $r src]" "" "non-numeric value '$v'" - -] }
-    }
+    # every measured line counts towards the worst case, also beyond the profile's required points
     lassign [worst_of $row $mine] worst where
-    if {$worst eq ""} { return [list FAIL - - - "no measurement" - -] }
-    # the worst case of each view, for the datasheet's schematic and extracted columns
     set perview {}
     foreach view {sch ext} {
         set w [lindex [worst_of $row [lmap r $mine { if {[dict get $r view] eq $view} { set r } else continue }]] 0]
         lappend perview [expr {$w eq "" ? "-" : [fmt $row $w]}]
     }
-    set lim [dict get $row limit]
-    set margin [expr {[dict get $row op] eq "min" ? $worst - $lim : $lim - $worst}]
-    set status [expr {$margin >= 0 ? "PASS" : "FAIL"}]
-    set note ""
-    if {[llength $missing] && $margin < 0} {
-        # a measured value out of limit is the verdict; the missing points are only counted
-        set note "out of limit ([llength $missing] point(s) not measured)"
-    } elseif {[llength $missing]} {
-        set status FAIL
-        set note "no measurement at [llength $missing] point(s), e.g. [lrange $missing 0 1]"
+    foreach p $missing { lappend ::MISSING "[dict get $row id] [join $p /]" }
+    # the unmet list: which failing and missing points it names, and which of its entries are met now
+    set entries [lmap e $::UNMET { if {[dict get $e row] eq [dict get $row id]} { set e } else continue }]
+    set unlisted {}; set listed 0
+    foreach f [concat [lmap x $failing { lindex $x 0 }] $missing] {
+        set hit 0
+        foreach e $entries { if {[in_point [dict get $e point] $f]} { set hit 1 } }
+        if {$hit} { incr listed } else { lappend unlisted $f }
     }
-    return [list $status [fmt $row $worst] $where [fmt $row $margin] $note {*}$perview]
+    set stale {}
+    foreach e $entries {
+        set named [lmap p $req { if {[in_point [dict get $e point] $p]} { set p } else continue }]
+        if {[llength $named] && [llength [lmap p $named { if {$p in $passing} continue; set p }]] == 0} { lappend stale [dict get $e point] }
+    }
+    set margin [expr {$worst eq "" ? "-" : [fmt $row [expr {$op eq "min" ? $worst - $lim : $lim - $worst}]]}]
+    set note ""
+    if {[llength $stale]} {
+        set status FAIL; set note "listed unmet at [join [lindex $stale 0] /] but met there now: remove it from spec/unmet.tcl"
+    } elseif {[llength $unlisted]} {
+        set status FAIL
+        set nf [llength [lmap f $unlisted { if {$f in $missing} continue; set f }]]
+        set nm [expr {[llength $unlisted] - $nf}]
+        set parts {}
+        if {$nf} { lappend parts "out of limit at $nf point(s)" }
+        if {$nm} { lappend parts "no measurement at $nm point(s)" }
+        set note "[join $parts {, }], e.g. [join [lindex $unlisted 0] /]"
+    } elseif {$listed} {
+        set status UNMET; set note "$listed point(s), all listed in spec/unmet.tcl"
+    } else {
+        set status PASS
+    }
+    if {$worst eq ""} { set worst -; set where - } else { set worst [fmt $row $worst] }
+    return [list $status $worst $where $margin $note {*}$perview]
 }
 
 set ::MISSING {}
-array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing ""]
+array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing "" \
+                   -unmet [file join $root spec unmet.tcl]]
+if {[llength $argv] % 2} { die "options come in pairs: $argv" }
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option '$k'" }
     set opt($k) $v
 }
-set ::VIEWS $opt(-views)
+set ::VIEWS_ONLY $opt(-views)
 if {$opt(-profile) ni {signoff short}} { die "unknown profile '$opt(-profile)' (signoff or short)" }
+check_spec
+set ::UNMET {}
+if {$opt(-unmet) ne "none"} {
+    if {![file exists $opt(-unmet)]} { die "unmet list '$opt(-unmet)' not found" }
+    source $opt(-unmet)
+    check_unmet
+}
+if {![file isdirectory $opt(-results)]} { die "results folder '$opt(-results)' not found" }
 set results [load_results $opt(-results)]
-set pass 0; set fail 0
+set pass 0; set fail 0; set unmet 0
 set lines {}
 set hdr "%-16s %-24s %-60s %-18s %-10s %-34s %-9s %-9s %-9s %s"
 lappend lines [format $hdr row "brief row" "brief figure" "our limit" worst "worst at" margin "worst sch" "worst ext" verdict]
@@ -170,14 +206,12 @@ foreach row $::SPEC {
     lassign [check_row $row $results $opt(-profile)] st worst where margin note wsch wext
     set op [expr {[dict get $row op] eq "min" ? ">=" : "<="}]
     set lim "$op [fmt $row [dict get $row limit]] [dict get $row unit]"
-    set name [dict get $row id]
     set bf [dict get $row figure_b]
-    set br [dict get $row brief]
     if {[dict get $row derived] ne ""} { set bf "([dict get $row derived]) $bf" }
-    lappend lines [format $hdr $name [string range $br 0 23] [string range $bf 0 59] $lim $worst $where $margin $wsch $wext "$st[expr {$note ne "" ? " ($note)" : ""}]"]
-    if {$st eq "PASS"} { incr pass } else { incr fail }
+    lappend lines [format $hdr [dict get $row id] [string range [dict get $row brief] 0 23] [string range $bf 0 59] $lim $worst $where $margin $wsch $wext "$st[expr {$note ne "" ? " ($note)" : ""}]"]
+    switch $st { PASS { incr pass } UNMET { incr unmet } default { incr fail } }
 }
-lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed"
+lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed, $unmet unmet"
 puts [join $lines \n]
 if {$opt(-out) ne ""} { write_file $opt(-out) "[join $lines \n]\n" }
 # every required point without a measurement, one per line: <row> <corner>/<vdd>/<temp>/<view>/<code>

@@ -8,6 +8,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
+# a dry run (run_benches -dryrun 1) writes the decks under build/dryrun and runs nothing
+if {![info exists ::DRYRUN]} { set ::DRYRUN 0 }
 
 # bench_header: the words of every `*@KEY` line of a bench (KEY cells by default), joined.
 proc bench_header {bench {key cells}} {
@@ -31,8 +33,9 @@ proc subckt_pins {file name} {
     return -1
 }
 
-# cell_netlist: the netlist of a cell in the chosen view, checked for pin order against the schematic.
-proc cell_netlist {root cell view} {
+# cell_netlist: the netlist of a cell in the chosen view (the ext view at the extraction corner spec.tcl pairs with
+# the device corner), checked for pin order against the schematic.
+proc cell_netlist {root cell view corner} {
     set sch [file join $root cells $cell $cell.spice]
     set sroot [file join $root build signoff]
     if {[info exists ::env(FAULT_DIR)]} {
@@ -43,11 +46,13 @@ proc cell_netlist {root cell view} {
     }
     if {![file exists $sch]} {
         set sch [file join $root build tile $cell.spice]
-        if {![file exists $sch]} { die "cell '$cell' has no schematic (cells/$cell/$cell.spice)" }
+        if {![file exists $sch] && !$::DRYRUN} { die "cell '$cell' has no schematic (cells/$cell/$cell.spice)" }
     }
     if {$view eq "sch"} { return $sch }
     if {$view ne "ext"} { die "unknown view '$view' (sch or ext)" }
-    set ext [file join $sroot $cell $cell.[pex_job $cell 1].spice]
+    set ext [file join $sroot $cell [ext_corner_dir $corner] $cell.[pex_job $cell 1].spice]
+    # a dry run names the netlists without needing them built
+    if {$::DRYRUN} { return $ext }
     if {![file exists $ext]} { die "no extracted netlist of '$cell' (run: tclsh scripts/signoff.tcl pex $cell)" }
     set a [subckt_pins $sch $cell]; set b [subckt_pins $ext $cell]
     if {$a ne $b} { die "extracted pins of '$cell' ($b) differ from its schematic ($a): fix the port indices" }
@@ -57,6 +62,7 @@ proc cell_netlist {root cell view} {
 # write_deck: the wrapper deck of one run; returns its path.
 proc write_deck {root bench run corner vdd temp view code params} {
     set sw [expr {[info exists ::env(FAULT_DIR)] ? [file join $::env(FAULT_DIR) sweep] : [file join $root build sweep]}]
+    if {$::DRYRUN} { set sw [file join $root build dryrun sweep] }
     set dir [file join $sw [bench_name $bench] $run]
     file mkdir $dir
     set c [expr {$code eq "-" ? 0 : $code}]
@@ -65,7 +71,7 @@ proc write_deck {root bench run corner vdd temp view code params} {
     append d ".temp $temp\n"
     set plist "vdd=$vdd code=$c tempc=$temp"
     append d ".param $plist\n.csparam $plist\n"
-    foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view]\n" }
+    foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view $corner]\n" }
     append d ".include [file normalize $bench]\n"
     # -params come after the bench, so they override the bench's own defaults (the last .param wins)
     if {[llength $params]} { append d ".param [join $params]\n.csparam [join $params]\n" }
@@ -117,15 +123,20 @@ proc job_read {h} {
         set why [lsearch -all -inline -regexp [split $out \n] {(?i)error|unknown|not found|fatal}]
         dict lappend ::errors $tag "$point: ngspice gave no RESULT line[expr {$failed ? " (non-zero exit)" : ""}]: [join [lrange $why 0 3] { | }]"
     }
+    incr ::done
+    puts "run $::done of $::total: $tag [join $point { }] ([format %.1f [expr {([clock milliseconds] - $::jobstart($h))/1000.0}]] s[expr {$n ? "" : ", no result"}])"
+    flush stdout
     unset ::buf($h) ::jobkey($h) ::jobstart($h)
     incr ::running -1
     set ::tick 1
 }
 
 # run_pool: run every job of queue, at most jobs ngspice processes at a time; results and errors land in the
-# dicts ::results and ::errors (tag -> lines) and the summed run time in ::runms (tag -> ms).
+# dicts ::results and ::errors (tag -> lines) and the summed run time in ::runms (tag -> ms). Prints
+# "run k of N: <bench> <corner> <vdd> <temp> <view> <code> (<s> s)" as each run finishes.
 proc run_pool {queue jobs} {
     set ::results {}; set ::errors {}; set ::runms {}; set ::running 0
+    set ::done 0; set ::total [llength $queue]
     while {[llength $queue] || $::running} {
         while {$::running < $jobs && [llength $queue]} {
             set queue [lassign $queue key]

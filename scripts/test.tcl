@@ -6,7 +6,10 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
 cd $root
-set PASS 0; set FAIL 0; set PENDING {}
+set ::UNMET {}
+source spec/unmet.tcl
+check_unmet
+set PASS 0; set FAIL 0
 set T0 [clock seconds]
 
 # check: record one test; expect is 0 (must succeed) or 1 (must fail); prints the verdict and detail.
@@ -23,13 +26,84 @@ proc check {name expect cmd {grepfor ""}} {
     return $out
 }
 
+# mutant: a copy of the sources (scripts, spec, cells, bench, tests, tile) under build/mutants/NAME with one planted
+# edit of FILE (old -> new); returns the copy's root, or "" (a FAIL) when the edit no longer applies.
+proc mutant {name file old new} {
+    set m [file normalize [file join build mutants $name]]
+    file delete -force $m
+    file mkdir $m/scripts $m/spec
+    foreach f [glob scripts/*.tcl] { file copy $f $m/scripts }
+    foreach f [glob spec/*.tcl] { file copy $f $m/spec }
+    foreach d {cells bench tests tile} { file copy $d $m/$d }
+    return [mutant_edit $m $file $old $new]
+}
+
+# mutant_edit: apply one planted edit to a file of a mutant copy; "" (and a FAIL) when the text is not there.
+proc mutant_edit {m file old new} {
+    set txt [read_file $m/$file]
+    if {[string first $old $txt] < 0} {
+        incr ::FAIL; puts "FAIL  mutant [file tail $m]: '$old' is no longer in $file (update the mutant)"
+        return ""
+    }
+    write_file $m/$file [string map [list $old $new] $txt]
+    return $m
+}
+
 # env_list: a whitespace list from the environment, or empty.
 proc env_list {k} { expr {[info exists ::env($k)] ? $::env($k) : ""} }
 
-puts "== spec checker on tests/cases"
-check "spec check accepts tests/cases/spec_pass" 0 [list tclsh scripts/spec_check.tcl -profile short -results tests/cases/spec_pass]
-foreach d [lsort [glob -type d tests/cases/spec_fail_*]] {
-    check "spec check rejects $d" 1 [list tclsh scripts/spec_check.tcl -profile short -results $d] {FAIL}
+puts "== spec gates: every row just inside and just past its limit, and every kind of bad result (scripts/gates.tcl)"
+catch {exec tclsh scripts/gates.tcl 2>@1} out
+set ngates 0
+foreach l [split $out \n] {
+    if {[regexp {^GATES (\S+): (\d+) cases (.*) (OK|BAD)$} $l -> id n kinds v]} {
+        incr ngates
+        if {$v eq "OK"} { incr PASS; puts "PASS  gates $id: $n cases $kinds" } else { incr FAIL; puts "FAIL  gates $id: $n cases $kinds" }
+    } elseif {[string match "    *" $l]} { puts "    $l" }
+}
+if {!$ngates} { incr FAIL; puts "FAIL  gates: no row judged\n$out" }
+# the gates must find planted checker bugs: each mutant copy of the checker must fail some gate case
+set mutants {}
+lappend mutants [list min_max_swapped {($op eq "min" ? $w - $lim} {($op eq "max" ? $w - $lim}]
+lappend mutants [list limit_strict {: $lim - $w) < 0} {: $lim - $w) <= 0}]
+lappend mutants [list limit_in_display {set lim [dict get $row limit]} {set lim [expr {[dict get $row limit]*[dict get $row scale]}]}]
+lappend mutants [list temp_ignored {[list corner $c vdd $v temp $t view $view]} {[list corner $c vdd $v view $view]}]
+lappend mutants [list code_ignored {if {$code ne "-" && ![num_eq [dict get $r code] $code]} { return 0 }} {}]
+lappend mutants [list duplicate_ignored {lappend errs "point [join $k /] reported twice} {list "point [join $k /] reported twice}]
+lappend mutants [list any_file_counts {[dict get $r src] in [row_sources $row]} {1}]
+foreach mu $mutants {
+    lassign $mu name old new
+    set m [mutant $name scripts/spec_check.tcl $old $new]
+    if {$m eq ""} continue
+    check "gates find the planted checker bug $name" 1 [list tclsh $m/scripts/gates.tcl -rows {hold_snm write cycle_write cell_area} -checker $m/scripts/spec_check.tcl -dir $m/gates] {gates: \d+ rows, [1-9]\d* with a bad case}
+}
+
+puts "== consistency: spec/ against the brief, the benches' decks and the extracted views (scripts/consistency.tcl)"
+check "brief figures, limits, PVT coverage and view pairing agree with spec/" 0 [list tclsh scripts/consistency.tcl] {consistency: OK}
+# each disagreement the consistency test exists for, planted in a copy of spec/ or of a flow script, must fail it
+set cmuts {}
+lappend cmuts [list unit_off_1000 spec/spec.tcl {figure hold_snm op min limit 0.150} {figure hold_snm op min limit 150} {x the brief's}]
+lappend cmuts [list min_max_swapped spec/spec.tcl {figure read_snm op min} {figure read_snm op max} {the brief says min}]
+lappend cmuts [list limit_past_factor_2 spec/spec.tcl {figure energy_ratio_total op max limit 0.7} {figure energy_ratio_total op max limit 1.1} {at most a factor of 2}]
+lappend cmuts [list limit_without_reason spec/spec.tcl {figure cell_area op max limit 9e-12} {figure cell_area op max limit 9.5e-12} {with no reason}]
+lappend cmuts [list brief_text_retyped spec/spec.tcl {figure_b "at least 150 mV"} {figure_b "at least 150mV"} {held by no row}]
+lappend cmuts [list short_xtemp_dropped scripts/coverage.tcl {if {$t eq "x"} { set t $x }} {if {$t eq "x"} { set t 27 }} {which no run covers}]
+lappend cmuts [list ext_corner_ignored scripts/sweep.tcl {[ext_corner_dir $corner]} {""} {extraction hrhc} [list "set EXT_CORNER \{tt nom ss nom " "set EXT_CORNER \{tt nom ss hrhc "]]
+lappend cmuts [list tile_view_rc scripts/sweep.tcl {$cell.[pex_job $cell 1].spice} {$cell.pexrc.spice} {not tile.pexc.spice}]
+foreach mu $cmuts {
+    lassign $mu name file old new msg spec2
+    set m [mutant c_$name $file $old $new]
+    if {$m eq ""} continue
+    if {$spec2 ne "" && [mutant_edit $m spec/spec.tcl {*}$spec2] eq ""} continue
+    check "consistency finds $name" 1 [list tclsh $m/scripts/consistency.tcl] $msg
+}
+foreach {name old new msg} {
+    brief_limit_differs {| Hold SNM | at least 150 mV |} {| Hold SNM | at least 300 mV |} {held by no row}
+    brief_row_unread    {| Cell area | at most 9 um2 |} "| Cell area | at most 9 um2 |\n| Leakage | below 1 uA |" {no rule reads}
+} {
+    set f build/mutants/brief_$name.md
+    write_file $f [string map [list $old $new] [read_file tests/fixtures/BRIEF.md]]
+    check "consistency finds $name" 1 [list tclsh scripts/consistency.tcl -brief $f] $msg
 }
 
 puts "== bad input gets a clear error"
@@ -44,18 +118,10 @@ check "LVS without a schematic is refused" 1 [list tclsh scripts/signoff.tcl lvs
 check "unknown spec profile is refused" 1 [list tclsh scripts/spec_check.tcl -profile fast] {unknown profile}
 
 file delete -force build/results
-set leaves {bitcell_ls precharge_nload precharge_pfull wdrv_alpha wdrv_full colmux2 sense_latch amux_pad row_decoder ssw_delay}
-set absent [lmap l $leaves { if {![file exists cells/$l/$l.spice]} { set l } else continue }]
-if {[llength $absent]} {
-    lappend PENDING "tile schematic (leaves without a schematic yet: $absent)"
-} else {
-    check "tile schematic generated from the leaves" 0 [list tclsh tile/gen_tile_spice.tcl] {instances}
-    if {[file exists tile/tile.tcl]} {
-        check "tile layout placed (16 x 16)" 0 [list tclsh tile/tile.tcl -size 16] {TILE N=16}
-        check "tile layout placed (32 x 32, next tile)" 0 [list tclsh tile/tile.tcl -size 32] {TILE N=32}
-        check "DRC tile_32" 0 [list tclsh scripts/signoff.tcl drc tile_32] {PASS}
-    }
-}
+check "tile schematic generated from the leaves" 0 [list tclsh tile/gen_tile_spice.tcl] {instances}
+check "tile layout placed (16 x 16)" 0 [list tclsh tile/tile.tcl -size 16] {TILE N=16}
+check "tile layout placed (32 x 32, next tile)" 0 [list tclsh tile/tile.tcl -size 32] {TILE N=32}
+check "DRC tile_32" 0 [list tclsh scripts/signoff.tcl drc tile_32] {PASS}
 puts "== layout sign-off"
 foreach t [env_list DRC_TOPS] { check "DRC $t" 0 [list tclsh scripts/signoff.tcl drc $t] {PASS} }
 foreach p [env_list LVS_PAIRS] {
@@ -69,8 +135,14 @@ foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl
 puts "== benches, short form (every run of every bench in one pool of [ncores] ngspice jobs)"
 set benches [lsort [concat [glob -nocomplain cells/*/bench/*.spice] [glob -nocomplain bench/*.spice]]]
 set t [clock seconds]
-catch {exec tclsh scripts/run_benches.tcl -profile short -benches $benches 2>@1} out
-set lines [split $out \n]
+# streamed: the pool prints "run k of N" as runs finish
+set h [open [list |tclsh scripts/run_benches.tcl -profile short -benches $benches 2>@1] r]
+set lines {}
+while {[gets $h l] >= 0} {
+    lappend lines $l
+    if {[string match "run * of *" $l]} { puts "      $l"; flush stdout }
+}
+catch {close $h}
 foreach b $benches {
     # one verdict per bench, from its BENCH line (a bench without one did not run: a failure)
     set i [lsearch -glob $lines "BENCH $b: *"]
@@ -84,18 +156,13 @@ puts "benches: [expr {[clock seconds]-$t}] s wall ([lindex $lines end])"
 puts "== spec check, short form (tt 1.8 V 27 C, ss 1.6 V and ff 1.8 V at each row's extreme temperature)"
 catch {exec tclsh scripts/spec_check.tcl -profile short -out build/spec_check_short.txt 2>@1} out
 puts $out
-source spec/spec.tcl
 foreach l [split $out \n] {
-    if {![regexp {^(\S+)\s} $l -> id]} continue
-    set row [lsearch -inline -index 1 $::SPEC $id]
-    if {$row eq ""} continue
-    set row [lindex $::SPEC [lsearch -exact [lmap r $::SPEC {dict get $r id}] $id]]
-    if {[string match "*PASS*" $l]} { incr PASS; continue }
-    set absent [lmap w [dict get $row bench] { if {[string first / $w] >= 0 && ![file exists $w]} { set w } else continue }]
-    if {[llength $absent]} { lappend PENDING "$id ($absent not built yet)"; continue }
+    if {![regexp {^(\S+)\s} $l -> id] || $id ni [lmap r $::SPEC { dict get $r id }]} continue
+    if {[regexp {PASS$} $l]} { incr PASS; continue }
+    # UNMET: every failing point of the row is in spec/unmet.tcl, printed below with the reason
+    if {[regexp {UNMET \(} $l]} continue
     incr FAIL; puts "FAIL  spec row $id"
 }
-foreach p $PENDING { puts "PENDING spec row $p" }
 
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
@@ -103,6 +170,9 @@ if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/f
     # the fault table: which check caught each fault, and its message
     foreach l [split $out \n] { if {[regexp {^fault |\scaught\s|\sMISSED\s|\sERROR\s} $l]} { puts "      $l" } }
 }
-puts "test time [expr {[clock seconds]-$T0}] s; [llength $PENDING] spec rows pending (their bench does not exist yet)"
+puts "== figures not yet met (spec/unmet.tcl, the one list; make release refuses to tag while it holds a row)"
+foreach l [unmet_lines] { puts $l }
+puts "[llength $::UNMET] figure(s) not yet met"
+puts "test time [expr {[clock seconds]-$T0}] s"
 puts "$PASS passed, $FAIL failed"
 exit [expr {$FAIL ? 1 : 0}]

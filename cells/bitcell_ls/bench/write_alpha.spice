@@ -2,7 +2,6 @@
 * with its keeper), at the trim code, plus the half-selected and already-written cases, plus (separately) the
 * smallest writing alpha with an ideal bitline drive.
 *@cells  bitcell_ls precharge_nload wdrv_alpha
-*@codes 0 1 2 3
 *@figures precharge_level alpha_col write_ok write_margin nowrite_alpha0 nowrite_hs_d1 nowrite_hs_d0 nowrite_same alpha_min_write
 * Four columns in one transient, sharing PCH, WL, SW (per row) and D/DB (D is shared by a column pair):
 *   c1 written:          WE high, D=1 (BL lowered by alpha(code)), cell starts Q=1 -> must end Q=0

@@ -1,7 +1,6 @@
 * write_alpha: alpha of the low-swing write driver per trim code, with the nMOS-load precharge.
 *@cells  precharge_nload wdrv_alpha bitcell_ls
 *@figures precharge_level alpha bl_written blb_disturb keeper_droop
-*@codes 0 1 2 3
 * Cycle: PCH high 0.2..3.25 ns (precharge level read at 3.2 ns, as in precharge_level.spice);
 * PCH low at 3.25 ns; D=1 (write BL low), DB=0; WE from 3.6 ns, width tpw = 4 ns (50 ps edges): WE spans the
 * whole write window (charge sharing, then the WL pulse), because the keeper of the unwritten line (XKWB/XKD)

@@ -11,7 +11,7 @@
                  whose `port index` equals its position in the `.subckt` line, so an extracted netlist has the
                  same pin order as the schematic and a bench can take either view.
 - `NAME_ctx.mag` (when the lone cell cannot pass the tap rules) a small context: e.g. 2x2 of the cell with taps.
-- `bench/*.spice` ngspice benches (see below); header lines `*@cells`, `*@figures`, `*@codes`, `*@shortcodes` (codes of the short CI form), `*@shortviews` (views of the short CI form), `*@shortparams` (parameters of the short CI form, e.g. fewer cycles; they override the bench's own `.param`), `*@init NAME` (initial state from NAME_<view>.inc beside the bench), `*@views`.
+- `bench/*.spice` ngspice benches (see below); header lines `*@cells`, `*@figures`, `*@shortparams` (parameters of the short CI form, e.g. fewer cycles; they override the bench's own `.param`), `*@init NAME` (initial state from NAME_<view>.inc beside the bench). A bench's points (corner, supply, temperature, view, trim code) are those of the spec rows it feeds (their `code`, `shortcode`, `views`, `shortviews` fields, scripts/coverage.tcl); only a bench that feeds no row names its codes with `*@codes` (and `*@shortcodes`) and runs spec.tcl's DEFAULT_COVERAGE.
 - `cell.mk`      a Make fragment: `CELLS += NAME`, the DRC top(s), the LVS pairs and the bench list (see any cell).
 
 Sign-off of any layout cell: `tclsh scripts/signoff.tcl drc TOP`, `... lvs TOP sch1.spice [sch2.spice] [-schtop NAME]`,
