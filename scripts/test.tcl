@@ -99,9 +99,11 @@ foreach p $PENDING { puts "PENDING spec row $p" }
 
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
-    set out [check "planted faults are all caught" 0 [list tclsh scripts/faults.tcl] {all caught}]
-    # the fault table: which check caught each fault, and its message
-    foreach l [split $out \n] { if {[regexp {^fault |\scaught\s|\sMISSED\s|\sERROR\s} $l]} { puts "      $l" } }
+    set out [check "planted faults are all caught, must-pass controls pass" 0 [list tclsh scripts/faults.tcl] {all caught}]
+    # the fault table: which check caught each fault (or passed as a must-pass control), and its message
+    foreach l [split $out \n] {
+        if {[regexp {^fault |\s(caught|MISSED|ERROR|OTHER-FAIL|passed|FALSE-FAIL)\s} $l]} { puts "      $l" }
+    }
 }
 puts "test time [expr {[clock seconds]-$T0}] s; [llength $PENDING] spec rows pending (their bench does not exist yet)"
 puts "$PASS passed, $FAIL failed"

@@ -36,6 +36,10 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 ## Checks and their pitfalls
 - DRC is Magic's `drc(full)` style, errors counted from `drc listall why` (the fast style misses tap rules).
 - LVS passes only on "Circuits match uniquely" with no property errors, no pin-matching failure.
+- netgen (the kit's sky130A_setup.tcl) compares MOS W and L within 1 % of their mean: a one-grid-step (0.005 um)
+  width change is a property error only on W < 0.4975 um (W 0.42: 1.18 %); on W 1.0 it passes LVS.
+- Planted-fault recipes (tests/cases/faults, scripts/faults.tcl) hold must-fail checks, `-expect RE` (the failure
+  must be for that rule only) and `pass:` must-pass controls, e.g. an edit exactly at a DRC limit.
 - The spec check fails a row that lacks a measurement at any required corner, supply, temperature, view or code.
 - While cells are still being built, `make test` lists spec rows whose bench does not exist yet as PENDING
   (neither passed nor failed); `make spec-check` fails them as "no measurement".
