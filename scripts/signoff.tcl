@@ -110,7 +110,7 @@ proc do_lvs {root top schs schtop} {
 proc do_pex {root top withR} {
     set job [pex_job $top $withR]
     if {$withR && $job eq "pexc"} {
-        puts "PEX $top: coupling C only (see PEX_C_ONLY in scripts/common.tcl: extresist shorts supplies on it)"
+        puts "PEX $top: coupling C only (see PEX_C_ONLY in spec/spec.tcl: extresist shorts supplies on it)"
     }
     set out [run_magic $root $job $top]
     set net [file join $out $top.$job.spice]
