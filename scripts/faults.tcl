@@ -97,9 +97,10 @@ proc run_check {chk} {
             catch {exec tclsh scripts/run_benches.tcl -profile short -benches $bench -views $views -groups $groups 2>@1} o1
             catch {exec tclsh scripts/spec_check.tcl -profile short -views $views -results [file join $::env(FAULT_DIR) results] 2>@1} o2
             set line [lsearch -inline -regexp [split $o2 \n] "^$row\\s"]
-            # a row that fails only for a missing measurement (or is absent) has neither caught a fault nor passed: -1
-            set failed [expr {[string match *FAIL* $line]}]
-            if {$line eq "" || [string match "*no measurement*" $line]} { set failed -1 }
+            # caught only by a value out of limit; a row that fails for a missing measurement or bad data, is UNMET
+            # (failing only where spec/unmet.tcl lists it) or is absent has neither caught a fault nor passed: -1
+            set failed [expr {[regexp {PASS$} $line] ? 0 : -1}]
+            if {[regexp {FAIL \(out of limit} $line]} { set failed 1 }
             set line [string trim [regsub -all {\s+} $line " "]]
             if {$line eq ""} { set line "row $row not in the spec check's output" }
             return [list $failed $line $line]

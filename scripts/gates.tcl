@@ -19,17 +19,32 @@ proc inside_value {row k} {
     return [expr {[dict get $row op] eq "min" ? $lim + $d : $lim - $d}]
 }
 
-# base_set: the results lines of every row at every point of a profile, each value exactly at its limit;
-# returns a dict src -> list of lines {figure corner vdd temp view code value}.
+# base_set: the results lines of every row at every point of a profile, one line per point of each figure and
+# results file; a row's value is its limit, and a figure that several rows hold (the alpha window's two edges)
+# takes the middle of their limits; returns a dict src -> list of lines {figure corner vdd temp view code value}.
 proc base_set {profile} {
-    set out {}
+    set vals {}; set pts {}
     foreach row $::SPEC {
-        set src [lindex [row_src $row] 0]
-        foreach p [row_points $row $profile] {
-            lassign $p c v t view code
-            if {$code eq "-"} { set code - }
-            dict lappend out $src [list [dict get $row figure] $c $v $t $view $code [dict get $row limit]]
-        }
+        set k [list [lindex [row_src $row] 0] [dict get $row figure]]
+        dict lappend vals $k [dict get $row limit]
+        foreach p [row_points $row $profile] { dict set pts $k $p 1 }
+    }
+    set out {}
+    dict for {k ps} $pts {
+        lassign $k src fig
+        set v [dict get $vals $k]
+        set v [expr {[llength $v] == 1 ? [lindex $v 0] : ([tcl::mathfunc::min {*}$v] + [tcl::mathfunc::max {*}$v]) / 2.0}]
+        foreach p [dict keys $ps] { dict lappend out $src [concat $fig $p $v] }
+    }
+    return $out
+}
+
+# sharers: the ids of the other rows that read the same figure from the same results file as a row.
+proc sharers {row} {
+    set k [list [lindex [row_src $row] 0] [dict get $row figure]]
+    set out {}
+    foreach r $::SPEC {
+        if {[dict get $r id] ne [dict get $row id] && [list [lindex [row_src $r] 0] [dict get $r figure]] eq $k} { lappend out [dict get $r id] }
     }
     return $out
 }
@@ -44,13 +59,18 @@ proc row_src {row} {
     return $out
 }
 
-# row_lines: the indices {src index} of a row's lines in a set.
-proc row_lines {set row} {
+# row_lines: the indices of the lines of a set at the points a row needs in the short profile (its own points first).
+proc row_lines {setv row} {
     set out {}
     set src [lindex [row_src $row] 0]
+    set req [row_points $row short]
     set i 0
-    foreach l [dict get $set $src] {
-        if {[lindex $l 0] eq [dict get $row figure]} { lappend out $i }
+    foreach l [dict get $setv $src] {
+        if {[lindex $l 0] eq [dict get $row figure]} {
+            foreach p $req {
+                if {[pt_same [lrange $p 0 3] [lrange $l 1 4]] && ([lindex $p 4] eq "-" || [num_same [lindex $p 4] [lindex $l 5]])} { lappend out $i; break }
+            }
+        }
         incr i
     }
     return $out
@@ -130,7 +150,7 @@ proc run_case {row name profile setv expect {msg ""} {unmet none}} {
         if {$rid eq $id} {
             if {$verdict ne $expect} { lappend bad "row $id: $verdict, expected $expect" }
             if {$msg ne "" && ![regexp -- $msg $note]} { lappend bad "row $id: message '$note' lacks /$msg/" }
-        } elseif {$verdict ne "PASS"} { lappend bad "row $rid: $verdict (not the target)" }
+        } elseif {$verdict ne "PASS" && $rid ni [sharers $row]} { lappend bad "row $rid: $verdict (not the target)" }
     }
     if {![regexp "spec check \\($profile\\):" $out]} { lappend bad "no summary line: [string range $out 0 300]" }
     if {$failed != ($expect eq "FAIL")} { lappend bad "exit [expr {$failed ? "non-zero" : 0}] for expected $expect" }

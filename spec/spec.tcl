@@ -75,6 +75,13 @@ spec_row write_alpha_lo {
     views {sch ext} code {0 1 2 3}
     reason "lowest code must still pull the bitline at least 0.15 V at every corner"
 }
+spec_row write_alpha_hi {
+    brief "Write success" derived "alpha window, upper edge" figure_b "alpha 0.15 to 0.30 V"
+    figure alpha op max limit 0.300 unit mV scale 1000
+    bench "cells/wdrv_alpha/bench/write_alpha.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp 85
+    views {sch ext} code {0 1 2 3}
+    reason "the brief's window has two edges: no code may pull the bitline more than 0.30 V (held from issue 13 on; before, only the lower edge was held); alpha is largest hot, so the short form holds it at 85 C"
+}
 spec_row write_nodestroy {
     brief "Write success" derived "alpha = 0 keeps data" figure_b "(implied: writes not destructive)"
     figure nowrite_alpha0 op min limit 1 unit "ok" scale 1 step 1

@@ -4,3 +4,21 @@
 #   unmet ROW {corner vdd temp view code} VALUE "reason, and the next design step"
 # A point field may be '*' (any value). VALUE is the measured value in SI units, or "none" when no run gave one.
 set UNMET {}
+
+# The alpha window's upper edge (row write_alpha_hi, sign-off sweep of cells/wdrv_alpha/bench/write_alpha.spice,
+# 2026-12-17: 240 runs). The four codes span 0.19-0.46 V over the corners instead of the brief's 0.15-0.30 V:
+# the sink was sized for the extracted 32 fF column in the fourth session, which raised every code, and the
+# schematic view (no wiring capacitance) pulls about 20 % more than the extracted one. Worst per code, both at
+# ff 1.8 V 85 C sch; over 0.30 V at 12, 22, 43 and 47 of 60 points. Next step (issue 16): re-center the four
+# codes in near-equal steps across a 2:1 range, the lowest still writing with 40-run MC margin.
+unmet write_alpha_hi {* * * * 0} 0.340 "code 0 pulls up to 0.340 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
+unmet write_alpha_hi {* * * * 1} 0.380 "code 1 pulls up to 0.380 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
+unmet write_alpha_hi {* * * * 2} 0.425 "code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
+unmet write_alpha_hi {* * * * 3} 0.457 "code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
+
+# Sign-off points whose tile run never finished (docs/tile_signoff.md, fifth session): no value, so the row
+# cannot pass there. Next step (issue 19): find what pins the time step, bound every run by a count.
+unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min; issue 19"
+unmet energy_total {ss 1.8 27 ext 3}  none "the same stalled run as the energy row; issue 19"
+unmet cycle_write  {ss 1.6 -40 ext 3} none "cycle bench on the extracted tile stalled: no result after 20 min; issue 19"
+unmet cycle_read   {ss 1.6 -40 ext 3} none "the same stalled run as the write cycle; issue 19"
