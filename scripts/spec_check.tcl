@@ -1,7 +1,9 @@
 #!/usr/bin/env tclsh
 # Spec check: holds every measured figure in build/results/*.txt against spec/spec.tcl.
 #   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}] [-missing FILE]
-# (-views narrows the required views, used by the planted-fault runs that simulate one view only)
+#         [-rows FILE]
+# (-views narrows the required views, used by the planted-fault runs that simulate one view only; -rows writes
+# one Tcl dict per row: the verdict and the points and files its worst case was taken over, for the datasheet)
 # A row with a missing measurement (any required corner/supply/temperature/view/code) fails.
 # Prints one table, the brief's figure beside ours, and ends with "N passed, N failed".
 
@@ -119,6 +121,7 @@ proc worst_of {row rs} {
 # check_row: judge one row; returns {status worst where margin note worst_sch worst_ext}.
 proc check_row {row results profile} {
     set mine [lmap r $results { if {[matches $r $row]} { set r } else continue }]
+    set ::MATCHED([dict get $row id]) $mine
     set missing {}
     foreach p [required_points $row $profile] {
         set hit 0
@@ -126,6 +129,7 @@ proc check_row {row results profile} {
         if {!$hit} { lappend missing [join $p /] }
     }
     foreach m $missing { lappend ::MISSING "[dict get $row id] $m" }
+    set ::NREQ([dict get $row id]) [llength [required_points $row $profile]]
     foreach r $mine {
         set v [dict get $r value]
         if {![string is double -strict $v] || [regexp -nocase {nan|inf} $v]} { return [list FAIL "?" "[dict get $r src]" "" "non-numeric value '$v'" - -] }
@@ -152,8 +156,23 @@ proc check_row {row results profile} {
     return [list $status [fmt $row $worst] $where [fmt $row $margin] $note {*}$perview]
 }
 
+# row_dict: one row's verdict with the points, views, codes and results files its worst case was taken over.
+proc row_dict {row st worst where margin note wsch wext lim bf} {
+    set id [dict get $row id]
+    set mine $::MATCHED($id)
+    set pts {}; set views {}; set codes {}; set srcs {}
+    foreach r $mine {
+        lappend pts [list [dict get $r corner] [dict get $r vdd] [dict get $r temp]]
+        lappend views [dict get $r view]; lappend codes [dict get $r code]; lappend srcs [dict get $r src]
+    }
+    dict create id $id brief [dict get $row brief] figure_b $bf limit $lim unit [dict get $row unit] \
+        status $st worst $worst where $where margin $margin note $note worst_sch $wsch worst_ext $wext \
+        results [llength $mine] required $::NREQ($id) points [lsort -unique $pts] views [lsort -unique $views] \
+        codes [lsort -unique $codes] files [lsort -unique $srcs]
+}
+
 set ::MISSING {}
-array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing ""]
+array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing "" -rows ""]
 foreach {k v} $argv {
     if {![info exists opt($k)]} { die "unknown option '$k'" }
     set opt($k) $v
@@ -162,7 +181,7 @@ set ::VIEWS $opt(-views)
 if {$opt(-profile) ni {signoff short}} { die "unknown profile '$opt(-profile)' (signoff or short)" }
 set results [load_results $opt(-results)]
 set pass 0; set fail 0
-set lines {}
+set lines {}; set rowdicts {}
 set hdr "%-16s %-24s %-60s %-18s %-10s %-34s %-9s %-9s %-9s %s"
 lappend lines [format $hdr row "brief row" "brief figure" "our limit" worst "worst at" margin "worst sch" "worst ext" verdict]
 lappend lines [string repeat - 210]
@@ -176,10 +195,12 @@ foreach row $::SPEC {
     if {[dict get $row derived] ne ""} { set bf "([dict get $row derived]) $bf" }
     lappend lines [format $hdr $name [string range $br 0 23] [string range $bf 0 59] $lim $worst $where $margin $wsch $wext "$st[expr {$note ne "" ? " ($note)" : ""}]"]
     if {$st eq "PASS"} { incr pass } else { incr fail }
+    lappend rowdicts [row_dict $row $st $worst $where $margin $note $wsch $wext $lim $bf]
 }
 lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed"
 puts [join $lines \n]
 if {$opt(-out) ne ""} { write_file $opt(-out) "[join $lines \n]\n" }
 # every required point without a measurement, one per line: <row> <corner>/<vdd>/<temp>/<view>/<code>
 if {$opt(-missing) ne ""} { write_file $opt(-missing) [expr {[llength $::MISSING] ? "[join $::MISSING \n]\n" : ""}] }
+if {$opt(-rows) ne ""} { write_file $opt(-rows) "[join $rowdicts \n]\n" }
 exit [expr {$fail ? 1 : 0}]
