@@ -1,6 +1,8 @@
 #!/usr/bin/env tclsh
-# Makes gnuplot PNGs in build/plots/ from the results files and waveform files the benches wrote under build/.
-#   tclsh scripts/plots.tcl
+# Makes gnuplot PNGs in build/plots/ (or DIR) from the results files and waveform files the benches wrote under build/.
+#   tclsh scripts/plots.tcl [-dir DIR]
+# A plot that gnuplot fails to make leaves no PNG behind (the datasheet counts a PNG as made). The sizes keep
+# each PNG small (the datasheet's copies are committed under docs/datasheet/).
 # Plots (each only if its data exists):
 #   alpha_per_code.png      alpha vs trim code, one line per corner/supply/temp/view (build/results/wdrv_alpha__write_alpha.txt)
 #   calibration.png         alpha on the bitline vs alpha inferred from the pad readings, and the error per code
@@ -31,7 +33,10 @@ proc run_gnuplot {script name} {
     # names such as bitcell_ls print as they are (no subscripts): plain text after the terminal line
     regsub {\n} $script "\nset termoption noenhanced\n" script
     write_file $f $script
-    if {[catch {exec gnuplot $f 2>@1} msg]} { puts "plots: $name failed: $msg"; return 0 }
+    set png [file join $::plotdir $name.png]
+    file delete $png
+    if {[catch {exec gnuplot $f 2>@1} msg]} { file delete $png; puts "plots: $name failed: $msg"; return 0 }
+    if {![file exists $png] || [file size $png] == 0} { file delete $png; puts "plots: $name made no PNG"; return 0 }
     puts "plots: [file join $::plotdir $name.png]"
     return 1
 }
@@ -203,8 +208,10 @@ proc plot_energy_bars {file} {
     run_gnuplot $gp energy_bars
 }
 
+array set opt [list -dir [file join $root build plots]]
+foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k' (plots.tcl \[-dir DIR\])" }; set opt($k) $v }
 set build [file join $root build]
-set plotdir [file join $build plots]
+set plotdir [file normalize $opt(-dir)]
 if {[auto_execok gnuplot] eq ""} {
     puts "plots: WARNING gnuplot not found (apt-get install -y gnuplot-nox, or make setup); no plots made"
     exit 0
