@@ -61,8 +61,9 @@ spec-check: ## hold the measured figures against spec/spec.tcl (non-zero on any 
 faults: check-env ## plant the faults of tests/cases/faults and prove each check catches its fault
 	$(TCL) scripts/faults.tcl
 
+PROFILE ?= signoff
 datasheet: ## write docs/datasheet.md from the results in build/
-	$(TCL) scripts/datasheet.tcl
+	$(TCL) scripts/datasheet.tcl -profile $(PROFILE)
 
 test: setup check-env ## CI short form: checker cases, DRC/LVS/PEX, short benches, spec check, faults
 	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" KLAYOUT_TOPS="$(KLAYOUT_TOPS)" $(TCL) scripts/test.tcl
