@@ -42,6 +42,10 @@ target (`drc lvs pex sim mc spec-check faults datasheet device-data layout`).
 - The short CI form holds each row at tt 1.8 V 27 C and at ss 1.6 V and ff 1.8 V (at the row's extreme
   temperature). A row may name fewer trim codes for CI (`shortcode`: only the calibration row, code 0); `make` holds
   every code.
+- `make datasheet` (PROFILE=signoff by default, PROFILE=short after `make test`) rewrites docs/datasheet.md and
+  docs/datasheet/*.png only from a complete result set of that profile (every required spec point, the sign-off and
+  size outputs of the Makefile's tops, every table and plot); otherwise it exits 1 naming what is missing and leaves
+  docs/ untouched. After `make test`, run `make area` (leaf sizes) before `make datasheet PROFILE=short`.
 - `make test` runs every run of every bench in one pool of `nproc` ngspice jobs, with the tile and extracted runs
   first. SWEEP_JOBS overrides the job count. Planted-fault recipes run side by side, one job each.
 
