@@ -9,7 +9,7 @@
 #                           (build/results/calibration.txt, bench/calibration.spice)
 #   mc_write_margin.png     histogram of write_margin_mc (build/results/bitcell_ls__mc_write.txt)
 #   butterfly_hold/read.png hold and read butterflies (build/sweep/bitcell_ls__*_snm/*/butterfly.txt)
-#   write_waves.png         BL/BLB per trim code (build/sweep/wdrv_alpha__write_alpha/*/write_wave.txt)
+#   write_waves.png         BL/BLB per trim code, extracted view (build/sweep/wdrv_alpha__write_alpha/*/write_wave.txt)
 #   bitline_swing.png       low-swing written bitline vs the baseline's full swing (+ wdrv_full__write_full)
 #   energy_bars.png         energy per write-read cycle, low-swing vs baseline column (build/results/energy.txt)
 # Without gnuplot it prints a warning and exits 0 (the plots are a convenience, not a check).
@@ -59,7 +59,7 @@ proc plot_alpha_per_code {file} {
     }
     set dfile [file join $::plotdir alpha_per_code.dat]
     write_file $dfile $dat
-    set gp "set terminal pngcairo size 1000,650\nset output '[file join $::plotdir alpha_per_code.png]'\n"
+    set gp "set terminal pngcairo size 800,500\nset output '[file join $::plotdir alpha_per_code.png]'\n"
     append gp "DAT='$dfile'\nset title 'write alpha per trim code ([file tail $file])'\n"
     append gp "set xlabel 'trim code (T1 T0)'\nset ylabel 'alpha (mV)'\nset xtics 1\nset grid\n"
     append gp "set key outside right font ',8'\nset arrow from -0.2,150 to 3.2,150 nohead dt 2 lc rgb 'red'\n"
@@ -97,9 +97,9 @@ proc plot_calibration {file} {
     }
     set dfile [file join $::plotdir calibration.dat]
     write_file $dfile $dat
-    set gp "set terminal pngcairo size 1300,600\nset output '[file join $::plotdir calibration.png]'\nDAT='$dfile'\n"
+    set gp "set terminal pngcairo size 1040,480\nset output '[file join $::plotdir calibration.png]'\nDAT='$dfile'\n"
     append gp "set multiplot layout 1,2\nset grid\nset xtics 1\nset xrange \[-0.2:3.2\]\nset key top left font ',8'\n"
-    append gp "set title 'alpha: bitline (filled), inferred from pad (open), raw pad difference (dotted)'\n"
+    append gp "set title \"alpha: bitline (filled), inferred from pad (open),\\nraw pad difference (dotted)\"\n"
     append gp "set xlabel 'trim code'\nset ylabel 'alpha (mV)'\nplot [join $p1 {, }]\n"
     append gp "set title 'calibration error |inferred - bitline|'\nset ylabel 'error (mV)'\nset yrange \[0:12\]\n"
     append gp "set arrow from -0.2,10 to 3.2,10 nohead dt 2 lc rgb 'red'\nplot [join $p2 {, }]\nunset multiplot\n"
@@ -121,7 +121,7 @@ proc plot_mc_histogram {file} {
     }
     set dfile [file join $::plotdir mc_write_margin.dat]
     write_file $dfile $dat
-    set gp "set terminal pngcairo size 900,600\nset output '[file join $::plotdir mc_write_margin.png]'\nDAT='$dfile'\n"
+    set gp "set terminal pngcairo size 720,480\nset output '[file join $::plotdir mc_write_margin.png]'\nDAT='$dfile'\n"
     append gp "bw=10.0\nbin(x)=bw*floor(x/bw)+bw/2\nset boxwidth bw\nset grid\n"
     append gp "set title 'Monte Carlo write margin ([file tail $file])'\nset xlabel 'write_margin_mc (mV)'\nset ylabel 'runs'\n"
     append gp "plot [join $plots {, }]\n"
@@ -149,26 +149,28 @@ proc plot_butterflies {} {
             lassign $r label f
             lappend plots "'$f' using 2:4 with lines lc [incr i] title '$label', '$f' using 6:8 with lines lc $i notitle"
         }
-        set gp "set terminal pngcairo size 800,800\nset output '[file join $::plotdir butterfly_$kind.png]'\n"
-        append gp "set size square\nset grid\nset key bottom left font ',8'\nset title '$kind butterfly (bitcell_ls, switch closed, bitlines at the nMOS precharge level)'\n"
+        set gp "set terminal pngcairo size 560,560\nset output '[file join $::plotdir butterfly_$kind.png]'\n"
+        append gp "set size square\nset grid\nset key bottom left font ',8'\nset title \"$kind butterfly, bitcell_ls\\n(switch closed, bitlines at the nMOS precharge level)\"\n"
         append gp "set xlabel 'V(Q) (V)'\nset ylabel 'V(QB) (V)'\nplot [join $plots {, }]\n"
         run_gnuplot $gp butterfly_$kind
     }
 }
 
 # plot_write_waves: the written and the unwritten bitline per trim code (wdrv_alpha with the nMOS-load
-# precharge and one cell), and, on a second plot, the low-swing written line beside the baseline's full swing.
+# precharge and one cell), extracted view (both views would take a PNG past 60 kB; the alpha table and
+# alpha_per_code.png hold both), and, on a second plot, the low-swing written line of both views at codes 0 and 3
+# beside the baseline's full swing.
 proc plot_write_waves {} {
     set runs [wave_runs wdrv_alpha__write_alpha write_wave.txt {0 1 2 3}]
     if {![llength $runs]} { puts "plots: no write waveforms, skipped"; return }
     set plots {}; set i 0
     foreach r $runs {
         lassign $r label f
-        if {![string match "tt 1.8 27 *" $label]} continue
-        lappend plots "'$f' using (\$1*1e9):2 with lines lc [incr i] title '$label BL', '$f' using (\$1*1e9):4 with lines lc $i dt 2 notitle"
+        if {![string match "tt 1.8 27 ext *" $label]} continue
+        lappend plots "'$f' using (\$1*1e9):2 with lines lc [incr i] title '[lrange $label 4 end] BL', '$f' using (\$1*1e9):4 with lines lc $i dt 2 notitle"
     }
-    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir write_waves.png]'\nset grid\nset key bottom left font ',8'\n"
-    append gp "set title 'write per trim code, tt 1.8 V 27 C: BL written (solid), BLB held (dashed); WE 3.6 ns, WL 4.6-7.1 ns'\n"
+    set gp "set terminal pngcairo size 800,480\nset output '[file join $::plotdir write_waves.png]'\nset grid\nset key bottom left font ',8'\n"
+    append gp "set title \"write per trim code, tt 1.8 V 27 C, extracted view\\nBL written (solid), BLB held (dashed); WE 3.6 ns, WL 4.6-7.1 ns\"\n"
     append gp "set xlabel 't (ns)'\nset ylabel 'V (V)'\nset xrange \[3:7.3\]\nplot [join $plots {, }]\n"
     run_gnuplot $gp write_waves
     set base [wave_runs wdrv_full__write_full write_wave.txt]
@@ -177,11 +179,11 @@ proc plot_write_waves {} {
     foreach r [concat $runs $base] {
         lassign $r label f
         if {![string match "tt 1.8 27 *" $label] || [regexp {code [12]} $label]} continue
-        set who [expr {[string first wdrv_full $f] >= 0 ? "baseline (pMOS precharge, full swing)" : "low-swing"}]
-        lappend plots "'$f' using (\$1*1e9):2 with lines lw 2 lc [incr i] title '$who, $label'"
+        set who [expr {[string first wdrv_full $f] >= 0 ? "baseline" : "low-swing"}]
+        lappend plots "'$f' using (\$1*1e9):2 with lines lw 2 lc [incr i] title '$who [lrange $label 3 end]'"
     }
-    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir bitline_swing.png]'\nset grid\nset key top right font ',8'\n"
-    append gp "set title 'written bitline: low-swing column (codes 0 and 3) vs the full-swing baseline, tt 1.8 V 27 C'\n"
+    set gp "set terminal pngcairo size 800,480\nset output '[file join $::plotdir bitline_swing.png]'\nset grid\nset key top right font ',8'\n"
+    append gp "set title \"written bitline, tt 1.8 V 27 C\\nlow-swing column (codes 0 and 3) vs the baseline (pMOS precharge, full swing)\"\n"
     append gp "set xlabel 't (ns)'\nset ylabel 'V(BL) (V)'\nset xrange \[0:7.3\]\nset yrange \[-0.05:1.9\]\nplot [join $plots {, }]\n"
     run_gnuplot $gp bitline_swing
 }
@@ -200,7 +202,7 @@ proc plot_energy_bars {file} {
     }
     set dfile [file join $::plotdir energy.dat]
     write_file $dfile $dat
-    set gp "set terminal pngcairo size 1000,600\nset output '[file join $::plotdir energy_bars.png]'\n"
+    set gp "set terminal pngcairo size 800,480\nset output '[file join $::plotdir energy_bars.png]'\n"
     append gp "set style data histograms\nset style histogram cluster gap 1\nset style fill solid 0.6 border -1\nset boxwidth 0.9\n"
     append gp "set grid ytics\nset xtics rotate by -30 font ',8'\nset ylabel 'energy per write-read cycle, one column (fJ)'\n"
     append gp "set title 'low-swing column vs full-swing baseline, same bench ([file tail $file])'\n"
