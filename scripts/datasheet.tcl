@@ -19,7 +19,7 @@ cd $root
 # The plots the datasheet links, in order, with their captions (made by scripts/plots.tcl).
 set PLOTS {
     alpha_per_code "Write alpha per trim code, every point of build/results/wdrv_alpha__write_alpha.txt (dashed: the brief's 0.15-0.30 V window)."
-    write_waves    "Written (solid) and held (dashed) bitline per trim code, tt 1.8 V 27 C, both views (build/sweep/wdrv_alpha__write_alpha)."
+    write_waves    "Written (solid) and held (dashed) bitline per trim code, tt 1.8 V 27 C, extracted view (build/sweep/wdrv_alpha__write_alpha)."
     bitline_swing  "Low-swing written bitline (codes 0 and 3) beside the full-swing baseline, tt 1.8 V 27 C (build/sweep/wdrv_alpha__write_alpha, wdrv_full__write_full)."
     butterfly_hold "Hold butterflies at tt 1.8 V 27 C, ss 1.6 V 85 C and ff 1.8 V 85 C where run, both views (build/sweep/bitcell_ls__hold_snm)."
     butterfly_read "Read butterflies (switch closed, bitlines at the nMOS precharge level) at the same points (build/sweep/bitcell_ls__read_snm)."
@@ -101,7 +101,7 @@ proc results_of {fig {src *}} {
 proc taken_over {ls {what results}} {
     set files [lsort -unique [lmap l $ls {lindex $l 7}]]
     set s "Profile $::P: [points_text [lmap l $ls {lrange $l 1 3}]]; [views_text [lmap l $ls {lindex $l 4}]]"
-    append s "[codes_text [lmap l $ls {lindex $l 5}]]; [llength $ls] $what from [join $files {, }]."
+    append s "[codes_text [lmap l $ls {lindex $l 5}]]; [llength $ls] [expr {[llength $ls] == 1 ? [string trimright $what s] : $what}] from [join $files {, }]."
     return $s
 }
 
@@ -304,7 +304,7 @@ proc spec_table {rowsfile summary} {
         set over "no results"
         if {[dict get $r results]} {
             set over "[points_text [dict get $r points]]; [views_text [dict get $r views]][codes_text [dict get $r codes]];"
-            append over " [dict get $r results] results from [join [lmap f [dict get $r files] {set _ build/results/$f}] {, }]"
+            append over " [dict get $r results] result[expr {[dict get $r results] == 1 ? "" : "s"}] from [join [lmap f [dict get $r files] {set _ build/results/$f}] {, }]"
         }
         # a figure with its unit, or the spec check's '-' for none
         set wu [lmap k {worst margin} { expr {[dict get $r $k] in {- ?} ? [dict get $r $k] : "[dict get $r $k] $u"} }]
