@@ -319,7 +319,7 @@ proc plots_section {sub} {
     set s ""
     foreach {name caption} $::PLOTS {
         if {![file exists build/datasheet/$sub/$name.png]} {
-            miss plots "$name.png (scripts/plots.tcl made no plot: its data or gnuplot is missing)"
+            miss plots "$name.png ([expr {[auto_execok gnuplot] eq "" ? "gnuplot not found: make setup" : "scripts/plots.tcl made no plot: its data is missing"}])"
             append s "- $name: _not made_\n\n"
             continue
         }
@@ -381,7 +381,7 @@ append body "## Plots\n\n[plots_section $sub]"
 set n 0; set all {}
 dict for {cat items} $MISSING { incr n [llength $items]; foreach i $items { lappend all "$cat: $i" } }
 set d "# memwrite-swing-tile datasheet\n\n"
-if {$n} { append d "**Incomplete draft, not published: $n items missing (build/datasheet/missing.txt).**\n\n" }
+if {$n} { append d "**Incomplete draft, not published: $n item[expr {$n == 1 ? "" : "s"}] missing (build/datasheet/missing.txt).**\n\n" }
 append d "Generated [clock format [clock seconds] -format {%Y-%m-%d %H:%M UTC} -gmt 1] by `$cmd` (scripts/datasheet.tcl, profile $P) from the results under build/. Every figure below comes from a bench or sign-off run.\n\n"
 append d $body
 write_file $stage/$name $d
@@ -395,7 +395,7 @@ if {$n} {
         foreach c $cats { set it [lindex [dict get $MISSING $c] $i]; if {$it ne ""} { dict lappend shown $c $it } }
         incr i
     }
-    set msg "error: datasheet (profile $P) not written: the result set is incomplete, $n items missing; $opt(-out) and [file join [file dirname $opt(-out)] $sub]/ left as they were.\n"
+    set msg "error: datasheet (profile $P) not written: the result set is incomplete, $n item[expr {$n == 1 ? "" : "s"}] missing; $opt(-out) and [file join [file dirname $opt(-out)] $sub]/ left as they were.\n"
     foreach c $cats {
         append msg "  $c: [llength [dict get $MISSING $c]] missing[expr {$c eq "results" ? " (required points without a measurement, build/spec_missing_$P.txt)" : ""}]\n"
         foreach it [expr {[dict exists $shown $c] ? [dict get $shown $c] : {}}] { append msg "    $it\n" }
