@@ -412,7 +412,7 @@ set pub [file join [file dirname $opt(-out)] $sub]
 file mkdir $pub
 set made [dict keys $PLOTS]
 foreach f [glob -nocomplain $pub/*.png] { if {[file rootname [file tail $f]] ni $made} { file delete $f; puts "datasheet: removed stale $f" } }
-foreach p $made { file copy -force $stage/$sub/$p.png $pub/$p.png }
+if {[file normalize $pub] ne [file normalize $stage/$sub]} { foreach p $made { file copy -force $stage/$sub/$p.png $pub/$p.png } }
 file mkdir [file dirname $opt(-out)]
-file copy -force $stage/$name $opt(-out)
+if {[file normalize $stage/$name] ne [file normalize $opt(-out)]} { file copy -force $stage/$name $opt(-out) }
 puts "datasheet: $opt(-out) and $pub/*.png (profile $P; draft in $stage/$name)"
