@@ -1,8 +1,10 @@
 #!/usr/bin/env tclsh
 # Spec check: holds every measured figure in build/results/*.txt against spec/spec.tcl.
 #   tclsh scripts/spec_check.tcl [-results DIR] [-profile signoff|short] [-out FILE] [-views {sch}] [-missing FILE]
-#         [-unmet spec/unmet.tcl|none]
-# (-views narrows the required views, used by the planted-fault runs that simulate one view only)
+#         [-unmet spec/unmet.tcl|none] [-rows FILE]
+# (-views narrows the required views, used by the planted-fault runs that simulate one view only; -missing lists
+# every required point without a measurement that spec/unmet.tcl does not list; -rows writes one Tcl dict per row, its verdict and the points and
+# files its worst case was taken over, for the datasheet)
 # A row reads only the results files of its own bench(es). It fails on: a value out of limit, a required point
 # (corner/supply/temperature/view/code) with no measurement, a non-numeric value, a view or code the project does
 # not know, the same point reported twice with different values. A row whose every failing point is listed in
@@ -124,10 +126,13 @@ proc bad_data {row mine} {
 # check_row: judge one row; returns {status worst where margin note worst_sch worst_ext}.
 proc check_row {row results profile} {
     set mine [lmap r $results { if {[matches $r $row]} { set r } else continue }]
+    set ::MATCHED([dict get $row id]) $mine
+    set ::NREQ([dict get $row id]) 0
     set errs [bad_data $row $mine]
     if {[llength $errs]} { return [list FAIL ? - - "[lindex $errs 0][expr {[llength $errs] > 1 ? " (+[expr {[llength $errs]-1}] more)" : ""}]" - -] }
     set op [dict get $row op]; set lim [dict get $row limit]
     set req [lmap p [row_points $row $profile] { if {$::VIEWS_ONLY ne "" && [lindex $p 3] ni $::VIEWS_ONLY} continue; set p }]
+    set ::NREQ([dict get $row id]) [llength $req]
     # per required point: missing, or failing (out of limit) with its worst value
     set missing {}; set failing {}; set passing {}
     foreach p $req {
@@ -143,7 +148,6 @@ proc check_row {row results profile} {
         set w [lindex [worst_of $row [lmap r $mine { if {[dict get $r view] eq $view} { set r } else continue }]] 0]
         lappend perview [expr {$w eq "" ? "-" : [fmt $row $w]}]
     }
-    foreach p $missing { lappend ::MISSING "[dict get $row id] [join $p /]" }
     # the unmet list: which failing and missing points it names, and which of its entries are met now
     set entries [lmap e $::UNMET { if {[dict get $e row] eq [dict get $row id]} { set e } else continue }]
     set unlisted {}; set listed 0
@@ -151,6 +155,8 @@ proc check_row {row results profile} {
         set hit 0
         foreach e $entries { if {[in_point [dict get $e point] $f]} { set hit 1 } }
         if {$hit} { incr listed } else { lappend unlisted $f }
+        # the -missing list: points with no measurement that spec/unmet.tcl does not account for
+        if {!$hit && $f in $missing} { lappend ::MISSING "[dict get $row id] [join $f /]" }
     }
     set stale {}
     foreach e $entries {
@@ -178,8 +184,22 @@ proc check_row {row results profile} {
     return [list $status $worst $where $margin $note {*}$perview]
 }
 
+# row_dict: one row's verdict with the points, views, codes and results files its worst case was taken over.
+proc row_dict {row st worst where margin note wsch wext lim bf} {
+    set id [dict get $row id]
+    set pts {}; set views {}; set codes {}; set srcs {}
+    foreach r $::MATCHED($id) {
+        lappend pts [list [dict get $r corner] [dict get $r vdd] [dict get $r temp]]
+        lappend views [dict get $r view]; lappend codes [dict get $r code]; lappend srcs [dict get $r src]
+    }
+    dict create id $id brief [dict get $row brief] figure_b $bf limit $lim unit [dict get $row unit] \
+        status $st worst $worst where $where margin $margin note $note worst_sch $wsch worst_ext $wext \
+        results [llength $::MATCHED($id)] required $::NREQ($id) points [lsort -unique $pts] views [lsort -unique $views] \
+        codes [lsort -unique $codes] files [lsort -unique $srcs]
+}
+
 set ::MISSING {}
-array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing "" \
+array set opt [list -results [file join $root build results] -profile signoff -out "" -views "" -missing "" -rows "" \
                    -unmet [file join $root spec unmet.tcl]]
 if {[llength $argv] % 2} { die "options come in pairs: $argv" }
 foreach {k v} $argv {
@@ -198,7 +218,7 @@ if {$opt(-unmet) ne "none"} {
 if {![file isdirectory $opt(-results)]} { die "results folder '$opt(-results)' not found" }
 set results [load_results $opt(-results)]
 set pass 0; set fail 0; set unmet 0
-set lines {}
+set lines {}; set rowdicts {}
 set hdr "%-16s %-24s %-60s %-18s %-10s %-34s %-9s %-9s %-9s %s"
 lappend lines [format $hdr row "brief row" "brief figure" "our limit" worst "worst at" margin "worst sch" "worst ext" verdict]
 lappend lines [string repeat - 210]
@@ -210,10 +230,12 @@ foreach row $::SPEC {
     if {[dict get $row derived] ne ""} { set bf "([dict get $row derived]) $bf" }
     lappend lines [format $hdr [dict get $row id] [string range [dict get $row brief] 0 23] [string range $bf 0 59] $lim $worst $where $margin $wsch $wext "$st[expr {$note ne "" ? " ($note)" : ""}]"]
     switch $st { PASS { incr pass } UNMET { incr unmet } default { incr fail } }
+    lappend rowdicts [row_dict $row $st $worst $where $margin $note $wsch $wext $lim $bf]
 }
 lappend lines "spec check ($opt(-profile)): $pass passed, $fail failed, $unmet unmet"
 puts [join $lines \n]
 if {$opt(-out) ne ""} { write_file $opt(-out) "[join $lines \n]\n" }
-# every required point without a measurement, one per line: <row> <corner>/<vdd>/<temp>/<view>/<code>
+# every required point without a measurement (and not listed unmet), one per line: <row> <corner>/<vdd>/<temp>/<view>/<code>
 if {$opt(-missing) ne ""} { write_file $opt(-missing) [expr {[llength $::MISSING] ? "[join $::MISSING \n]\n" : ""}] }
+if {$opt(-rows) ne ""} { write_file $opt(-rows) "[join $rowdicts \n]\n" }
 exit [expr {$fail ? 1 : 0}]

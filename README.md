@@ -78,6 +78,10 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
 - The short CI form holds each row at spec.tcl's SHORT_POINTS: tt 1.8 V 27 C, ss 1.6 V and ff 1.8 V at the row's
   extreme temperature (and the mismatch corners' points for the Monte Carlo rows), at the row's `shortcode` and
   `shortviews` where it names fewer codes or views than the sign-off. `make` holds every point.
+- `make datasheet` (PROFILE=signoff by default, PROFILE=short after `make test`) rewrites docs/datasheet.md and
+  docs/datasheet/*.png only from a complete result set of that profile (every required spec point, the sign-off and
+  size outputs of the Makefile's tops, every table and plot); otherwise it exits 1 naming what is missing and leaves
+  docs/ untouched. After `make test`, run `make area` (leaf sizes) before `make datasheet PROFILE=short`.
 - `make test` runs every run of every bench in one pool of `nproc` ngspice jobs, with the tile and extracted runs
   first, and prints "run k of N" as runs finish. SWEEP_JOBS overrides the job count. Planted-fault recipes run
   side by side, one job each.
