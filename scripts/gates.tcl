@@ -25,7 +25,7 @@ proc inside_value {row k} {
 proc base_set {profile} {
     set vals {}; set pts {}
     foreach row $::SPEC {
-        set k [list [lindex [row_src $row] 0] [dict get $row figure]]
+        set k [list [lindex [row_sources $row] 0] [dict get $row figure]]
         dict lappend vals $k [dict get $row limit]
         foreach p [row_points $row $profile] { dict set pts $k $p 1 }
     }
@@ -41,20 +41,10 @@ proc base_set {profile} {
 
 # sharers: the ids of the other rows that read the same figure from the same results file as a row.
 proc sharers {row} {
-    set k [list [lindex [row_src $row] 0] [dict get $row figure]]
+    set k [list [lindex [row_sources $row] 0] [dict get $row figure]]
     set out {}
     foreach r $::SPEC {
-        if {[dict get $r id] ne [dict get $row id] && [list [lindex [row_src $r] 0] [dict get $r figure]] eq $k} { lappend out [dict get $r id] }
-    }
-    return $out
-}
-
-# row_src: the results file root names of a row (the spec check's rule: bench_name, or TOP__area).
-proc row_src {row} {
-    set out {}
-    foreach w [dict get $row bench] {
-        if {[string match *.spice $w]} { lappend out [bench_name $w] }
-        if {[string match *.mag $w]} { lappend out [file rootname [file tail $w]]__area }
+        if {[dict get $r id] ne [dict get $row id] && [list [lindex [row_sources $r] 0] [dict get $r figure]] eq $k} { lappend out [dict get $r id] }
     }
     return $out
 }
@@ -62,13 +52,13 @@ proc row_src {row} {
 # row_lines: the indices of the lines of a set at the points a row needs in the short profile (its own points first).
 proc row_lines {setv row} {
     set out {}
-    set src [lindex [row_src $row] 0]
+    set src [lindex [row_sources $row] 0]
     set req [row_points $row short]
     set i 0
     foreach l [dict get $setv $src] {
         if {[lindex $l 0] eq [dict get $row figure]} {
             foreach p $req {
-                if {[pt_same [lrange $p 0 3] [lrange $l 1 4]] && ([lindex $p 4] eq "-" || [num_same [lindex $p 4] [lindex $l 5]])} { lappend out $i; break }
+                if {[pt_same [lrange $p 0 3] [lrange $l 1 4]] && ([lindex $p 4] eq "-" || [num_eq [lindex $p 4] [lindex $l 5]])} { lappend out $i; break }
             }
         }
         incr i
@@ -78,7 +68,7 @@ proc row_lines {setv row} {
 
 # set_line: replace field f (0 figure .. 6 value) of line i of the row's file in a set.
 proc set_line {setv row i f val} {
-    set src [lindex [row_src $row] 0]
+    set src [lindex [row_sources $row] 0]
     set ls [dict get $setv $src]
     lset ls $i $f $val
     dict set setv $src $ls
@@ -97,13 +87,13 @@ proc moved_point {setv row profile f} {
         4 { set ::VIEWS }
         5 { set ::TRIM_CODES }
     }]
-    set src [lindex [row_src $row] 0]
+    set src [lindex [row_sources $row] 0]
     set lines [dict get $setv $src]
     foreach i [row_lines $setv $row] {
         set l [lindex $lines $i]
         if {[lindex $l $f] eq "-"} continue
         foreach k $known {
-            if {[num_same $k [lindex $l $f]]} continue
+            if {[num_eq $k [lindex $l $f]]} continue
             set p [lrange [lset l $f $k] 1 5]
             set hit 0
             foreach q $req { if {[pt_same $q $p]} { set hit 1; break } }
@@ -116,15 +106,9 @@ proc moved_point {setv row profile f} {
     return {}
 }
 
-# num_same: two values equal as numbers or as text.
-proc num_same {a b} {
-    if {$a eq $b} { return 1 }
-    expr {[string is double -strict $a] && [string is double -strict $b] && abs($a-$b) <= 1e-9*max(abs($a),abs($b))}
-}
-
 # pt_same: two points equal field by field.
 proc pt_same {a b} {
-    foreach x $a y $b { if {![num_same $x $y]} { return 0 } }
+    foreach x $a y $b { if {![num_eq $x $y]} { return 0 } }
     return 1
 }
 
@@ -179,7 +163,7 @@ foreach row $::SPEC {
     set S $base(short)
     set idx [row_lines $S $row]
     set i0 [lindex $idx 0]
-    set src [lindex [row_src $row] 0]
+    set src [lindex [row_sources $row] 0]
     # -- limits: at the limit and one step inside pass, one step past fails (every point, and one point alone)
     lappend bad [run_case $row at_limit short $S PASS]; incr np
     lappend bad [run_case $row at_limit_signoff signoff $base(signoff) PASS]; incr np

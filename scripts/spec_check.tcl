@@ -32,23 +32,6 @@ proc load_results {dir} {
     return $out
 }
 
-# row_sources: the results files (root names) a row reads: bench_name of each bench, TOP__area for an area row.
-proc row_sources {row} {
-    set out {}
-    foreach w [dict get $row bench] {
-        if {[string match *.spice $w]} { lappend out [bench_name $w] }
-        if {[string match *.mag $w]} { lappend out [file rootname [file tail $w]]__area }
-    }
-    return $out
-}
-
-# num_eq: true when two values are the same ('-' only equals '-'; numbers by value, to 1 part in 1e9).
-proc num_eq {a b} {
-    if {$a eq $b} { return 1 }
-    if {[string is double -strict $a] && [string is double -strict $b]} { return [expr {abs($a-$b) <= 1e-9*max(abs($a),abs($b))}] }
-    return 0
-}
-
 # matches: true when a results line belongs to a row: its figure, from the row's own results file (a line without
 # a trim code comes from a run made for a code-independent row and does not measure a row that has codes).
 proc matches {r row} {
