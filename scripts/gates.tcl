@@ -172,6 +172,12 @@ foreach row $::SPEC {
     lappend bad [run_case $row past_one_point short [set_line $S $row $i0 6 [inside_value $row -1]] FAIL {out of limit at 1 point}]; incr nf
     set T $S; foreach i $idx { set T [set_line $T $row $i 6 [inside_value $row -1]] }
     lappend bad [run_case $row past_every_point short $T FAIL {out of limit}]; incr nf
+    # -- a value past the limit at a point of the row's coverage that the short form does not require fails too
+    set extra [lmap p [row_points $row signoff] { if {$p in [row_points $row short]} continue; set p }]
+    if {[llength $extra]} {
+        set T $S; dict lappend T $src [concat [dict get $row figure] [lindex $extra 0] [inside_value $row -1]]
+        lappend bad [run_case $row past_beyond_short short $T FAIL {out of limit at 1 point}]; incr nf
+    }
     # -- missing: one point, the whole row, and each of corner / supply / temperature / view / code moved off
     set T $S; dict set T $src [lreplace [dict get $T $src] $i0 $i0]
     lappend bad [run_case $row missing_point short $T FAIL {no measurement at 1 point}]; incr nf

@@ -39,6 +39,16 @@ proc matches {r row} {
     expr {[dict get $r figure] eq [dict get $row figure] && [dict get $r src] in [row_sources $row]}
 }
 
+# in_cover: true when a results line lies within a row's coverage (corner, supply, temperature, view, and for a
+# row with codes one of its codes).
+proc in_cover {r row} {
+    if {[dict get $r view] ni [dict get $row views]} { return 0 }
+    if {[dict get $row code] ne "-" && ![in_num [dict get $r code] [dict get $row code]]} { return 0 }
+    if {[dict get $row corners] eq "-"} { return 1 }
+    foreach {k rk} {corner corners vdd vdds temp temps} { if {![in_num [dict get $r $k] [dict get $row $rk]]} { return 0 } }
+    return 1
+}
+
 # point_has: true when a results line covers a required point (a code-independent row takes a line at any code).
 proc point_has {r p} {
     lassign $p c v t view code
@@ -109,32 +119,39 @@ proc bad_data {row mine} {
 # check_row: judge one row; returns {status worst where margin note worst_sch worst_ext}.
 proc check_row {row results profile} {
     set mine [lmap r $results { if {[matches $r $row]} { set r } else continue }]
-    set ::MATCHED([dict get $row id]) $mine
+    set ::MATCHED([dict get $row id]) {}
     set ::NREQ([dict get $row id]) 0
     set errs [bad_data $row $mine]
     if {[llength $errs]} { return [list FAIL ? - - "[lindex $errs 0][expr {[llength $errs] > 1 ? " (+[expr {[llength $errs]-1}] more)" : ""}]" - -] }
     set op [dict get $row op]; set lim [dict get $row limit]
     set req [lmap p [row_points $row $profile] { if {$::VIEWS_ONLY ne "" && [lindex $p 3] ni $::VIEWS_ONLY} continue; set p }]
     set ::NREQ([dict get $row id]) [llength $req]
-    # per required point: missing, or failing (out of limit) with its worst value
-    set missing {}; set failing {}; set passing {}
+    # judged: every line within the row's coverage (also beyond the profile's required points); every required
+    # point needs a measurement
+    set cov [lmap r $mine { if {[in_cover $r $row]} { set r } else continue }]
+    set ::MATCHED([dict get $row id]) $cov
+    set missing {}; set failing {}
     foreach p $req {
-        set at [lmap r $mine { if {[point_has $r $p]} { set r } else continue }]
-        if {![llength $at]} { lappend missing $p; continue }
-        set w [lindex [worst_of $row $at] 0]
-        if {($op eq "min" ? $w - $lim : $lim - $w) < 0} { lappend failing [list $p $w] } else { lappend passing $p }
+        set hit 0
+        foreach r $cov { if {[point_has $r $p]} { set hit 1; break } }
+        if {!$hit} { lappend missing $p }
     }
-    # every measured line counts towards the worst case, also beyond the profile's required points
-    lassign [worst_of $row $mine] worst where
+    foreach r $cov {
+        set w [dict get $r value]
+        set p [list [dict get $r corner] [dict get $r vdd] [dict get $r temp] [dict get $r view] [dict get $r code]]
+        if {($op eq "min" ? $w - $lim : $lim - $w) < 0 && $p ni $failing} { lappend failing $p }
+    }
+    lassign [worst_of $row $cov] worst where
     set perview {}
     foreach view {sch ext} {
-        set w [lindex [worst_of $row [lmap r $mine { if {[dict get $r view] eq $view} { set r } else continue }]] 0]
+        set w [lindex [worst_of $row [lmap r $cov { if {[dict get $r view] eq $view} { set r } else continue }]] 0]
         lappend perview [expr {$w eq "" ? "-" : [fmt $row $w]}]
     }
-    # the unmet list: which failing and missing points it names, and which of its entries are met now
+    # the unmet list: which failing and missing points it names, and which of its entries are met now (measured
+    # somewhere it names, failing and missing nowhere it names)
     set entries [lmap e $::UNMET { if {[dict get $e row] eq [dict get $row id]} { set e } else continue }]
     set unlisted {}; set listed 0
-    foreach f [concat [lmap x $failing { lindex $x 0 }] $missing] {
+    foreach f [concat $failing $missing] {
         set hit 0
         foreach e $entries { if {[in_point [dict get $e point] $f]} { set hit 1 } }
         if {$hit} { incr listed } else { lappend unlisted $f }
@@ -143,8 +160,11 @@ proc check_row {row results profile} {
     }
     set stale {}
     foreach e $entries {
-        set named [lmap p $req { if {[in_point [dict get $e point] $p]} { set p } else continue }]
-        if {[llength $named] && [llength [lmap p $named { if {$p in $passing} continue; set p }]] == 0} { lappend stale [dict get $e point] }
+        set pt [dict get $e point]
+        set bad 0; set seen 0
+        foreach f [concat $failing $missing] { if {[in_point $pt $f]} { set bad 1 } }
+        foreach r $cov { if {[in_point $pt [list [dict get $r corner] [dict get $r vdd] [dict get $r temp] [dict get $r view] [dict get $r code]]]} { set seen 1 } }
+        if {$seen && !$bad} { lappend stale $pt }
     }
     set margin [expr {$worst eq "" ? "-" : [fmt $row [expr {$op eq "min" ? $worst - $lim : $lim - $worst}]]}]
     set note ""
