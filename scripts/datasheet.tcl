@@ -354,7 +354,10 @@ file mkdir $stage/$sub
 foreach f [glob -nocomplain $stage/$sub/*.png] { file delete $f }
 
 # (a) the spec check of the profile: every required point measured (its own verdict does not stop the datasheet)
-set sc [list tclsh scripts/spec_check.tcl -profile $P -results build/results -out build/spec_check_$P.txt \
+# no build/results at all (a fresh clone): hold an empty folder, so every required point is named as missing
+set resdir build/results
+if {![file isdirectory $resdir]} { set resdir $stage/no_results; file mkdir $resdir }
+set sc [list tclsh scripts/spec_check.tcl -profile $P -results $resdir -out build/spec_check_$P.txt \
             -missing build/spec_missing_$P.txt -rows build/spec_rows_$P.txt]
 file delete build/spec_missing_$P.txt build/spec_rows_$P.txt build/spec_check_$P.txt
 if {[catch {exec {*}$sc 2>@1} out opts]} {
