@@ -1,5 +1,14 @@
 # CI time of `make test`
 
+## 2026-12-17, sixth session: 2 cores, with gates, consistency and layout-edge faults
+Clean clone of main at 4d6b6bb, `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder) while two
+helpers ran tile benches on the other cores: 125 passed, 0 failed, test time 2260 s. Bench section: 161 runs in
+1763 s (was 157 runs: the code-independent write_nodestroy points now run once instead of at four codes, -12;
+the alpha window's upper edge adds its 85 C points, +16). Spec gates (17 rows, 393 cases) and the seven checker
+mutants about 60 s, the consistency test and its ten planted disagreements about 25 s, planted faults 249 s
+(11 recipes, 4 must-pass controls). A run of the previous main (e117584) with 6 ngspice jobs on 8 cores took
+920 s; the first run of this change on 2 cores, 2456 s, had one missed fault (fixed in 4d6b6bb).
+
 ## 2026-12-16, fifth session: 2 cores, one ngspice pool
 All runs below are clean clones of main pinned with `taskset -c 6,7 bash .ci/run` (nproc 2), while this machine's
 other six cores ran other ngspice jobs (tile runs of the helpers or of the sign-off sweeps). That load slowed

@@ -1,29 +1,45 @@
 # memwrite-swing-tile datasheet
 
-Generated 2026-12-16 23:28 UTC by `make test (short profile, 97 passed, 0 failed) on commit a8198a1 (benches and layouts as built in a checkout of its parent e117584, which differs only in spec_check.tcl's -missing option), then tclsh scripts/signoff.tcl size <leaf> for the 11 leaves outside AREA_TOPS, then tclsh scripts/datasheet.tcl -profile short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
+Generated 2026-12-17 00:52 UTC by `make test (short profile; clean clone of commit 4d6b6bb, 2 cores: 125 passed, 0 failed), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
 
 ## Specification table (brief figure beside ours)
 
-Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_short.txt): 16 passed, 0 failed. Each row's worst case is taken over every result of its figure within its coverage (last column).
+Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_short.txt): 16 passed, 0 failed, 1 unmet. Each row's worst case is taken over every result of its figure within its coverage (last column).
 
 | row | brief row | brief figure | our limit | worst | worst at | margin | worst sch | worst ext | verdict | taken over (profile short) |
 |---|---|---|---|---|---|---|---|---|---|---|
-| supply | Supply | 1.8 V, 1.6 V minimum | <= 0 errors | 0 errors | ff 1.8V 85C ext code 0 | 0 errors | 0 | 0 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; code 0; 6 results from build/results/pattern.txt |
-| precharge | Precharge level | VDD-VTH within 50 mV of hand analysis | <= 50.0 mV | 24.8 mV | ss 1.6V -40C sch | 25.2 mV | 24.8 | 16.2 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 27 C, ff 1.8 V -40 C, ff 1.8 V 27 C; sch and ext; 12 results from build/results/precharge_nload__precharge_level.txt, build/results/precharge_pfull__precharge_full.txt |
-| write | Write success | every trim code at ss, ff, sf and fs | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/bitcell_ls__write_alpha.txt |
-| write_alpha_lo | Write success | (alpha window) alpha 0.15 to 0.30 V | >= 150 mV | 189 mV | ss 1.6V -40C ext code 0 | 38.7 mV | 244 | 189 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; codes 0 1 2 3; 24 results from build/results/wdrv_alpha__write_alpha.txt |
-| write_nodestroy | Write success | (alpha = 0 keeps data) (implied: writes not destructive) | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/bitcell_ls__write_alpha.txt |
-| write_mc | Write success | (Monte Carlo, lowest code) 40 fixed-seed runs keep the window open | >= 1 ok | 1 ok | fs_mm 1.6V 27C ext | 0 ok | 1 | 1 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 160 results from build/results/bitcell_ls__mc_write.txt |
-| cycle_write | Write and read cycle | (write cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 6.04 ns | ss 1.6V 85C ext code 3 | 3.96 ns | 6.04 | 6.04 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle.txt |
-| cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.14 ns | ss 1.6V 85C ext code 3 | 6.86 ns | 3.14 | 3.14 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle.txt |
-| sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 26.2 mV | ss_mm 1.6V 27C sch | 26.2 mV | 26.2 | 35.2 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc.txt |
-| hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 614 mV | ss 1.6V 85C ext | 464 mV | 614 | 614 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm.txt |
-| read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 129 mV | ff 1.8V 85C ext | 58.9 mV | 129 | 129 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm.txt |
-| retention | Floating-node retention | no flip over twice the pulse width | >= 2 x pulse | 50.0 x pulse | ff 1.8V 85C ext | 48.0 x pulse | 50.0 | 50.0 | PASS | ff 1.8 V 85 C; sch and ext; 2 results from build/results/bitcell_ls__retention.txt |
-| energy | Energy per write-read cycle | at most half of the baseline column | <= 0.5 x baseline | 0.197 x baseline | ff 1.8V 27C ext code 3 | 0.303 x baseline | 0.195 | 0.197 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy.txt |
-| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column | <= 0.7 x baseline | 0.366 x baseline | ss 1.6V 27C sch code 3 | 0.334 x baseline | 0.366 | 0.333 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy.txt |
-| calibration | (measurement plan) | (alpha from pad readings) (not in the brief table) | <= 10.0 mV | 1.82 mV | ff 1.8V 27C ext code 0 | 8.18 mV | - | 1.82 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 results from build/results/calibration.txt |
-| cell_area | Cell area | at most 9 um2 | <= 9 um2 | 8.93 um2 | ext | 0.072 um2 | - | 8.93 | PASS | layout (no corner, supply or temperature); ext only; 1 result from build/results/bitcell_ls__area.txt |
+| supply | Supply | 1.8 V, 1.6 V minimum | <= 0 errors | 0 errors | ff 1.8V 85C ext code 0 | 0 errors | 0 | 0 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; code 0; 6 results from build/results/pattern |
+| precharge | Precharge level | VDD-VTH within 50 mV of hand analysis | <= 50.0 mV | 24.8 mV | ss 1.6V -40C sch | 25.2 mV | 24.8 | 16.2 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/precharge_nload__precharge_level |
+| write | Write success | every trim code at ss, ff, sf and fs | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; codes 0 1 2 3; 24 results from build/results/bitcell_ls__write_alpha |
+| write_alpha_lo | Write success | (alpha window) alpha 0.15 to 0.30 V | >= 150 mV | 189 mV | ss 1.6V -40C ext code 0 | 38.7 mV | 244 | 189 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/wdrv_alpha__write_alpha |
+| write_alpha_hi | Write success | (alpha window, upper edge) alpha 0.15 to 0.30 V | <= 300 mV | 457 mV | ff 1.8V 85C sch code 3 | -157 mV | 457 | 377 | UNMET (23 point(s), all listed in spec/unmet.tcl) | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/wdrv_alpha__write_alpha |
+| write_nodestroy | Write success | (alpha = 0 keeps data) (implied: writes not destructive) | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 28 results from build/results/bitcell_ls__write_alpha |
+| write_mc | Write success | (Monte Carlo, lowest code) 40 fixed-seed runs keep the window open | >= 1 ok | 1 ok | fs_mm 1.6V 27C ext | 0 ok | 1 | 1 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 160 results from build/results/bitcell_ls__mc_write |
+| cycle_write | Write and read cycle | (write cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 6.04 ns | ss 1.6V 85C ext code 3 | 3.96 ns | 6.04 | 6.04 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
+| cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.14 ns | ss 1.6V 85C ext code 3 | 6.86 ns | 3.14 | 3.14 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
+| sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 26.2 mV | ss_mm 1.6V 27C sch | 26.2 mV | 26.2 | 35.2 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc |
+| hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 614 mV | ss 1.6V 85C ext | 464 mV | 614 | 614 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm |
+| read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 129 mV | ff 1.8V 85C ext | 58.9 mV | 129 | 129 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm |
+| retention | Floating-node retention while the switch is open | no flip over twice the pulse width | >= 2 x pulse | 50.0 x pulse | ff 1.8V 85C ext | 48.0 x pulse | 50.0 | 50.0 | PASS | ff 1.8 V 85 C; sch and ext; 2 results from build/results/bitcell_ls__retention |
+| energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.197 x baseline | ff 1.8V 27C ext code 3 | 0.303 x baseline | 0.195 | 0.197 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.366 x baseline | ss 1.6V 27C sch code 3 | 0.334 x baseline | 0.366 | 0.333 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| calibration | (measurement plan) | (alpha from pad readings) (not in the brief table) | <= 10.0 mV | 1.82 mV | ff 1.8V 27C ext code 0 | 8.18 mV | - | 1.82 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 results from build/results/calibration |
+| cell_area | Cell area | at most 9 um2 | <= 9 um2 | 8.93 um2 | ext | 0.072 um2 | - | 8.93 | PASS | layout (no corner, supply or temperature); ext only; 1 result from build/results/bitcell_ls__area |
+
+## Figures not yet met (spec/unmet.tcl)
+
+8 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
+
+| row | point (corner/VDD/T/view/code, * = any) | measured | reason |
+|---|---|---|---|
+| write_alpha_hi | */*/*/*/0 | 0.340 | code 0 pulls up to 0.340 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
+| write_alpha_hi | */*/*/*/1 | 0.380 | code 1 pulls up to 0.380 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
+| write_alpha_hi | */*/*/*/2 | 0.425 | code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
+| write_alpha_hi | */*/*/*/3 | 0.457 | code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
+| energy | ss/1.8/27/ext/3 | none | energy bench on the extracted tile stalled: no result after 23.5 min; issue 19 |
+| energy_total | ss/1.8/27/ext/3 | none | the same stalled run as the energy row; issue 19 |
+| cycle_write | ss/1.6/-40/ext/3 | none | cycle bench on the extracted tile stalled: no result after 20 min; issue 19 |
+| cycle_read | ss/1.6/-40/ext/3 | none | the same stalled run as the write cycle; issue 19 |
 
 ## Tile
 
@@ -65,7 +81,7 @@ Profile short (the sign-off is the same in both profiles): DRC of the Makefile's
 
 ## Alpha per trim code
 
-Profile short: tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; codes 0 1 2 3; 24 results from build/results/wdrv_alpha__write_alpha.txt.
+Profile short: tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/wdrv_alpha__write_alpha.txt.
 
 | corner | VDD | T (C) | view | code 0 (mV) | code 1 (mV) | code 2 (mV) | code 3 (mV) |
 |---|---|---|---|---|---|---|---|
@@ -73,8 +89,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; codes
 | tt | 1.8 | 27 | ext | 261.0 | 289.4 | 322.4 | 346.7 |
 | ss | 1.6 | -40 | sch | 243.8 | 271.5 | 302.5 | 325.1 |
 | ss | 1.6 | -40 | ext | 188.7 | 209.3 | 232.9 | 250.6 |
+| ss | 1.6 | 85 | sch | 262.6 | 292.3 | 325.4 | 349.6 |
+| ss | 1.6 | 85 | ext | 208.9 | 231.2 | 256.7 | 275.9 |
 | ff | 1.8 | -40 | sch | 312.4 | 349.0 | 391.3 | 421.0 |
 | ff | 1.8 | -40 | ext | 261.4 | 290.8 | 325.6 | 350.6 |
+| ff | 1.8 | 85 | sch | 340.2 | 379.6 | 425.0 | 457.0 |
+| ff | 1.8 | 85 | ext | 282.8 | 313.9 | 350.8 | 377.4 |
 
 ## Precharge level (read 3.0 ns after PCH rises)
 
