@@ -1,0 +1,56 @@
+# Session of 2026-12-17 (sixth)
+
+## Issue 13: `make` that signs off, gates just past every limit, one list of unmet figures - resolved
+
+- `make` (default goal all): DRC, LVS, PEX, area, every bench at sign-off coverage, spec check, datasheet, as
+  file stamps under build/stamp with real prerequisites (LVS before PEX of a top: both extract in its folder).
+  `make -j 6 drc lvs pex area` on a clean clone: 58 s, rc 0; a second call does nothing. `env -u PDK_ROOT make`
+  (and make tile-layout) stop with check-env's message. `make help` names the default.
+- `make datasheet [PROFILE=short|signoff]` writes docs/datasheet.md and docs/datasheet/*.png only from a complete
+  result set; on a fresh clone it names 1054 missing items (989 points, 42 sign-off files, 15 tables, 8 plots)
+  and leaves docs/ untouched. Every table states its profile and points.
+- spec/unmet.tcl: the one list (row, point, value, reason). A row whose failing points are all listed is UNMET; a
+  listed point that passes again fails the row. `make test` prints it; PENDING is gone. `make release` refuses to
+  tag while it holds a row. Today 8 entries: the alpha window's upper edge per code (a new derived row,
+  write_alpha_hi, <= 0.30 V: the four codes span 0.19-0.46 V over the sign-off corners, 12/22/43/47 of 60 points
+  over at codes 0-3; issue 16) and the two tile sign-off points that never finished (energy ss 1.8 V ext, cycle
+  ss 1.6 V -40 C ext; issue 19).
+- Spec check rewritten per point: a row reads only its own bench's results file (the precharge row had been
+  taking precharge_pfull's figure too), judges every measured line within its coverage, and fails a missing
+  point, a non-numeric value, an unknown view or code, a point given twice with different values.
+- Gates (scripts/gates.tcl), generated from spec.tcl: 393 cases over 17 rows. Must pass: at the limit (short and
+  sign-off sets) 34, one step inside 17, a point repeated with its value 17. Must fail: one step past at one point,
+  at every point and at a coverage point beyond the short form 48; missing (a point, the row, a sign-off point,
+  and a point moved off in corner 16, supply 16, temperature 16, view 17, code 9) 125; another bench's file 17;
+  non-numeric 34; unknown view or code 34; a point given twice 17; unmet list (a listed failure is UNMET 17, an
+  unlisted one fails 16, a listed point that passes fails 17). Seven planted checker bugs (min/max swapped, <=
+  for <, the limit in display units, temperature or code ignored, duplicates accepted, any file counted) are
+  each found.
+- Layout gates as fault recipes (a helper): poly.2 and met1.2 at the rule pass, one 0.005 um grid step under
+  fail naming only that rule; the bitcell pull-up one grid step wider fails LVS with property errors only
+  (netgen's kit setup tolerates 1 % of W: a step shows only on W < 0.4975 um).
+- Consistency (scripts/consistency.tcl): the brief's table (tests/fixtures/BRIEF.md, copied by command) word for
+  word in spec.tcl (two rows had been retyped short), each limit against the brief's text (op and value, factor 2
+  with a reason), the decks of a dry run of both profiles read back against the rows' points (expanded
+  independently), and each deck's netlist against EXT_CORNER / PEX_C_ONLY (now in spec.tcl). Ten planted
+  disagreements are each found.
+- One reading of coverage (scripts/coverage.tcl): benches that feed spec rows take their codes from the rows;
+  supply/pattern rows now name codes {0..3} (short: 0), cycle and energy code {3}. The short form runs 161
+  runs (code-independent points once, the alpha upper edge at 85 C).
+- Progress: `run k of N: bench point (s)` as runs finish, streamed by make test. .ci/run sets HOME to a new
+  empty folder. .gitignore hides *.spef *.def *.log.
+- CI: 125 passed, 0 failed, 2260 s on 2 cores (loaded machine). The first run of the change missed the
+  ssw_gate_vdd fault: its failing point (fs 85 C) lies outside the short points and the checker judged only
+  required points; fixed, with a gate case for it.
+
+## Found and left for their issues
+- The R+C leaf netlists (Magic extresist + ext2spice) count ground capacitance twice: the node C of the plain
+  extraction plus every rnode C of the net (bitcell BL to VSS 0.499 fF in pexrc vs 0.203 fF in pexc; a
+  helper's twin measures a column bitline at 70.8 fF R+C vs 42.6 fF C-only vs 14.5 fF schematic). Every `ext`
+  leaf figure is affected (issues 15, 18). The row decoder's R+C netlist also holds WL7, WL9, WL11 high with
+  all inputs low (its LVS netlist does not).
+- The sense latch has a DC path with SAE low and split data lines (DL -> transmission gate -> ... -> XRQ -> VSS):
+  7-10 fC per precharge after a read, and in a baseline write it pulls the unwritten bitline from 1.9 to 0.8 V
+  (docs/energy_twin.md, issue 14).
+- The tile energy bench's `meas integ` reads 6-11 % low in the schematic view (reltol / step on the precharge
+  spikes).
