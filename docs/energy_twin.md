@@ -55,13 +55,16 @@ written cell:
 - Planted twin vs tile, ext view with the sweep driver's R+C leaves: LS +27 % (tt) / +29 % (ff), base +22 % / +26 %:
   the R+C leaf netlists carry more capacitance than the same leaves' C-only extraction. Same coupling capacitors,
   larger capacitance to VSS: bitcell BL 0.499 + 0.064 fF (pexrc) vs 0.203 fF (pexc); colmux2 BL0 2.71 vs 1.57 fF,
-  DL 6.13 vs 3.29 fF; sense_latch DL 3.20 vs 2.03 fF. Where the excess sits: nets touching devices only. A bare
-  20 um met1 wire and a poly wire extract alike in both flows (1.71 vs 1.69 fF, 2.57 vs 2.55 fF); gate nets gain
-  most (bitcell WL +1.0 fF, colmux2 CS/CSB +2.5 fF), diffusion nets gain about their diffusion area x 1.3 fF/um2
-  (bitcell BL +0.36 fF for 0.285 um2) but the cell's internal S node only +0.06 fF for 0.83 um2. Which flow is
-  right is not settled here (the devices already carry gate and junction C in the model; an R+C flow that also
-  counts the area under them would count it twice). The measured column C: LS bitline 70.8 fF (R+C) vs 42.6 fF
-  (C-only) at tt.
+  DL 6.13 vs 3.29 fF; sense_latch DL 3.20 vs 2.03 fF. Mechanism (bitcell_ls, build/signoff/bitcell_ls/extfiles):
+  each pexrc node's capacitor to VSS is the .ext node's substrate C plus the extresist rnode of the same name
+  (WL 434.4 + 762.3 aF = 1.197 fF, BLB 211.6 + 281.4 aF = 0.493 fF, SW 606.1 + 209.9 aF = 0.816 fF, Q 178.7 + 6.4 aF),
+  and every other rnode of the net is added as a "FLOATING" capacitor on top (Q: 0.674 fF more), so the net's ground
+  C is the .ext value plus the whole rnode sum: Q 0.858 fF vs 0.179 fF, WL 1.43 vs 0.43 fF, BL 0.564 vs 0.206 fF.
+  The rnode sums also exceed the .ext node C most on gate nets (Q 679 vs 179 aF, WL 993 vs 434 aF), i.e. they seem to
+  hold gate area the MOS model already carries. A bare 20 um met1 wire, a poly wire and a lone transistor extract
+  alike in both flows; the C-only netlist matches the .ext. So the R+C leaf netlists over-count ground C (counted
+  twice, and gate area on top), and the tile's C-only view is the consistent one. The measured column C: LS bitline
+  70.8 fF (R+C) vs 42.6 fF (C-only) at tt; every ext-view leaf bench carries the same excess.
   At ss 1.6 V the R+C twin fails its own checks (the low-swing write does not flip the cell, the baseline's first
   read returns 1): its numbers there are not valid. The C-only twin passes there.
 - Fair vs planted (the must-fail demonstration): the baseline energy falls by 38-40 % (sch) and 28-32 % (ext,
@@ -97,6 +100,6 @@ SWEEP_JOBS=3 tclsh scripts/sweep.tcl -bench build/twin/energy_twin_dlon.spice -c
 cat build/results/energy_twin_dlon_[ab].txt | sort > build/results/energy_twin_dlon.txt
 tclsh scripts/twin_energy.tcl -tile build/results/energy_twin_dlon.txt -twin build/results/energy_twin.txt -expect fail   # exit 0 = caught
 ```
-Before the ext points can hold, the R+C vs C-only capacitance gap above has to be settled (either the leaves' R+C
-flow over-counts device-area capacitance or the C-only flow under-counts it), or the twin's ext view has to use the same extraction
+Before the ext points can hold, the R+C vs C-only capacitance gap above has to be settled (the leaves' R+C flow adds
+extresist's node capacitance on top of the lumped one), or the twin's ext view has to use the same extraction
 flow as the tile.
