@@ -46,6 +46,36 @@ written cell:
 | ss 1.6 27 ext (C-only) | 45.5 | 25.4 | 34.8 | 30.2 / 33.3 | 2.2 | 5.1, 84.2 / 88.1 + 2.8 | 10.1, 332.5 / 326.1 + 2.8 |
 | ff 1.8 27 ext (C-only) | 40.1 | 28.0 | 31.5 | 30.1 / 32.8 | 1.9 | 7.5, 131.7 / 130.2 + 3.0 | 45.5, 404.7 / 415.5 + 3.0 |
 
+## Per cycle and supply, tile vs planted twin (tt 1.8 V 27 C)
+Charge (fC) of each column supply in each cycle of the window (a cycle's precharge refills the previous operation,
+then its own operation runs), per column: the tile's VPCL and VDDA over 16; the twin's low-swing column averaged
+with its mirror cycle (w0 with w1, r0 with r1), because half of the tile's columns are in each half. Tile numbers
+from a copy of bench/energy.spice with per-cycle measurements (build/dbg/tile), on this worktree's tile (its
+energy_ls / energy_base equal /work/base's to all printed digits).
+```
+== tt sch: tile vs energy_twin_dlon.txt (base_dl_on=1), fC per column; LS: tile /16, twin (own + neighbour-half average)
+cycle      tVPCL     wVPCL |     tVDDA     wVDDA |     tVPCX     wVPCX |    tVDDAX    wVDDAX
+w0         27.06     27.33 |      0.63      0.64 |     86.84     89.25 |     33.21     33.15
+r0          8.09      8.24 |      2.65      2.69 |     96.05     98.07 |      0.01     -0.00
+w1         25.74     27.33 |      0.99      0.64 |     86.55     88.81 |     10.19     10.04
+r1          8.18      8.24 |      2.43      2.69 |     95.88     97.91 |      0.04      0.01
+== tt ext: tile vs energy_twin_pexc_dl1.txt (base_dl_on=1), fC per column; LS: tile /16, twin (own + neighbour-half average)
+cycle      tVPCL     wVPCL |     tVDDA     wVDDA |     tVPCX     wVPCX |    tVDDAX    wVDDAX
+w0         56.80     55.89 |     -1.66     -1.41 |    160.74    154.11 |     31.72     34.39
+r0         12.96     14.09 |      5.95      5.17 |    202.80    189.33 |     -1.15     -1.38
+w1         56.38     55.89 |     -1.69     -1.41 |    163.01    153.77 |      2.13      2.28
+r1         13.12     14.09 |      5.87      5.17 |    196.89    185.82 |     -0.90     -1.20
+== tt ext: tile vs energy_twin_dlon.txt (base_dl_on=1), fC per column; LS: tile /16, twin (own + neighbour-half average)
+cycle      tVPCL     wVPCL |     tVDDA     wVDDA |     tVPCX     wVPCX |    tVDDAX    wVDDAX
+w0         56.80     79.78 |     -1.66     -2.90 |    160.74    195.79 |     31.72     23.71
+r0         12.96     17.05 |      5.95      7.02 |    202.80    317.74 |     -1.15     -1.63
+w1         56.38     79.78 |     -1.69     -2.90 |    163.01    192.96 |      2.13      0.30
+r1         13.12     17.05 |      5.87      7.02 |    196.89    245.45 |     -0.90     -0.30
+```
+Schematic: every cycle within 6 %. Ext with C-only leaves: within 7 %. Ext with R+C leaves: VPCL +40 % in every
+cycle, VPCX +22 % (w0, w1), +57 % (r0: the refill after the baseline write, bitline and data line both full swing),
++25 % (r1): the node capacitance of the R+C netlists (below).
+
 ## What the comparison shows
 
 - Planted twin vs tile, schematic view: LS, base and ratio within 2.7 % at all three points; per cycle and per
