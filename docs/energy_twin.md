@@ -108,9 +108,11 @@ cycle, VPCX +22 % (w0, w1), +57 % (r0: the refill after the baseline write, bitl
   pulls BLX and DLX from 1.9 V to 0.8 V before the word line rises (tt sch, ~20 uA), then the written cell's pull-up
   feeds it from VDDAX (8-22 uA while the word line is high: 33 fC per write, ~13 % of the fair baseline energy; the
   tile shows the same 33.2 fC); (2) in the low-swing column the cell's pull-up charges the high bitline (below VDD)
-  while the word line is high (VDDA 6.0 fJ integrated vs 2.6 fJ CV of the flip, tt sch); (3) an unexplained 4.3 fC
-  (ff sch) in the precharge after the selected low-swing read (checked and ruled out: bitline leakage, 0.2 nA; the
-  mux's make-before-break at the select edge, which moves charge the other way).
+  while the word line is high (VDDA 6.0 fJ integrated vs 2.6 fJ CV of the flip, tt sch); (3) unexplained: VPCL delivers ~5 fC
+  per window more than the CV of the low-swing lines at ff sch (4.3 fC of it in the precharge after the selected
+  read). Ruled out: bitline leakage (0.2 nA at ff); the mux select edge inside the precharge (moving it to the end of
+  the precharge leaves the total gap at 5.1 fC, then 2.7 and 2.9 fC in the two precharges after the reads). In the
+  ext views, where the lines' C is 3-5x larger, the same supply agrees within 0-5 %.
 - Row decoder: its R+C netlist holds WL7, WL9, WL11 at VDD with every input low (its LVS netlist does not); the
   twin uses only row 0 of it.
 
