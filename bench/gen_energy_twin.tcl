@@ -64,7 +64,7 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 *@codes 3
 *@shortcodes 3
 *@figures q_vdda_w0 q_vpcl_w0 q_vddax_w0 q_vpcx_w0 q_vdda_r0 q_vpcl_r0 q_vddax_r0 q_vpcx_r0 q_vdda_w1 q_vpcl_w1 q_vddax_w1 q_vpcx_w1 q_vdda_r1 q_vpcl_r1 q_vddax_r1 q_vpcx_r1
-*@figures energy_ls_twin energy_base_twin energy_ratio_twin energy_ls_cv energy_base_cv energy_ratio_cv energy_ls_vdda energy_ls_vpcl energy_base_vdda energy_base_vpcx energy_ls_cv_lines energy_base_cv_lines energy_ls_cv_cell energy_base_cv_cell cap_bl_ls cap_dl_ls cap_bl_base cap_dl_base cap_q_ls cap_q_base swing_bl_ls swing_bl_base twin_errors
+*@figures energy_ls_twin energy_base_twin energy_ratio_twin energy_ls_twin_ic energy_base_twin_ic energy_ratio_twin_ic energy_ls_cv energy_base_cv energy_ratio_cv energy_ls_vdda energy_ls_vpcl energy_base_vdda energy_base_vpcx energy_ls_cv_lines energy_base_cv_lines energy_ls_cv_cell energy_base_cv_cell cap_bl_ls cap_dl_ls cap_bl_base cap_dl_base cap_q_ls cap_q_base swing_bl_ls swing_bl_base cv_check_ls cv_check_base twin_errors
 *
 * What it is: one low-swing column (16 bitcell_ls, precharge_nload, wdrv_alpha, one side of a colmux2, the pair's
 * sense_latch, an amux_pad slice held off) and one baseline column (16 bitcell_ls with the switch tied closed to its
@@ -86,8 +86,14 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 * Supplies, each its own source: VDDA (low-swing cells), VPCL (low-swing loads), VDDAX (baseline cells and their
 * switch gates), VPCX (baseline pMOS precharge); VDD (periphery: timer, decoder, drivers' VDD, mux wells, latches,
 * load cells), VNBA / VNBL / VNBAX / VNBX (the neighbour columns), VLDBL (load cells' bitlines) are not billed.
-* Energy by integration (as the tile bench), per column per write-read cycle (window / 2):
+* Energy by integration, per column per write-read cycle (window / 2):
 *   energy_ls_twin   = vdd x (Q(VDDA) + Q(VPCL)) / 2        energy_base_twin = vdd x (Q(VDDAX) + Q(VPCX)) / 2
+*   with Q = meas integ of the sampled supply current, exactly as bench/energy.spice, for a like-for-like comparison;
+*   energy_*_twin_ic: the same with Q from in-circuit integrators (a CCCS of gain 1 into 1 pF per supply), which the
+*   simulator integrates with its own method, so Q agrees with the charge on the circuit's capacitors. At the tile
+*   bench's tolerances (reltol 2e-3, max step 400 ps) the sampled integral misses part of the fast refills: tt sch
+*   70.2 vs 75.3 fJ (LS); with reltol 1e-4 and max step 20 ps the sampled integral gives 75.1 fJ.
+*   The breakdown (energy_*_vdda / _vpcl / _vpcx) and the C-measurement charges use the integrators.
 * Energy by C x dV x V: the column supply refills, in each precharge phase of the window, the nodes of its column:
 * BL, BLB always; DL, DLB (the data line with the latch inputs) while the mux has them on the column (from the
 * select edge in the precharge of w h0 to the one in the precharge of w h1; always with base_dl_on=1). The charge between two voltages is read off each node's own
@@ -98,8 +104,10 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 *   clock's own coupling kick, which its source pays, cancels)
 * plus the array supply's share, the written cell's storage node: cap_q x |dV(Q)| (one flip per repetition).
 *   energy_*_cv = vdd x dQ / 2 + vdd x cap_q x |dV(Q)| / 2    (energy_*_cv_lines, energy_*_cv_cell: the two parts)
-* What it leaves out, by construction: charge a supply delivers through a DC path rather than into a node's C
-* (e.g. a cell's pull-up feeding a bitline below VDD while the word line is high, the sense latch's reset path).
+* What it leaves out, by construction: charge a supply delivers through a DC path rather than into a node's C:
+* the sense latch's reset path (SAE low and the data lines split, after a read's hand-back and in a write: DL ->
+* transmission gate -> A -> XP1 -> H -> XOQ -> Q -> XRQ -> VSS), a cell's pull-up feeding a bitline below VDD while the
+* word line is high.
 * C-measurement steps (after the window; the main PWLs add two precharge cycles 8 and 9):
 *   A: after cycle 8's precharge, the muxes off the measured columns (CS=1; with base_dl_on=1 the tie opened):
 *      gated current sinks (isink, clamped near vclamp) pull BL, BLB, DL, DLB of both columns down together
@@ -118,7 +126,9 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 * RESULT lines (J, F, V, C): energy_ls_twin energy_base_twin energy_ratio_twin energy_ls_cv energy_base_cv
 * energy_ratio_cv; breakdown energy_*_vdda / _vpcl / _vpcx (integration), energy_*_cv_lines / _cv_cell; cap_*;
 * swing_bl_* (largest bitline refill in the window, V: it can exceed VDD, the precharge clock's edges kick the
-* floating lines); q_*; twin_errors (flips and selected reads checked; C-curve lookups that failed).
+* floating lines); q_*; cv_check_* (self-check of the C x dV method: the supply charge of the precharge that refills
+* the lines after step A, by integration / by the curves; 1 = the curves and the refill bookkeeping agree); twin_errors
+* (flips and selected reads checked; C-curve lookups that failed).
 .param tcyc_w=8.4n tcyc_r=5.5n tcyc_v=5.5n
 .param base_dl_on=0
 .param isink=15u vclamp=0.12 vcref=0.3 tsinka=10n tsinkb=17n
@@ -138,6 +148,21 @@ VVDDAX vddax 0 {vdd}
 VVPCX vpcx 0 {vdd}
 VVNBL vnbl 0 {vdd}
 VVNBX vnbx 0 {vdd}
+* in-circuit charge integrators (1 pF per C: v = -charge delivered / 1 pF), integrated by the simulator's own method,
+* so they agree with the charges on the circuit's capacitors; a meas integ of the sampled current (the tile bench's
+* way) under-counts fast refills at these tolerances (see energy_*_twin vs energy_*_twin_ic)
+FQDDA 0 qi_vdda VVDDA 1
+CQDDA qi_vdda 0 1p
+FQPCL 0 qi_vpcl VVPCL 1
+CQPCL qi_vpcl 0 1p
+FQDDAX 0 qi_vddax VVDDAX 1
+CQDDAX qi_vddax 0 1p
+FQPCX 0 qi_vpcx VVPCX 1
+CQPCX qi_vpcx 0 1p
+FQDQ 0 qi_vdq VVDQ 1
+CQDQ qi_vdq 0 1p
+FQDQX 0 qi_vdqx VVDQX 1
+CQDQX qi_vdqx 0 1p
 VVNBA vnba 0 {vdd}
 VVNBAX vnbax 0 {vdd}
 VLDBL vldbl 0 {vdd-0.65}
@@ -242,15 +267,15 @@ append b [pwl_pulses VWE1 we1 0 {{vdd}} $we1p]
 append b [pwl_pulses VWEX1 wex1 0 {{vdd}} $wex1p]
 append b [pwl_pulses VSAE sae 0 {{vdd}} $saep]
 # mux select: pair 0 (the measured column) in the h0 cycles, switched 50 ps into the cycle
-append b [pwl_steps VCS cs 0 [list [list "[cyc_start 2]+0.05n" {{vdd}}] [list "[cyc_start 4]+0.05n" 0] [list "[cyc_start 6]+0.05n" {{vdd}}] [list "$s9+0.05n" 0]]]
-append b [pwl_steps VCSB csb {{vdd}} [list [list "[cyc_start 2]+0.05n" 0] [list "[cyc_start 4]+0.05n" {{vdd}}] [list "[cyc_start 6]+0.05n" 0] [list "$s9+0.05n" {{vdd}}]]]
+append b [pwl_steps VCS cs 0 [list [list "[cyc_start 2]+0.05n" {{vdd}}] [list "[cyc_start 4]+0.05n" 0] [list "[cyc_start 6]+0.05n" {{vdd}}] [list "$s9-0.2n" 0]]]
+append b [pwl_steps VCSB csb {{vdd}} [list [list "[cyc_start 2]+0.05n" 0] [list "[cyc_start 4]+0.05n" {{vdd}}] [list "[cyc_start 6]+0.05n" 0] [list "$s9-0.2n" {{vdd}}]]]
 # write data: the tile's D0/DB0 (pair 0) and DX/DBX
 append b [pwl_steps VD0 d0 0 [list [list "[cyc_start 0]+0.05n" {{vdd}}] [list "[cyc_start 2]+0.05n" 0] [list "[cyc_start 6]+0.05n" {{vdd}}]]]
 append b [pwl_steps VDB0 db0 0 [list [list "[cyc_start 2]+0.05n" {{vdd}}] [list "[cyc_start 6]+0.05n" 0]]]
 append b [pwl_steps VDX dx 0 [list [list "[cyc_start 0]+0.05n" {{vdd}}] [list "[cyc_start 4]+0.05n" 0]]]
 append b [pwl_steps VDBX dbx 0 [list [list "[cyc_start 4]+0.05n" {{vdd}}]]]
 # C-measurement steps: the tie opened 0.2 ns before step A, closed again at the start of cycle 9; sink gates
-append b [pwl_steps VCTIE ctie {{base_dl_on*vdd}} [list [list "$ta-0.2n" 0] [list $s9 {{base_dl_on*vdd}}]]]
+append b [pwl_steps VCTIE ctie {{base_dl_on*vdd}} [list [list "$ta-0.2n" 0] [list "$s9-0.2n" {{base_dl_on*vdd}}]]]
 append b [pwl_pulses VGBL gbl 0 1 [list [list $ta tsinka] [list $tb tsinkb]]]
 append b [pwl_pulses VGDL gdl 0 1 [list [list $ta tsinka]]]
 append b "* ---- C-measurement sinks: a 0 V sense source and a gated, clamped current sink on each measured node\n"
@@ -259,6 +284,7 @@ foreach n $cnodes {
     append b "VK$n $n k$n 0\n"
     set g [expr {[string match dl* $n] ? "gdl" : "gbl"}]
     append b "BK$n k$n 0 I={isink}*v($g)/(1+exp(({vclamp}-v(k$n))/0.02))\n"
+    append b "FQK$n 0 qk$n VK$n 1\nCQK$n qk$n 0 1p\n"
 }
 # storage-node C: a C-measurement cell per column kind, flipped once by ideal bitlines during the sink step
 append b {* ---- storage-node C-measurement cells (own supplies VDDQ / VDDQX): Q = 0 at start, flipped to Q = VDD by a
@@ -284,7 +310,9 @@ append b ".csparam base_dl_on={base_dl_on} isink={isink} vcref={vcref} tsinka={t
 set c ".control\nset noaskquit\n"
 append c "save v(bl) v(blb) v(dl) v(dlb) v(blx) v(blbx) v(dlx) v(dlbx) v(sae) v(qls) v(qx) v(wl0) v(sw0) v(gbl) v(gdl)\n"
 append c "+ v(xcl0.q) v(xcl0.qb) v(xcx0.q) v(xcx0.qb) v(xcq.q) v(xcqx.q)\n"
-append c "+ i(vvdd) i(vvdda) i(vvpcl) i(vvddax) i(vvpcx) i(vvdq) i(vvdqx)"
+append c "+ v(qi_vdda) v(qi_vpcl) v(qi_vddax) v(qi_vpcx) v(qi_vdq) v(qi_vdqx)"
+foreach n $cnodes { append c " v(qk$n)" }
+append c "\n+ i(vvdd) i(vvdda) i(vvpcl) i(vvddax) i(vvpcx) i(vvdq) i(vvdqx)"
 foreach n $cnodes { append c " i(vk$n)" }
 append c "\n"
 # cycle starts and precharge ends as vectors
@@ -344,16 +372,25 @@ foreach k {4 5 6 7} nm {w0 r0 w1 r1} {
         lappend ::cycfigs q_${sup}_$nm
     }
 }
+# the same window through the in-circuit integrators (qx_<supply>, C)
+foreach sup {vdda vpcl vddax vpcx} {
+    append c "meas tran x0_ find v(qi_$sup) at=\$&s4\nmeas tran x1_ find v(qi_$sup) at=\$&s8\nlet qx_$sup = -1e-12*(x1_ - x0_)\n"
+}
 append c {let e_ls = vdd*(qvdda + qvpcl)/2
 let e_base = vdd*(qvddax + qvpcx)/2
 let ratio = e_ls/e_base
+let e_lsic = vdd*(qx_vdda + qx_vpcl)/2
+let e_bic = vdd*(qx_vddax + qx_vpcx)/2
+let ratio_ic = e_lsic/e_bic
 * ---- storage-node C: charge of one forced flip of the C-measurement cells / vdd
-let ivdq = -i(vvdq)
-let ivdqx = -i(vvdqx)
 let tq1 = ta + 0.3e-9
 let tq2 = ta + 3e-9
-meas tran qcq integ ivdq from=$&tq1 to=$&tq2
-meas tran qcqx integ ivdqx from=$&tq1 to=$&tq2
+meas tran x0_ find v(qi_vdq) at=$&tq1
+meas tran x1_ find v(qi_vdq) at=$&tq2
+let qcq = -1e-12*(x1_ - x0_)
+meas tran x0_ find v(qi_vdqx) at=$&tq1
+meas tran x1_ find v(qi_vdqx) at=$&tq2
+let qcqx = -1e-12*(x1_ - x0_)
 meas tran vcq find v(xcq.q) at=$&tq2
 meas tran vcqx find v(xcqx.q) at=$&tq2
 if vcq < vh or vcqx < vh
@@ -387,7 +424,8 @@ else
       echo \"curve $s of $n: no crossing of \$&vq_ V\"
       let $var = 0
     else
-      meas tran $var integ i(vk$n) from=\$&$t0 to=\$&tq_
+      meas tran qq_ find v(qk$n) at=\$&tq_
+      let $var = 1e-12*(qq_ - qk0_$k)
     end
   end
 end
@@ -398,17 +436,18 @@ proc curve_code {s n} {
     set k ${s}_$n; set t0 [expr {$s eq "A" ? "ta" : "tb"}]; set t1 [expr {$s eq "A" ? "tae" : "tbe"}]
     set c "* curve $s of $n\n"
     append c "meas tran vst_$k find v($n) at=\$&$t0\n"
+    append c "meas tran qk0_$k find v(qk$n) at=\$&$t0\n"
     append c "meas tran vend_$k find v($n) at=\$&$t1\n"
     append c "let vfl_$k = vend_$k + 0.03\n"
     append c "let va_ = vst_$k - 0.1\n"
     append c "meas tran ta_ when v($n)=\$&va_ fall=1 td=\$&$t0\n"
-    append c "meas tran qa_ integ i(vk$n) from=\$&$t0 to=\$&ta_\n"
+    append c "meas tran qq_ find v(qk$n) at=\$&ta_\nlet qa_ = 1e-12*(qq_ - qk0_$k)\n"
     append c "let c0_$k = qa_/0.1\n"
     append c "meas tran tb_ when v($n)=\$&vfl_$k fall=1 td=\$&$t0\n"
-    append c "meas tran qfl_$k integ i(vk$n) from=\$&$t0 to=\$&tb_\n"
+    append c "meas tran qq_ find v(qk$n) at=\$&tb_\nlet qfl_$k = 1e-12*(qq_ - qk0_$k)\n"
     append c "let vb_ = vfl_$k + 0.1\n"
     append c "meas tran tb_ when v($n)=\$&vb_ fall=1 td=\$&$t0\n"
-    append c "meas tran qb_ integ i(vk$n) from=\$&$t0 to=\$&tb_\n"
+    append c "meas tran qq_ find v(qk$n) at=\$&tb_\nlet qb_ = 1e-12*(qq_ - qk0_$k)\n"
     append c "let c1_$k = (qfl_$k - qb_)/0.1\n"
     return $c
 }
@@ -466,6 +505,23 @@ for {set k 4} {$k < 8} {incr k} {
         }
     }
 }
+# Self-check of the method on a known event: the precharge of cycle 9 refills BL, BLB and the data lines (put back on
+# the columns 0.2 ns before it) from the floor of step A; its supply charge by integration vs by the curves.
+append c "* ---- self-check: cycle 9's precharge (after step A), integration vs C x dV\n"
+append c "let tb_ = s9 - 10e-12\nlet ta_ = s9 + tcyc_w - tact_w + tedge + 10e-12\nlet tsw_ = s9 + 0.05e-9 + tedge/2\n"
+append c "let dq9_ls = 0\nlet dq9_base = 0\n"
+foreach sup {vpcl vpcx} {
+    append c "meas tran x0_ find v(qi_$sup) at=\$&tb_\nmeas tran x1_ find v(qi_$sup) at=\$&ta_\nlet q9_$sup = -1e-12*(x1_ - x0_)\n"
+}
+foreach {col nodes dlnodes} {ls {bl blb} {dl dlb} base {blx blbx} {dlx dlbx}} {
+    foreach n $nodes {
+        append c "meas tran vb_ find v($n) at=\$&tb_\nmeas tran va_ find v($n) at=\$&ta_\n[dq_code $n {} dq9_$col]"
+    }
+    foreach n $dlnodes {
+        append c "meas tran vb_ find v($n) at=\$&tb_\nmeas tran va_ find v($n) at=\$&ta_\n[dq_code $n [dict get $dlof $n] dq9_$col]"
+    }
+}
+append c "let cvchk_ls = q9_vpcl/dq9_ls\nlet cvchk_base = q9_vpcx/dq9_base\n"
 append c {* the written cell's storage nodes (one flip per repetition, from the array supply)
 meas tran qs find v(xcl0.q) at=$&s4
 meas tran qe find v(xcl0.q) at=$&s8
@@ -484,13 +540,16 @@ let cbl_ls = (cap_bl + cap_blb)/2
 let cdl_ls = (capdl_bl + capdl_blb)/2
 let cbl_b = (cap_blx + cap_blbx)/2
 let cdl_b = (capdl_blx + capdl_blbx)/2
-let e_lsa = vdd*qvdda/2
-let e_lsp = vdd*qvpcl/2
-let e_ba = vdd*qvddax/2
-let e_bp = vdd*qvpcx/2
+let e_lsa = vdd*qx_vdda/2
+let e_lsp = vdd*qx_vpcl/2
+let e_ba = vdd*qx_vddax/2
+let e_bp = vdd*qx_vpcx/2
 echo "RESULT energy_ls_twin $&e_ls"
 echo "RESULT energy_base_twin $&e_base"
 echo "RESULT energy_ratio_twin $&ratio"
+echo "RESULT energy_ls_twin_ic $&e_lsic"
+echo "RESULT energy_base_twin_ic $&e_bic"
+echo "RESULT energy_ratio_twin_ic $&ratio_ic"
 echo "RESULT energy_ls_cv $&e_lscv"
 echo "RESULT energy_base_cv $&e_bcv"
 echo "RESULT energy_ratio_cv $&ratio_cv"
@@ -510,6 +569,8 @@ echo "RESULT cap_q_ls $&cq"
 echo "RESULT cap_q_base $&cqx"
 echo "RESULT swing_bl_ls $&sw_ls"
 echo "RESULT swing_bl_base $&sw_base"
+echo "RESULT cv_check_ls $&cvchk_ls"
+echo "RESULT cv_check_base $&cvchk_base"
 echo "RESULT twin_errors $&errs"
 }
 foreach f $::cycfigs { append c "echo \"RESULT $f \$&$f\"\n" }
