@@ -118,7 +118,7 @@ cycle, VPCX +22 % (w0, w1), +57 % (r0: the refill after the baseline write, bitl
   alike in both flows; the C-only netlist matches the .ext. So the R+C leaf netlists over-count ground C, and
   every ext-view leaf bench carries the excess (measured LS bitline 70.8 fF R+C vs 42.6 fF C-only at tt). A second,
   smaller inflation of the R+C view: the benches' `cshunt` (0.3 fF on every node) lands on every R-split node.
-- Fair twin vs tile: base 37-40 % lower (sch), 28-32 % (ext C-only); the comparison fails, as it must while the
+- Fair twin vs tile: base 36-39 % lower (sch), 30-36 % (ext C-only); the comparison fails, as it must while the
   tile's baseline data line is always on. Fair ratio 0.26-0.32 (q), still under the 0.5 limit.
 - Must-fail demonstration, planted vs fair twin (`-expect fail`): 10 of 18 comparisons beyond 20 % (base +60-65 %
   sch, +34-41 % ext R+C; ratio 38-39 % sch); with C-only leaves 6 of 9. Only ss 1.6 V ext stays under 20 % on its
@@ -128,10 +128,10 @@ cycle, VPCX +22 % (w0, w1), +57 % (r0: the refill after the baseline write, bitl
 - Sampled integration (the tile bench's method) vs the in-circuit integrators: the sampled `meas integ` at
   reltol 2e-3, max step 400 ps misses part of the fast refill spikes (up to 271 uA in the first 50 ps of a
   precharge): LS 70.2 vs 75.3 fJ, base 231 vs 254 fJ (tt sch, fair); at reltol 1e-4 and max step 20 ps the sampled
-  integral gives 75.1 fJ, the integrator's value at the default tolerance. So the tile bench's energies read 5-10 %
-  low (ext 3-6 %); the ratio moves by 1-4 %.
-- CV vs integration (ic): the method itself holds (cv_check 1.00 sch, 0.96-0.98 ext on a refill from 0 V). In the
-  window the CV of the lines is 1-10 % under the precharge supply and the CV of the flip under the array supply;
+  integral gives 75.1 fJ, the integrator's value at the default tolerance. So the tile bench's energies read 6-11 %
+  low in the schematic view and 2-6 % in the extracted one; the ratio moves by 1-4 %.
+- CV vs integration (ic): the method itself holds (cv_check 0.99-1.00 sch, 0.95-0.98 ext on a refill from 0 V). In
+  the window the CV of the lines is 1-11 % under the precharge supply (14 % at the failing ss 1.6 V R+C point) and the CV of the flip under the array supply;
   the difference is charge that flows through DC paths, not into node C: (1) the sense latch's reset path: with SAE
   low and the data lines split (after a read's hand-back, in a write), DL -> transmission gate -> A -> XP1 (gate B
   low) -> H -> XOQ (gate B low) -> Q -> XRQ (SAEB high) -> VSS conducts; measured through XRQ/XRQB in the
