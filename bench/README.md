@@ -59,7 +59,9 @@ amux_pad ssw_delay row_decoder`), not on the tile: one low-swing column (the til
 column, each with its neighbour on the other input of its 2:1 mux (a whole column on unbilled supplies), the word
 line from the tile's timer and row decoder, the controller sequence and timing parameters of `energy.spice`
 (code 3, window = repetition 2). Each column's energy two ways: supply-charge integration (`energy_ls_twin`,
-`energy_base_twin`, `energy_ratio_twin`, as the tile bench) and the sum of C x dV x V over the bitlines and data
+`energy_base_twin`, `energy_ratio_twin` by `meas integ` as the tile bench; `energy_*_twin_ic` by in-circuit charge
+integrators, which the tile bench's sampled integral under-reads by 2-11 %, docs/energy_twin.md) and the sum of
+C x dV x V over the bitlines and data
 lines (`energy_*_cv`; each node's charge-voltage curve measured by current sinks after the window, in the same
 run) plus the written cell's storage node. `base_dl_on=1` (`tclsh scripts/twin_energy.tcl -planted FILE` writes
 that copy) leaves the baseline data line and latch on the baseline bitlines in every cycle, as the tile does today.
