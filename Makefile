@@ -67,6 +67,10 @@ $(STAMP)/lvs.%: $(MAGS) $$(call lvs_schs,$$*) | check-env
 $(STAMP)/pex.%: $(STAMP)/lvs.% | check-env
 	$(TCL) scripts/signoff.tcl pex $*
 	@mkdir -p $(@D) && touch $@
+# the leaves' coupling-C-only netlists too (the benches of spec.tcl's EXT_CONLY_BENCHES), after their R+C one
+$(STAMP)/pexc.%: $(STAMP)/pex.% | check-env
+	$(TCL) scripts/signoff.tcl pex $* -c
+	@mkdir -p $(@D) && touch $@
 $(STAMP)/area.%: $(MAGS) | check-env
 	$(TCL) scripts/signoff.tcl area $*
 	@mkdir -p $(@D) && touch $@
@@ -76,12 +80,12 @@ $(STAMP)/size.%: $(MAGS) | check-env
 
 DRC_STAMPS := $(addprefix $(STAMP)/drc.,$(DRC_TOPS)) $(addprefix $(STAMP)/klayout.,$(KLAYOUT_TOPS))
 LVS_STAMPS := $(addprefix $(STAMP)/lvs.,$(LVS_TOPS))
-PEX_STAMPS := $(addprefix $(STAMP)/pex.,$(PEX_TOPS))
+PEX_STAMPS := $(addprefix $(STAMP)/pex.,$(PEX_TOPS)) $(addprefix $(STAMP)/pexc.,$(CELLS))
 AREA_STAMPS := $(addprefix $(STAMP)/area.,$(AREA_TOPS)) $(addprefix $(STAMP)/size.,$(SIZE_TOPS))
 
 drc: $(DRC_STAMPS) ## Magic drc(full) on every leaf context and the tile, the kit's KLayout deck on the tile
 lvs: $(LVS_STAMPS) ## netgen LVS of every leaf and the tile (pins, sizes, no property errors)
-pex: $(PEX_STAMPS) ## extracted netlists of every leaf (R+C) and the tile (C only, spec/spec.tcl PEX_C_ONLY)
+pex: $(PEX_STAMPS) ## extracted netlists of every leaf (R+C, and C only) and the tile (C only, spec/spec.tcl PEX_C_ONLY)
 area: $(AREA_STAMPS) ## repeated-unit area of the cells the spec's area row measures, and every leaf's size (datasheet)
 
 # ---- benches: every run of every bench at sign-off coverage, in one pool of ngspice jobs
@@ -115,7 +119,7 @@ release: ## tag VERSION (make release VERSION=v0.1); refuses while spec/unmet.tc
 	$(TCL) scripts/release.tcl $(VERSION)
 
 test: setup check-env ## CI short form: gates, consistency, DRC/LVS/PEX, short benches, spec check, faults
-	DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" KLAYOUT_TOPS="$(KLAYOUT_TOPS)" $(TCL) scripts/test.tcl
+	CELLS="$(CELLS)" DRC_TOPS="$(DRC_TOPS)" LVS_PAIRS="$(LVS_PAIRS)" PEX_TOPS="$(PEX_TOPS)" AREA_TOPS="$(AREA_TOPS)" KLAYOUT_TOPS="$(KLAYOUT_TOPS)" $(TCL) scripts/test.tcl
 
 clean: ## remove build/
 	rm -rf build

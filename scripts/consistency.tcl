@@ -8,7 +8,8 @@
 #  3. the points every bench runs (a dry run of run_benches: the decks are read back) equal the points its rows
 #     need, in the short and the sign-off profile (expanded here from the row fields, not by scripts/coverage.tcl);
 #  4. every deck pairs its device corner with the declared netlist: the schematic for sch, and for ext the
-#     extraction at spec.tcl's EXT_CORNER of that corner, C-only (pexc) for the PEX_C_ONLY tops, R+C otherwise.
+#     extraction at spec.tcl's EXT_CORNER of that corner, C-only (pexc) for the PEX_C_ONLY tops and for every cell of
+#     the EXT_CONLY_BENCHES, R+C otherwise.
 #   tclsh scripts/consistency.tcl [-brief tests/fixtures/BRIEF.md]
 # Prints every disagreement and ends with "consistency: OK" or "consistency: N problems".
 
@@ -160,7 +161,7 @@ proc check_decks {profile} {
         # which netlist each cell of the bench comes from
         foreach cell [bench_header $b] {
             set sch [expr {[file exists cells/$cell/$cell.spice] ? [file normalize cells/$cell/$cell.spice] : [file normalize build/tile/$cell.spice]}]
-            set job [expr {$cell in $::PEX_C_ONLY ? "pexc" : "pexrc"}]
+            set job [expr {$cell in $::PEX_C_ONLY || [bench_name $b] in $::EXT_CONLY_BENCHES ? "pexc" : "pexrc"}]
             set xc [dict get $::EXT_CORNER $c]
             set ext [file normalize [file join build signoff $cell [expr {$xc eq "nom" ? "" : $xc}] $cell.$job.spice]]
             set want [expr {$view eq "sch" ? $sch : $ext}]

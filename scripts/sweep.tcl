@@ -34,8 +34,8 @@ proc subckt_pins {file name} {
 }
 
 # cell_netlist: the netlist of a cell in the chosen view (the ext view at the extraction corner spec.tcl pairs with
-# the device corner), checked for pin order against the schematic.
-proc cell_netlist {root cell view corner} {
+# the device corner; C-only for the benches in spec.tcl's EXT_CONLY_BENCHES), checked for pin order against the schematic.
+proc cell_netlist {root cell view corner bname} {
     set sch [file join $root cells $cell $cell.spice]
     set sroot [file join $root build signoff]
     if {[info exists ::env(FAULT_DIR)]} {
@@ -50,7 +50,7 @@ proc cell_netlist {root cell view corner} {
     }
     if {$view eq "sch"} { return $sch }
     if {$view ne "ext"} { die "unknown view '$view' (sch or ext)" }
-    set ext [file join $sroot $cell [ext_corner_dir $corner] $cell.[pex_job $cell 1].spice]
+    set ext [file join $sroot $cell [ext_corner_dir $corner] $cell.[pex_job $cell [expr {$bname ni $::EXT_CONLY_BENCHES}]].spice]
     # a dry run names the netlists without needing them built
     if {$::DRYRUN} { return $ext }
     if {![file exists $ext]} { die "no extracted netlist of '$cell' (run: tclsh scripts/signoff.tcl pex $cell)" }
@@ -71,7 +71,7 @@ proc write_deck {root bench run corner vdd temp view code params} {
     append d ".temp $temp\n"
     set plist "vdd=$vdd code=$c tempc=$temp"
     append d ".param $plist\n.csparam $plist\n"
-    foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view $corner]\n" }
+    foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view $corner [bench_name $bench]]\n" }
     append d ".include [file normalize $bench]\n"
     # -params come after the bench, so they override the bench's own defaults (the last .param wins)
     if {[llength $params]} { append d ".param [join $params]\n.csparam [join $params]\n" }

@@ -131,6 +131,8 @@ foreach p [env_list LVS_PAIRS] {
 foreach t [env_list KLAYOUT_TOPS] { check "KLayout DRC $t" 0 [list tclsh scripts/signoff.tcl klayout $t] {PASS} }
 foreach t [env_list AREA_TOPS] { check "area $t" 0 [list tclsh scripts/signoff.tcl area $t] {AREA} }
 foreach t [env_list PEX_TOPS] { check "PEX $t" 0 [list tclsh scripts/signoff.tcl pex $t] {PEX} }
+# and every leaf's coupling-C-only netlist (the energy twin's ext view, spec.tcl EXT_CONLY_BENCHES)
+foreach t [env_list CELLS] { check "PEX C-only $t" 0 [list tclsh scripts/signoff.tcl pex $t -c] {PEX} }
 
 puts "== benches, short form (every run of every bench in one pool of [ncores] ngspice jobs)"
 set benches [lsort [concat [glob -nocomplain cells/*/bench/*.spice] [glob -nocomplain bench/*.spice]]]
@@ -163,6 +165,14 @@ foreach l [split $out \n] {
     if {[regexp {UNMET \(} $l]} continue
     incr FAIL; puts "FAIL  spec row $id"
 }
+
+puts "== energy twin: the tile energy bench against its single-column twin (scripts/twin_energy.tcl, 20 %)"
+check "tile energy bench and its twin agree within 20 % (energy_ls, energy_base, ratio; sch and ext)" 0 [list tclsh scripts/twin_energy.tcl] {-> PASS}
+# the comparison must be able to fail: the twin with the baseline's data line left on (the mis-billing of the
+# tile before issue 14) against the tile bench
+check "planted twin written (base_dl_on=1)" 0 [list tclsh scripts/twin_energy.tcl -planted build/twin/energy_twin_dlon.spice] {planted twin}
+check "planted twin runs at the CI points" 0 [list tclsh scripts/run_benches.tcl -profile short -benches build/twin/energy_twin_dlon.spice] {BENCH .*: OK}
+check "the twin comparison catches the planted mis-billing" 0 [list tclsh scripts/twin_energy.tcl -twin build/results/energy_twin_dlon.txt -expect fail] {expected FAIL}
 
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"

@@ -47,6 +47,10 @@ set EXT_CORNER {tt nom ss nom ff nom sf nom fs nom tt_mm nom ss_mm nom ff_mm nom
 # because on the whole tile Magic 8.3.629's extresist writes resistors that join VDDA to the VSS network (a 5 Ohm
 # path that neither the plain extraction nor LVS shows; issue 18).
 set PEX_C_ONLY {tile tile_32}
+# Benches (by results name) whose ext view takes every cell's coupling-C-only extraction (pexc): the energy twin
+# stands beside the tile energy bench, whose extracted tile is C-only, so both must see the same parasitics (the
+# leaves' R+C netlists also carry about twice the ground C of the C-only ones: docs/energy_twin.md).
+set EXT_CONLY_BENCHES {energy_twin energy_twin_dlon}
 
 spec_row supply {
     brief "Supply" figure_b "1.8 V, 1.6 V minimum"
