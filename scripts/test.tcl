@@ -116,6 +116,10 @@ check "bench rejected by ngspice is an error" 1 [list tclsh scripts/sweep.tcl -b
 check "cell without a schematic is refused" 1 [list tclsh scripts/sweep.tcl -bench tests/cases/bad_inputs/no_schematic.spice -out build/test/x.txt] {has no schematic}
 check "LVS without a schematic is refused" 1 [list tclsh scripts/signoff.tcl lvs any_cell] {needs a schematic}
 check "unknown spec profile is refused" 1 [list tclsh scripts/spec_check.tcl -profile fast] {unknown profile}
+check "a kit folder without sky130A is refused" 1 [list env PDK_ROOT=[file normalize build/nokit] tclsh scripts/sweep.tcl -bench $good -out build/test/x.txt] {holds no sky130A kit}
+check "DRC of a layout that does not exist is refused" 1 [list tclsh scripts/signoff.tcl drc no_such_cell] {not found}
+check "LVS against another cell's schematic fails" 1 [list env FAULT_DIR=[file normalize build/test/wrong_sch] tclsh scripts/signoff.tcl lvs colmux2 cells/sense_latch/sense_latch.spice -schtop sense_latch] {LVS colmux2: FAIL}
+check "make release refuses while spec/unmet.tcl holds a row" [expr {[llength $::UNMET] > 0}] [list tclsh scripts/release.tcl v0.0] [expr {[llength $::UNMET] ? {no release is tagged} : {}}]
 
 file delete -force build/results
 check "tile schematic generated from the leaves" 0 [list tclsh tile/gen_tile_spice.tcl] {instances}
