@@ -65,11 +65,13 @@ proc tile_body {cols rows} {
         append b "XMX$k BL$e BLB$e BL$o BLB$o DL$k DLB$k CS CSB VDD VSS colmux2\n"
         append b "XSA$k DL$k DLB$k SAE PCHB Q$k QB$k VDD VSS sense_latch\n"
     }
-    append b "* full-swing baseline column: same bitcell with its switch tied closed, same mux and sense latch\n"
+    append b "* full-swing baseline column: same bitcell with its switch tied closed, same mux and sense latch; the mux's\n"
+    append b "* even channel on BLX/BLBX under the tile's CS/CSB (connected in half-0 operations, like an even low-swing\n"
+    append b "* column), its odd channel on a dummy pair held at the baseline precharge supply VPCX\n"
     for {set r 0} {$r < $rows} {incr r} { append b "XCX$r BLX BLBX WL$r VDDAX VDDAX VSS bitcell_ls\n" }
     append b "XPCX PCHB BLX BLBX VPCX precharge_pfull\n"
     append b "XWDX BLX BLBX DX DBX WEX VSS wdrv_full\n"
-    append b "XMXX BLX BLBX BLX BLBX DLX DLBX VDD VSS VDD VSS colmux2\n"
+    append b "XMXX BLX BLBX VPCX VPCX DLX DLBX CS CSB VDD VSS colmux2\n"
     append b "XSAX DLX DLBX SAE PCHB QX QBX VDD VSS sense_latch\n"
     append b "XAMX BLX BLBX PAD_BL PAD_BLB SEL$cols SELB$cols VDD VSS amux_pad\n"
     return $b

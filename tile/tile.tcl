@@ -424,21 +424,20 @@ for {set c 0} {$c <= $N} {incr c} {
 # ---------------------------------------------------------------- baseline column periphery wiring
 # rails shared with the array periphery: VSS, VDD, SAE, PAD buses
 foreach {rw net} {mx VSS mx VDD sa VSS sa VDD sa SAE sa PCHB am VSS am VDD am PAD_BL am PAD_BLB} { rail $rw $net [expr {$XE-0.1}] [expr {$XB+0.1}] }
-# baseline bitlines from the write driver down to the mux, and both mux inputs on them
+# baseline bitlines from the write driver down to the mux's even (half-0) inputs
 vwire metal2 [expr {$XB+0.48}] [expr {$Y_MX+7.3}] [expr {$Y_WDX+0.1}] 0.30
 vwire metal2 [expr {$XB+2.40}] [expr {$Y_MX+7.3}] [expr {$Y_WDX+0.1}] 0.30
-set YJ1 [expr {$Y_MX+7.44+1.2}]
-set YJ2 [expr {$Y_MX+7.44+2.0}]
-vwire metal2 [expr {$XB+3.36}] [expr {$Y_MX+7.3}] $YJ1 0.30
-vwire metal2 [expr {$XB+5.28}] [expr {$Y_MX+7.3}] $YJ2 0.30
-via1 [expr {$XB+0.48}] $YJ1; via1 [expr {$XB+3.36}] $YJ1; hwire metal1 [expr {$XB+0.48}] [expr {$XB+3.36}] $YJ1 0.32
-via1 [expr {$XB+2.40}] $YJ2; via1 [expr {$XB+5.28}] $YJ2; hwire metal1 [expr {$XB+2.40}] [expr {$XB+5.28}] $YJ2 0.32
-# baseline mux CS -> VDD, CSB -> VSS (met1 stubs left of the mux, met2 up/down to the bridged rails)
-set xcs [expr {$XB-0.6}]; set xcsb [expr {$XB-1.2}]
-rect metal1 [expr {$xcs-0.16}] [expr {$Y_MX+3.185}] [expr {$XB+0.1}] [expr {$Y_MX+3.415}]
-via1 $xcs [railc mx CS]; vwire metal2 $xcs [railc mx CS] [railc mx VDD] 0.32; via1 $xcs [railc mx VDD]
-rect metal1 [expr {$xcsb-0.16}] [expr {$Y_MX+2.735}] [expr {$XB+0.1}] [expr {$Y_MX+2.965}]
-via1 $xcsb [railc mx CSB]; vwire metal2 $xcsb [railc mx CSB] [railc mx VSS] 0.32; via1 $xcsb [railc mx VSS]
+# the mux's odd (half-1) inputs: a dummy pair held at the baseline precharge supply VPCX (tile/README.md), met2
+# up through the free area right of the baseline driver onto the precharge row's VPCX rail, extended right
+set YVPX [expr {$Y_PC+0.34}]
+foreach dx {3.36 5.28} {
+    vwire metal2 [expr {$XB+$dx}] [expr {$Y_MX+7.3}] $YVPX 0.30
+    via1 [expr {$XB+$dx}] $YVPX
+}
+rect metal1 [expr {$XB+2.70}] [expr {$Y_PC+0.19}] [expr {$XB+5.44}] [expr {$Y_PC+0.49}]
+# baseline mux selects: CS and CSB rails bridged from the array's muxes (the even channel is on BLX when CS is
+# low, i.e. in every half-0 operation, like an even low-swing column)
+foreach net {CS CSB} { rail mx $net [expr {$XE-0.1}] [expr {$XB+0.1}] }
 # baseline write driver VSS (y 0.19-0.49 of wdrv_full) -> met2 down to the write-driver row's VSS rail
 set xwv [expr {$XB-1.8}]
 rect metal1 [expr {$xwv-0.16}] [expr {$Y_WDX+0.19}] [expr {$XB+0.1}] [expr {$Y_WDX+0.49}]
