@@ -8,7 +8,8 @@
 # 1 MHz. A bitline is measured with its data line free, so a data line the mux connects counts in the
 # bitline's load; a data line is measured with every bitline held by a DC source (its own load only).
 # CS low selects the even channel (BL0, BLX), CS high the odd one (BL1; the baseline's dummy pair at VPCX).
-# Every other bitline of the pair (BLB0, BLBX, ...) is held at the same bias (an AC ground).
+# Every other bitline of the pair (BLB0, BLBX, ...) is held at the same bias (an AC ground). BL0 and BLX are
+# measured in the same analysis (80 um apart, their mutual C is far below 0.1 fF), likewise DL0 and DLX.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
@@ -68,17 +69,18 @@ proc deck {view vb vbx} {
     }
     append d ".options gmin=1e-15\n"
     append d ".control\nset noaskquit\nlet w = 2*3.14159265*1e6\n"
+    # BL0 and BLX (80 um apart) carry their AC parts in the same analysis: one operating point per state
     foreach cs {0 1} {
         append d "alter vcs dc = [expr {$cs ? $vdd : 0}]\nalter vcsb dc = [expr {$cs ? 0 : $vdd}]\n"
-        foreach n {bl0 blx} {
-            append d "alter v$n ac = 1\nac lin 1 1e6 1e6\nlet c = -imag(i(v$n))/w*1e15\necho \"CAP $view cs=$cs $n \$&c\"\nalter v$n ac = 0\ndestroy all\n"
-        }
+        append d "alter vbl0 ac = 1\nalter vblx ac = 1\nac lin 1 1e6 1e6\n"
+        foreach n {bl0 blx} { append d "let c = -imag(i(v$n))/w*1e15\necho \"CAP $view cs=$cs $n \$&c\"\n" }
+        append d "alter vbl0 ac = 0\nalter vblx ac = 0\ndestroy all\n"
     }
-    # data lines: bitlines held, the data-line source joined through 1 mOhm
-    foreach n {dl0 dlx} {
-        append d "alter vcs dc = 0\nalter vcsb dc = $vdd\n"
-        append d "alter r$n = 1e-3\nalter v$n ac = 1\nac lin 1 1e6 1e6\nlet c = -imag(i(v$n))/w*1e15\necho \"CAP $view cs=0 $n \$&c\"\nalter v$n ac = 0\nalter r$n = 1e12\ndestroy all\n"
-    }
+    # data lines (CS low): every bitline held, each data-line source joined through 1 mOhm
+    append d "alter vcs dc = 0\nalter vcsb dc = $vdd\n"
+    foreach n {dl0 dlb0 dlx dlbx} { append d "alter r$n = 1e-3\n" }
+    append d "alter vdl0 ac = 1\nalter vdlx ac = 1\nac lin 1 1e6 1e6\n"
+    foreach n {dl0 dlx} { append d "let c = -imag(i(v$n))/w*1e15\necho \"CAP $view cs=0 $n \$&c\"\n" }
     append d ".endc\n.end\n"
     return $d
 }

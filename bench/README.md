@@ -12,7 +12,7 @@ docs/measurement_plan.md) is written by hand, not generated.
 |---|---|---|---|
 | pattern.spice | pattern_errors, pattern_cycles | every code (short form: 0, the smallest alpha) | March C- with checkerboard background on the four corner words (rows 0/15, both mux halves), 20 writes + 20 reads, baseline column in the same cycles; short form (`*@shortparams nshort=16`): the first 16 cycles, 6 reads |
 | cycle.spice | write_cycle, read_cycle | 3 | bisection of the precharge phase (0.3-3.0 ns, 3 steps) for the write and the read cycle at once; V reads at a relaxed cycle tell a failing write from a failing read |
-| energy.spice | energy_ls, energy_base, energy_ratio, energy_ratio_total (+ breakdown) | 3 (largest alpha) | {w h0, r h0, w h1, r h1} x 2 on row 0, window = repetition 2 (the first brings every node to its periodic state); every column (low-swing and baseline) written once, half-selected once and read twice in the window |
+| energy.spice | energy_ls, energy_base, energy_ratio, energy_ratio_total (+ breakdown, energy_unbilled, read swing: read_dl_sae_*, read_swing_sae_*, read_swing_wlf_*) | 3 (largest alpha) | {w h0, r h0, w h1, r h1} x 2 on row 0, window = repetition 2 (the first brings every node to its periodic state); every column (low-swing and baseline) written once, half-selected once and read twice in the window; control lines billed by the rule in its header (gate-load split of PCHB, CS, CSB, SAE) |
 | calibration.spice | alpha_cal_err, alpha_bl, alpha_inferred, pad_pre, pad_w, pad_ref1, pad_ref2, cal_gain, cal_cb, cal_cb_pre, cal_settle_tau | every code (short form: see docs/measurement_plan.md 5) | the plan's pad readings (P, W, R1, R2: T = 24.5 ns, 8 ns windows) through the kit's analog pad with 10 pF // 10 MOhm, by forcing the pad bus at two levels and counting the charge per cycle; alpha inferred by the plan's formula vs alpha on BL0 itself (pad disconnected); limit 10 mV |
 
 Timing parameters (`.param`, override with `-params` of sweep.tcl):
@@ -20,26 +20,54 @@ Timing parameters (`.param`, override with `-params` of sweep.tcl):
 | parameter | default | meaning |
 |---|---|---|
 | tcyc_w | 8.4 ns | write cycle: 3.0 ns precharge + 5.4 ns active (0.2 + twe + twen + tpcw) |
-| tcyc_r | 5.5 ns | read cycle: 3.0 ns precharge + 2.5 ns active (0.1 + tdev + tsae + 0.2) |
+| tcyc_r | 5.6 ns | read cycle: 3.0 ns precharge + 2.6 ns active (0.1 + tdev + tsae + 0.2) |
 | twe | 0.6 ns | WE (charge sharing) before WEN |
 | twen | 3.6 ns | WEN width; word line = twen - the trimmed delay (~2.1-2.5 ns at delay code 3) |
 | tpcw | 1.0 ns | WEN fall to precharge: the word line must be down first (~0.65 ns at ss 1.6 V on the extracted tile) |
 | dcode | 3 | switch-to-word-line delay code of the timer |
 | wehold | 1 | WE stays high over the word-line pulse |
-| tdev | 1.2 ns | RD to SAE (the extracted word line needs ~0.8 ns to rise at ss 1.6 V 85 C) |
-| trd | 1.3 ns | RD width (tdev + 0.1 ns: the word line falls once the latch has fired) |
+| tdev | 1.3 ns | RD to SAE (the extracted word line needs ~0.8-0.9 ns to rise at ss 1.6 V; the data lines then catch up with the held bitlines) |
+| trd | 0.6 ns | RD width: the bounded read; the word line falls ~0.4-0.7 ns after RD, just before SAE at ss 1.6 V (issue 14) |
 | tsae | 1.0 ns | SAE width |
 
 All tile benches integrate with Gear (`.option method=gear`): with the default trapezoidal rule the extracted tile
 at ss 1.6 V ran 5-6 times longer (up to 20+ minutes for 16 cycles) with the same result. They also set
-`cshunt=3e-16` (0.3 fF from every node to ground): without it some extracted runs pinned the time step at ~1e-16 s
+`cshunt=5e-16` (0.5 fF from every node to ground): without it some extracted runs pinned the time step at ~1e-16 s
 on one edge (pattern ss 1.6 V -40 C code 0 stuck at 57.004 ns for 15+ min; ff 1.8 V 85 C code 3 never finished in
 48 min; cycle ss 1.6 V 85 C stuck in its second trial). 0.1 fF fixed the pattern runs but not the cycle run;
-0.3 fF and 1 fF finish it in ~6 min with the same cycle times; 10 aF did not help.
+0.3 fF and 1 fF finish it in ~6 min with the same cycle times; 10 aF did not help. On the issue-14 tile (baseline
+mux rewired) 0.3 fF stuck the energy bench at tt 1.8 V (extracted) at 4.003 ns, the first switch opening, for 21 min
+(twice); 0.5 fF and 1 fF finish it in 1.7 min with energy_ratio 0.2578 / 0.2560, hence 0.5 fF.
+
+Bounded read (issue 14). The read word line falls once the sense margin is there: |DL - DLB| at SAE must be at
+least the sense latch's 40-run worst offset (33.8 mV, ss_mm sch, cells/sense_latch/bench/offset_mc.spice) + 50 mV
+= 84 mV at the worst corner (ss 1.6 V -40 C, extracted: the word line rises 0.85-0.9 ns after RD and the mux passes
+the bitline's swing to the data line slowly at a ~0.75 V bitline). The pins set the timing (trd, tdev above), the
+same in the three benches; energy.spice prints the differential at SAE and the bitline swing at SAE and at the
+word line's fall for low-swing column 0 and the baseline column (read_dl_sae_*, read_swing_sae_*,
+read_swing_wlf_*). With a full 1.3 ns word line (before) every read discharged the selected bitlines to ground.
+
+Bitlines below ground (issue 14 (c), schematic tt 1.8 V, read of a 0 with the 1.3 ns word line; BL0 and BLX alike):
+three edges couple the discharged bitline down, seen with the data line and the sense latch's nodes A (low), B
+(high), S (tail) probed. (1) The word line's fall: -20 to -40 mV, the access transistor's channel charge and
+overlap into the 0 V bitline. (2) SAE's fall: the latch's tail switches (XT1/XT2, gate SAE) kick the tail node S
+to -0.19 V; S is joined to the low node A by the latch nMOS XN1 (gate B, high), and the reopening transmission
+gates join A to DL and, through the mux, to BL. (3) Over the next 0.15 ns the high node B, handed back to DLB
+(DLB 0.94 -> 1.30 V), falls from 1.8 to 1.2 V and pulls A down through XN1's gate capacitance: BL0 reaches -0.196 V
+(BLX -0.17 V) just before PCH rises. The isolated latch handing its regenerated nodes back to the data lines is
+also why a bounded read's bitline still drops another ~0.1 V after SAE falls; keeping the latch isolated until
+the precharge equalizes the data lines is a sense-latch change (not made here).
+
+Column loads: `tclsh bench/column_caps.tcl [-views {sch ext}]` measures the capacitance of BL0, BLX (with the data
+line free: a data line the mux connects counts in the bitline's load; CS low = half 0, CS high = half 1) and of
+DL0, DLX (bitlines held) by AC at 1 MHz on the static tile (deck and log in build/column_caps/).
 
 What the benches need from the tile (either view):
 - `xtile.xc<r>_<c>.q/.qb`, `xtile.xcx<r>.q/.qb` (schematic) or `xtile.xc<r>_<c>/q` ... (flat extracted tile) for
-  the initial state (`.ic`, `uic`, in tile_init_<view>.inc).
+  the initial state (`.ic`, `uic`, in tile_init_<view>.inc, which also sets `tview`, 0 or 1, for the .control blocks).
+- energy.spice probes WL0, OPEN, SW0, BL0/BLB0, DL0/DLB0, BLX/BLBX, DLX/DLBX by their names in each view (schematic
+  `xtile.open`, extracted `xtile.xdec/open`, ...: gen_benches.tcl NODES); before issue 14 the extracted runs
+  looked for the schematic names, so their SW-line part (energy_swline) was not measured.
 - pin order as tile/gen_tile_spice.tcl writes it; the bench connects by position.
 
 History of what these benches found in the tile (all fixed): tile pin names D0/D1 used twice; no read path for

@@ -232,6 +232,39 @@ the **whole-column energy including its proportional share of shared periphery a
 cannot reduce (reason: C_BL 13 fF vs ~30 fF of periphery gate load per column). The paper's one-fifth is
 printed beside both, never used as a pass mark.
 
+**Billing rule (issue 14; the same rule for both columns, written in bench/energy.spice's header).** A control
+line that serves one kind of column only is billed to that kind, equally per column: PCH, WE0/WE1, D<k>/DB<k>
+to the 16 low-swing columns; WEX, DX, DBX to the baseline column. A control line that serves columns of both
+kinds is split by the gate load each column hangs on it, gate load = W x (L + 0.03 um) summed over the leaf
+devices whose gate is the line (the 0.03 um is the overlap: Cgg 1.5 fF/um at L 0.15 in the device table is
+Cox x L + ~0.25 fF/um); a pair's colmux2 and sense_latch count half to each column of the pair, and the line's
+wiring follows the same split:
+
+| line | per low-swing column | baseline column | dummy half (billed to no column) | shares (ls / base / dummy) |
+|---|---|---|---|---|
+| PCHB | precharge_nload equalizer + half a latch equalizer: 0.950 um2 | precharge_pfull (3 pMOS) + half a latch equalizer: 0.874 | half a latch equalizer: 0.190 | 0.058 / 0.054 / 0.012 |
+| CS, CSB | half a colmux2: 0.864 | half a colmux2: 0.864 | 0.864 | 0.056 / 0.056 / 0.056 |
+| SAE | half a sense_latch: 1.362 | half a sense_latch: 1.362 | 1.362 | 0.056 / 0.056 / 0.056 |
+
+The baseline's mux and latch also serve its dummy pair (tile/README.md), which stands for the second column a
+full-swing array would put on that mux: that half is printed (energy_unbilled) but billed to neither column, so
+the baseline is billed exactly what a low-swing column is billed for its mux and latch. Decoder and timer inputs
+(A0-A3, WEN, RD) and the periphery supply VDD (decoder, timer, word line, latch supply) serve the row, in which
+every column has one cell and half a latch: split equally over the 17 columns. Before issue 14 the whole PCHB line
+(16 equalizers and 9 latch equalizers, 558 fJ per cycle extracted at tt) was billed to the baseline column, and
+its mux hung its data line and latch on BLX in every operation.
+
+**Bounded read (issue 14).** The read word line must fall once the latch's margin is there: |DL - DLB| at SAE
+at least the latch's 40-run worst offset (33.8 mV, ss_mm sch) + 50 mV = 84 mV at the worst corner. With a full
+1.3 ns word line every read discharged the selected bitline to ground (and below: see bench/README.md), so each
+read cost a low-swing column a ~1 V recharge, ~3x the hand estimate of 0.15 V above. The tile's word line lags RD
+by 0.5-0.9 ns rising and 0.4-0.7 ns falling (extracted, ff 1.8 V to ss 1.6 V -40 C), and at ss -40 C the data
+line follows the bitline only slowly through the mux (bitline at ~0.75 V). Chosen: RD 0.6 ns (trd), SAE 1.3 ns
+after RD (tdev), the same in the pattern, cycle and energy benches. With pin-driven timing the bound is set by
+the slowest corner; at fast corners and in the schematic view the word line still stays up long enough to
+discharge most of the bitline (a self-timed read word line, e.g. a replica bitline in ssw_delay's RD path, would
+bound it at every corner: the next step).
+
 ## 10. Cell area
 
 Floorplan (x along the word line, 2.88 um column pitch): BL contact | PG | PD + SS | n/p spacing | PU pair |

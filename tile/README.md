@@ -35,10 +35,27 @@ the schematic's pin order. The timer's delay-code pin names are taken from the s
 | 0 - 49.6 | 16 rows of bitcell_ls, odd rows mirrored in y (shared VSS / VDD rails) |
 | -5.1 - -0.8 | precharge_nload (baseline: precharge_pfull) |
 | -15.5 - -5.1 | wdrv_alpha (baseline: wdrv_full at the top of the band, its bitlines extended down) |
-| -23.0 - -15.5 | colmux2 (one per pair; baseline: its own colmux2, both inputs on BLX/BLBX, CS=VDD, CSB=VSS) |
+| -23.0 - -15.5 | colmux2 (one per pair; baseline: its own colmux2, even inputs on BLX/BLBX, odd inputs on a dummy pair at VPCX, selects on the tile's CS/CSB) |
 | -33.8 - -23.4 | sense_latch (0.4 um gap: sense n-well vs mux p-tap) |
 
 Tile size: 92.1 x 91.4 um (size 16; changes a little with the leaves). Size 32: 141.8 x 141.0 um.
+
+## The baseline column's mux (issue 14)
+The baseline column is a low-swing column's twin in every load it carries; it differs only in its pMOS precharge
+to VDD (precharge_pfull), its full-swing write driver (wdrv_full) and its cell switch tied closed. Its colmux2 is
+wired like the mux of an even low-swing column:
+- even channel (BL0/BLB0 inputs) on BLX/BLBX, gates on the tile's CS/CSB rails (bridged across the baseline gap):
+  DLX/DLBX and the baseline sense latch hang on BLX only while CS is low, i.e. in the half-0 operations; the
+  energy bench writes the baseline with the half-0 writes, and it is read (QX) in the half-0 reads;
+- odd channel (BL1/BLB1 inputs) on a dummy pair held at VPCX, the baseline precharge supply: it stands for the
+  second full-swing column a baseline array would put on the same mux. In half-1 operations DLX/DLBX sit on it
+  at the precharge level, like a low-swing pair's data lines on their idle odd column; the charge DLX takes back
+  from it after a half-0 read is the baseline's own (VPCX), as the low-swing data line's comes from VPCL.
+  Left open, the data lines would float in half-1 operations; tied to BLX (the previous wiring, CS = VDD,
+  CSB = VSS) they hung on the bitline in every operation. Layout: met2 from the mux's odd inputs up through the
+  free area right of the baseline write driver onto the precharge row's VPCX rail (extended right by met1).
+- The schematic generator (tile/gen_tile_spice.tcl) and the layout agree: `XMXX BLX BLBX VPCX VPCX DLX DLBX CS CSB`.
+  Measured loads: bench/column_caps.tcl (bench/README.md).
 
 ## Routing and supplies
 - Row lines: decoder output (met1) -> via1 -> met2 jog on a channel track -> via2 -> met3 -> via stack at x=33.9
