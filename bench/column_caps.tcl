@@ -2,6 +2,7 @@
 # Capacitance of the bitlines and data lines of low-swing column 0 and of the baseline column, in either tile
 # view (issue 14: the baseline column must carry the loads of a low-swing column's twin).
 #   tclsh bench/column_caps.tcl [-views {sch ext}] [-corner tt] [-vdd 1.8] [-vbl 1.0] [-vblx {1.0 1.8}]
+#                               [-sch build/tile/tile.spice] [-ext build/signoff/tile/tile.pexc.spice] [-tag ""]
 # Writes one ngspice deck per view and bias into build/column_caps/ and prints a table (fF).
 # Method: the tile is held static (precharge off, every word line low, SAE low so each latch tracks its data
 # line, write drivers off); a DC source with an AC part sits on the measured net and C = Im(I) / (2 pi f) at
@@ -14,7 +15,8 @@
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
 
-array set opt {-views {sch ext} -corner tt -vdd 1.8 -vbl 1.0 -vblx {1.0 1.8}}
+array set opt [list -views {sch ext} -corner tt -vdd 1.8 -vbl 1.0 -vblx {1.0 1.8} -tag "" \
+    -sch [file join $root build tile tile.spice] -ext [file join $root build signoff tile tile.pexc.spice]]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k'" }; set opt($k) $v }
 need_pdk
 
@@ -25,7 +27,7 @@ set NETS {bl0 {BL0 XWD0/BL} blb0 {BLB0 XWD0/BLB} bl1 {BL1 XWD1/BL} blb1 {BLB1 XW
 # tile_copy: the tile netlist of a view with the probed nets added to the end of the tile's pin list.
 proc tile_copy {view} {
     global root NETS
-    set src [expr {$view eq "ext" ? [file join $root build signoff tile tile.pexc.spice] : [file join $root build tile tile.spice]}]
+    set src $::opt(-$view)
     if {![file exists $src]} { die "no $view netlist of the tile ($src): make build/stamp/pex.tile" }
     set t [read_file $src]
     set extra [join [lmap {n v} $NETS {lindex $v [expr {$view eq "ext"}]}]]
@@ -51,7 +53,7 @@ proc deck {view vb vbx} {
     set vdd $opt(-vdd)
     set d "* column_caps: $view view, low-swing bitlines at $vb V, baseline at $vbx V\n"
     append d ".lib [pdk_file libs.tech/combined/sky130.lib.spice] $opt(-corner)\n.temp 27\n"
-    append d ".include [file join $root build column_caps tile_$view.spice]\n"
+    append d ".include [file join $::out tile_$view.spice]\n"
     append d "[tile_line]\n"
     foreach {n v} {vddp vdd vdda vdd vpcl vdd vddax vdd vpcx vdd vselb vdd pchb vdd csb vdd t0 0 t1 0} {
         append d "V$n $n 0 [expr {$v eq "vdd" ? $vdd : $v}]\n"
@@ -85,7 +87,7 @@ proc deck {view vb vbx} {
     return $d
 }
 
-set out [file join $root build column_caps]
+set out [file join $root build column_caps$opt(-tag)]
 file mkdir $out
 set rows {}
 foreach view $opt(-views) {

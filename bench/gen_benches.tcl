@@ -193,14 +193,15 @@ proc stimuli {ops} {
 # common_head: parameters, supplies, static pins, the tile and the initial state.
 proc common_head {} {
     set t {* ---- integration: Gear (trapezoidal rings on the extracted tile's floating nodes and ran 5-6x longer at ss)
-* cshunt: 0.5 fF from every node to ground (a simulator aid, like gmin; the bitline is ~40-77 fF extracted, a
+* cshunt: 1 fF from every node to ground (a simulator aid, like gmin; the bitline is ~40-77 fF extracted, a
 * cell node ~1-2 fF). Without it the extracted tile pinned the time step at ~1e-16 s on some edges (switch opening):
 * pattern ss 1.6 V -40 C code 0 stuck at 57.004 ns for 15+ min, ff 1.8 V 85 C code 3 unfinished in 48 min,
 * cycle ss 1.6 V 85 C stuck in trial 1; 0.1 fF fixed the pattern runs (4-5 min) but the cycle run stuck in
 * trial 2; 0.3 fF and 1 fF finish it in ~6 min with the same cycle times (6.04 / 3.14 ns). 10 aF did not help.
-* 0.3 fF -> 0.5 fF (issue 14 tile, baseline mux rewired): energy tt 1.8 V ext stuck at 4.003 ns (the first
-* switch opening) for 21 min; 0.5 fF and 1 fF both finish in 1.7 min, energy_ratio 0.2578 / 0.2560.
-.option method=gear cshunt=5e-16
+* 0.3 fF -> 1 fF (issue 14 tile, baseline mux rewired): energy tt 1.8 V ext stuck at 4.003 ns (the first
+* switch opening) for 21 min; 0.5 fF and 1 fF both finish in 1.7 min, energy_ratio 0.2578 / 0.2560; with 0.5 fF
+* pattern tt 1.8 V ext stuck at 36.80 ns (PCH falling before a read) for 15 min, 0.7 fF and 1 fF pass it.
+.option method=gear cshunt=1e-15
 * ---- timing (s): precharge phase = cycle length - active part
 .param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tpcw=1.0n tdev=1.3n trd=0.6n tsae=1.0n tedge=50p
 .param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}

@@ -104,6 +104,10 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   column in the same cycles), cycle time (bisection at ss 1.6 V), energy (low-swing vs baseline column, each from
   its own supplies) and the calibration bench of the measurement plan (docs/measurement_plan.md; alpha from the
   analog pad within 6.9 mV of the bitline at every code, tt/ss/ff, 1.6/1.8 V, both views) all run in CI.
+- Energy comparison made fair (issue 14, docs/energy_fair_baseline.md): the baseline column's mux is an even
+  low-swing column's twin (tile/README.md), shared control lines are split by gate load per column (one rule,
+  bench/energy.spice header, hand analysis 9), and the read word line is bounded (RD 0.6 ns, SAE 1.3 ns after RD,
+  the same in the pattern, cycle and energy benches). The datasheet's energy table predates this change.
 - Known gaps (docs/session_2026-12-16.md, fifth session):
   - A full `make` (every bench over the whole sign-off coverage) has not been run end to end.
   - With its switch held closed, the cell still writes under the code-0 swing at 28 of 30 PVT points, so the

@@ -32,12 +32,14 @@ Timing parameters (`.param`, override with `-params` of sweep.tcl):
 
 All tile benches integrate with Gear (`.option method=gear`): with the default trapezoidal rule the extracted tile
 at ss 1.6 V ran 5-6 times longer (up to 20+ minutes for 16 cycles) with the same result. They also set
-`cshunt=5e-16` (0.5 fF from every node to ground): without it some extracted runs pinned the time step at ~1e-16 s
+`cshunt=1e-15` (1 fF from every node to ground): without it some extracted runs pinned the time step at ~1e-16 s
 on one edge (pattern ss 1.6 V -40 C code 0 stuck at 57.004 ns for 15+ min; ff 1.8 V 85 C code 3 never finished in
 48 min; cycle ss 1.6 V 85 C stuck in its second trial). 0.1 fF fixed the pattern runs but not the cycle run;
 0.3 fF and 1 fF finish it in ~6 min with the same cycle times; 10 aF did not help. On the issue-14 tile (baseline
 mux rewired) 0.3 fF stuck the energy bench at tt 1.8 V (extracted) at 4.003 ns, the first switch opening, for 21 min
-(twice); 0.5 fF and 1 fF finish it in 1.7 min with energy_ratio 0.2578 / 0.2560, hence 0.5 fF.
+(twice); 0.5 fF and 1 fF finish it in 1.7 min with energy_ratio 0.2578 / 0.2560, but with 0.5 fF the pattern
+bench at tt 1.8 V (extracted) stuck at 36.80 ns (PCH falling before the first read) for 15 min, which 0.7 fF and
+1 fF pass: hence 1 fF (below 2 % of any bitline or data line, 40-77 fF extracted).
 
 Bounded read (issue 14). The read word line falls once the sense margin is there: |DL - DLB| at SAE must be at
 least the sense latch's 40-run worst offset (33.8 mV, ss_mm sch, cells/sense_latch/bench/offset_mc.spice) + 50 mV
