@@ -16,9 +16,20 @@ unmet write_alpha_hi {* * * * 1} 0.380 "code 1 pulls up to 0.380 V (ff 1.8 V 85 
 unmet write_alpha_hi {* * * * 2} 0.425 "code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
 unmet write_alpha_hi {* * * * 3} 0.457 "code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
 
+# Whole-column energy at sign-off points, schematic view (issue 14, 2026-12-17: run_benches -profile signoff on
+# bench/energy.spice). With the fair baseline (its mux an even low-swing column's twin) and the gate-load split of
+# the shared control lines (PCHB, CS, CSB, SAE), the whole-column ratio is 0.61-0.66 extracted and 0.68-0.71 in the
+# schematic view, where the pin-timed 0.6 ns read word line (set for the extracted ss 1.6 V -40 C margin) still
+# discharges most of the bitline (swing at word-line fall 0.84-1.12 V on the low-swing column). Next step: a
+# self-timed read word line (replica bitline in ssw_delay's RD path) that bounds the read swing at every corner
+# and view; docs/energy_fair_baseline.md.
+unmet energy_total {tt 1.6 27 sch 3} 0.7035 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
+unmet energy_total {sf 1.6 27 sch 3} 0.7034 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
+unmet energy_total {sf 1.8 27 sch 3} 0.7066 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
+
 # Sign-off points whose tile run never finished (docs/tile_signoff.md, fifth session): no value, so the row
 # cannot pass there. Next step (issue 19): find what pins the time step, bound every run by a count.
-unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min; issue 19"
+unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min, other points take 75 s); issue 19"
 unmet energy_total {ss 1.8 27 ext 3}  none "the same stalled run as the energy row; issue 19"
 unmet cycle_write  {ss 1.6 -40 ext 3} none "cycle bench on the extracted tile stalled: no result after 20 min; issue 19"
 unmet cycle_read   {ss 1.6 -40 ext 3} none "the same stalled run as the write cycle; issue 19"

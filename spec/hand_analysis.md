@@ -265,6 +265,12 @@ the slowest corner; at fast corners and in the schematic view the word line stil
 discharge most of the bitline (a self-timed read word line, e.g. a replica bitline in ssw_delay's RD path, would
 bound it at every corner: the next step).
 
+**Measured after issue 14** (bench/energy.spice, code 3, 27 C; docs/energy_fair_baseline.md): column-supply ratio
+0.165-0.266 extracted, 0.248-0.286 schematic (limit 0.5; before: 0.18-0.20); whole-column ratio 0.61-0.66 extracted,
+0.68-0.71 schematic (limit 0.7; over it at three schematic sign-off points, listed in spec/unmet.tcl). The ranges
+above (0.15-0.23 and 0.5-0.7) assumed a 0.15 V read swing and 13 fF bitlines; the extracted bitline is 40 fF alone
+and 77 fF with its data line and latch, and the pin-timed read leaves 0.21-0.83 V of swing.
+
 ## 10. Cell area
 
 Floorplan (x along the word line, 2.88 um column pitch): BL contact | PG | PD + SS | n/p spacing | PU pair |
