@@ -35,8 +35,9 @@ differ: wdrv_alpha puts a W 1.0 select and a W 2.0 lvt keeper junction on each b
 equalizer pMOS, where wdrv_full and precharge_pfull carry smaller devices; in the schematic view (no wiring, no
 junction areas in the leaf netlists) those devices are most of the 10 fF, hence the -11 % there. The data lines
 differ by 1-3 fF: DL0 has the neighbouring pair's mux and latch wiring beside it, DLX open space.
-Before the change BLX carried DLX and both channels in every operation: ~75 fF in half-1 operations against
-BL0's 40 fF.
+Before the change (the same script on the previous extraction, `-ext build/before/tile.pexc.spice`) BLX carried
+DLX and both channels in every operation: 75.7 fF at 1.0 V (79.8 fF at 1.8 V) in half 0 and in half 1 alike,
+against BL0's 77.4 / 40.3 fF.
 
 ## 2. Billing of shared control lines
 
