@@ -321,7 +321,8 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 * 1 = inverse): rows 0 and 15 x mux half 0 (even columns: WE0, CS low) and half 1 (odd: WE1, CS high),
 * so all four array corner cells are written and read, and every write half-selects the other half of
 * its row (switch open, WL high, alpha 0). $count(W) writes + $count(R) reads. The baseline column is
-* written (full swing: DX/DBX/WEX) and read (QX) in the same cycles with its own checkerboard bit.
+* written (full swing: DX/DBX/WEX, its driver sits on BLX) in every write with its own checkerboard bit and read
+* (QX) in the half-0 reads: its mux is an even column's twin (issue 14), the odd channel holds a dummy pair.
 * Write cycle (tcyc_w): PCH high (PCHB low) for tcyc_w - tact_w (3.0 ns at the default 8.4 ns); PCH low;
 * WE0/WE1 rise 0.1 ns later (charge-sharing alpha, trim T1T0 = code; the short form runs code 0, the smallest alpha, sign-off every code) and,
 * with wehold=1, stay high until 0.1 ns after WEN falls (the sink node stays on the lowered bitline while

@@ -10,7 +10,7 @@ docs/measurement_plan.md) is written by hand, not generated.
 
 | bench | figures | code | what |
 |---|---|---|---|
-| pattern.spice | pattern_errors, pattern_cycles | every code (short form: 0, the smallest alpha) | March C- with checkerboard background on the four corner words (rows 0/15, both mux halves), 20 writes + 20 reads, baseline column in the same cycles; short form (`*@shortparams nshort=16`): the first 16 cycles, 6 reads |
+| pattern.spice | pattern_errors, pattern_cycles | every code (short form: 0, the smallest alpha) | March C- with checkerboard background on the four corner words (rows 0/15, both mux halves), 20 writes + 20 reads, baseline column written in the same cycles and read (QX) in the half-0 reads; short form (`*@shortparams nshort=16`): the first 16 cycles, 6 reads |
 | cycle.spice | write_cycle, read_cycle | 3 | bisection of the precharge phase (0.3-3.0 ns, 3 steps) for the write and the read cycle at once; V reads at a relaxed cycle tell a failing write from a failing read |
 | energy.spice | energy_ls, energy_base, energy_ratio, energy_ratio_total (+ breakdown, energy_unbilled, read swing: read_dl_sae_*, read_swing_sae_*, read_swing_wlf_*) | 3 (largest alpha) | {w h0, r h0, w h1, r h1} x 2 on row 0, window = repetition 2 (the first brings every node to its periodic state); every column (low-swing and baseline) written once, half-selected once and read twice in the window; control lines billed by the rule in its header (gate-load split of PCHB, CS, CSB, SAE) |
 | calibration.spice | alpha_cal_err, alpha_bl, alpha_inferred, pad_pre, pad_w, pad_ref1, pad_ref2, cal_gain, cal_cb, cal_cb_pre, cal_settle_tau | every code (short form: see docs/measurement_plan.md 5) | the plan's pad readings (P, W, R1, R2: T = 24.5 ns, 8 ns windows) through the kit's analog pad with 10 pF // 10 MOhm, by forcing the pad bus at two levels and counting the charge per cycle; alpha inferred by the plan's formula vs alpha on BL0 itself (pad disconnected); limit 10 mV |
