@@ -27,6 +27,13 @@ unmet energy_total {tt 1.6 27 sch 3} 0.7035 "whole-column ratio over 0.7 in the 
 unmet energy_total {sf 1.6 27 sch 3} 0.7034 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
 unmet energy_total {sf 1.8 27 sch 3} 0.7066 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
 
+# Pattern test at ss 1.6 V -40 C, extracted, code 0 (issue 14, 2026-12-17; first 16 cycles, sweep.tcl nshort=16):
+# 6 errors with the bounded read (RD 0.6 ns): after a read the sense latch hands its regenerated nodes back to the
+# data lines, which end the precharge ~50 mV above their bitlines and weaken the next code-0 write; 0 errors with
+# RD 1.0 ns or the former 1.3 ns (docs/energy_fair_baseline.md). Codes 1-3 at this point and the short-form
+# points pass. Next step: reset the latch nodes before the transmission gates reopen (sense_latch), or RD 1.0 ns.
+unmet supply {ss 1.6 -40 ext 0} 6 "code-0 rewrite after a bounded read fails: data lines left above the bitlines by the latch hand-back; sense_latch reset next, issue 14"
+
 # Sign-off points whose tile run never finished (docs/tile_signoff.md, fifth session): no value, so the row
 # cannot pass there. Next step (issue 19): find what pins the time step, bound every run by a count.
 unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min, other points take 75 s); issue 19"

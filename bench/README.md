@@ -48,6 +48,10 @@ the bitline's swing to the data line slowly at a ~0.75 V bitline). The pins set 
 same in the three benches; energy.spice prints the differential at SAE and the bitline swing at SAE and at the
 word line's fall for low-swing column 0 and the baseline column (read_dl_sae_*, read_swing_sae_*,
 read_swing_wlf_*). With a full 1.3 ns word line (before) every read discharged the selected bitlines to ground.
+The bounded read exposes a sense-latch weakness: the latch's nodes, handed back to the data lines when SAE falls,
+leave the data lines ~50 mV above their bitlines after the precharge, and at ss 1.6 V -40 C (extracted) the next
+code-0 write fails (pattern: 6 errors in 16 cycles; RD 1.0 ns: 0). Listed in spec/unmet.tcl; details and next
+step in docs/energy_fair_baseline.md.
 
 Bitlines below ground (issue 14 (c), schematic tt 1.8 V, read of a 0 with the 1.3 ns word line; BL0 and BLX alike):
 three edges couple the discharged bitline down, seen with the data line and the sense latch's nodes A (low), B

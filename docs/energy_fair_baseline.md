@@ -86,6 +86,23 @@ worst corner with 43 mV to spare. The bound does not track the corner: at tt and
 self-timed read word line (a replica bitline in ssw_delay's RD path) would bound the swing at every corner and
 view; that is the next step.
 
+**Regression found with the bounded read: the code-0 rewrite after a read at ss 1.6 V -40 C (extracted).** The
+pattern bench (first 16 cycles) gives 6 errors at ss 1.6 V -40 C ext code 0 with RD 0.6 ns (code 3: 0; schematic
+code 0: 0; the short-form points tt 27 C, ss/ff 85 C: 0 at both views). Reads 5 and 6 (row 0) return the old data:
+the write of the inverse word after read 1 did not flip the cells (q rose to 0.71 V, qb fell to 0.76 V, then the
+cell fell back). Cause (waveforms of build/dev probes): when SAE falls after a bounded read, the isolated latch
+hands its regenerated nodes back to the data lines, B (1.6 V) to DLB at ~0.73 V and A (0 V) to DL at ~0.54 V; the
+data-line pair's mean rises (DLB 1.12 V, DL 0.38 V right after), the equalizer joins them, and the nMOS loads
+cannot pull a line down, so the pair ends the 3.0 ns precharge at 0.83-0.84 V, ~50 mV above its bitlines
+(0.787 V), and shares that charge into the lowered bitline of the next write through the mux (the fourth
+session's failure mode, which XEQD fixed for the full-swing read). With the full 1.3 ns word line the low data
+line sat at ~0 V and absorbed B's charge. RD width at ss 1.6 V -40 C ext code 0: 0.6 ns 6 errors, 0.8 ns 2,
+1.0 ns 0, 1.3 ns (before) 0; cshunt 0.5 / 0.7 / 1 fF at 0.6 ns: 3 / 6 / 6. Listed in spec/unmet.tcl (row supply).
+Next step (a sense-latch change): reconnect the latch to the data lines only after its nodes are reset to a common
+level below the precharge (e.g. equalize A and B and discharge the head node before the transmission gates
+reopen), or give the data lines a pull to their bitline's level; the stopgap is RD 1.0 ns, which gives up most
+of the bound at the fast corners.
+
 Below ground (issue 14 (c)): three edges, bench/README.md. The word line's fall (-20 to -40 mV: the access
 transistor's channel charge and overlap), SAE's fall (the latch's tail switches kick the tail node to -0.19 V; the
 low latch node is joined to it by the on latch nMOS and, as the transmission gates reopen, to DL and BL), and the
