@@ -103,6 +103,12 @@ level below the precharge (e.g. equalize A and B and discharge the head node bef
 reopen), or give the data lines a pull to their bitline's level; the stopgap is RD 1.0 ns, which gives up most
 of the bound at the fast corners.
 
+What the stopgap would cost (energy bench, RD 1.0 ns, SAE 1.3 ns, code 3, 27 C unless noted; low-swing column):
+ss 1.6 V -40 C ext ratio 0.233 / total 0.604, DL at SAE 207 mV, swing at WL fall 0.68 V (baseline 1.15 V); ss 1.6 V
+ext 0.239 / 0.610 (0.68 / 1.09 V); tt 1.8 V ext 0.265 / 0.622 (1.00 / 1.69 V); ss 1.6 V sch 0.234 / 0.674; tt 1.8 V
+sch 0.278 / 0.693. The whole-column ratio falls with the longer word line because the baseline's read (its
+bitline at VDD) grows more than the low-swing column's.
+
 Below ground (issue 14 (c)): three edges, bench/README.md. The word line's fall (-20 to -40 mV: the access
 transistor's channel charge and overlap), SAE's fall (the latch's tail switches kick the tail node to -0.19 V; the
 low latch node is joined to it by the on latch nMOS and, as the transmission gates reopen, to DL and BL), and the
