@@ -184,6 +184,8 @@ Not billed by this rule (open): the wdrv_alpha keepers draw the unwritten bitlin
 only cost that lands in the periphery share (1/17 per column); separating it needs its own supply pin.
 
 ## Run times (this machine, shared, 4 ngspice jobs)
-Energy bench: 50-65 s schematic, 75-100 s extracted; pattern short form 115-125 s schematic, 160-180 s extracted
-(ss 1.6 V 85 C longer); cycle ss 1.6 V 85 C 110 s schematic, 260-310 s extracted. The 14 short-form tile runs: 447 s
+Energy bench: 40-65 s schematic, 60-100 s extracted; pattern short form 75-125 s schematic, 120-180 s extracted;
+cycle ss 1.6 V 85 C 110 s schematic, 260-310 s extracted. Stalled (stopped, no result): energy ss 1.8 V ext
+(6.5 min; listed unmet since the fifth session), cycle ss 1.6 V -40 C ext (17 min; listed unmet), energy ff 1.8 V
+ext with the RD 1.0 ns stopgap (4 min). The 14 short-form tile runs: 447 s
 on 4 jobs. bench/column_caps.tcl: ~4 min per view and bias extracted.
