@@ -12,6 +12,7 @@
 # Cycle classes: W write cycle (length tcyc_w), R read cycle (tcyc_r), V verify read (tcyc_v, relaxed).
 
 set here [file dirname [file normalize [info script]]]
+source [file join $here timing.tcl]
 set COLS 16
 set ROWS 16
 set NPAIR [expr {$COLS/2}]
@@ -201,9 +202,9 @@ proc common_head {} {
 * 0.3 fF -> 1 fF (issue 14 tile, baseline mux rewired): energy tt 1.8 V ext stuck at 4.003 ns (the first
 * switch opening) for 21 min; 0.5 fF and 1 fF both finish in 1.7 min, energy_ratio 0.2578 / 0.2560; with 0.5 fF
 * pattern tt 1.8 V ext stuck at 36.80 ns (PCH falling before a read) for 15 min, 0.7 fF and 1 fF pass it.
-.option method=gear cshunt=1e-15
+.option method=gear cshunt=@TIMING_CSHUNT@
 * ---- timing (s): precharge phase = cycle length - active part
-.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tpcw=1.0n tdev=1.3n trd=0.6n tsae=1.0n tedge=50p
+.param @TIMING_PARAMS@
 .param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}
 * ---- trim: alpha code T1 T0 = code (driver), switch-to-word-line delay code DC1 DC0 = dcode
 .param t1v={code>1.5 ? vdd : 0}
@@ -282,7 +283,12 @@ proc saves {extra} {
 
 # write_bench: write a bench file.
 proc write_bench {name text} {
-    set f [open [file join $::here $name] w]; puts -nonewline $f $text; close $f
+    set f [open [file join $::here $name] w]; puts -nonewline $f [timing_map $text]; close $f
+}
+
+# timing_map: a bench text with the controller timing of bench/timing.tcl filled in (@TIMING_...@).
+proc timing_map {text} {
+    string map [list @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $text
 }
 
 # ---------------------------------------------------------------------------------------------------
@@ -294,7 +300,7 @@ if {[lindex $argv 0] eq "-probe"} {
     set w "v(sae) v(q0) v(q1) v(qx) v(xtile.wl0) v(xtile.sw0) v(xtile.bl0) v(xtile.blb0) v(xtile.bl1) v(xtile.blb1) v(xtile.blx) v(xtile.blbx) v(xtile.wlen) v(xtile.open) v(xtile.xwd0.cn) v(xtile.dl0) v(xtile.dlb0) v(wen) v(pch) v(we0) v(rd) v(xtile.xc0_0.q) v(xtile.xc0_0.qb) v(xtile.xc0_1.q) v(xtile.xc0_1.qb) v(xtile.xc0_0.s) v(xtile.wl15) v(xtile.sw15) v(xtile.xc15_0.q) v(xtile.xc15_0.qb) v(xtile.xc15_1.q) v(xtile.xc15_1.qb) v(xtile.xc15_0.s)"
     file mkdir [file join $here .. build bench_dev]
     set f [open [file join $here .. build bench_dev probe.spice] w]
-    puts $f "* probe\n.param tcyc_w=8.4n tcyc_r=5.6n tcyc_v=5.6n\n[common_head]$stim.csparam tcyc_w={tcyc_w} tcyc_r={tcyc_r} tcyc_v={tcyc_v} tstart={tstart}\n.control\nset noaskquit\nsave $w\nlet tstop = $::tstop\ntran 100p \$&tstop 0 100p uic\n[check_block $exp 1]let errs = errs_R + errs_V\necho \"RESULT probe_errors \$&errs\"\nwrdata {\$outdir}/wave.txt $w\n.endc"
+    puts $f [timing_map "* probe\n.param @TIMING_CYCLES@\n[common_head]$stim.csparam tcyc_w={tcyc_w} tcyc_r={tcyc_r} tcyc_v={tcyc_v} tstart={tstart}\n.control\nset noaskquit\nsave $w\nlet tstop = $::tstop\ntran 100p \$&tstop 0 100p uic\n[check_block $exp 1]let errs = errs_R + errs_V\necho \"RESULT probe_errors \$&errs\"\nwrdata {\$outdir}/wave.txt $w\n.endc"]
     close $f
     puts "probe written"
     exit
@@ -345,7 +351,7 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 * both data backgrounds on all four corner words are written, the first four words read back twice);
 * sign-off (nshort=0) runs all $ncyc cycles at every code.
 * Needs the tile's internal net names xtile.xc<r>_<c>.q/qb, xtile.xcx<r>.q/qb (initial state) in either view.
-.param tcyc_w=8.4n tcyc_r=5.6n tcyc_v=5.6n nshort=0
+.param @TIMING_CYCLES@ nshort=0
 [common_head]$stim.csparam tcyc_w={tcyc_w} tcyc_r={tcyc_r} tcyc_v={tcyc_v} tstart={tstart} nshort={nshort}
 .control
 set noaskquit
@@ -387,7 +393,7 @@ write_bench cycle.spice "* cycle: shortest write cycle and shortest read cycle a
 * 0.3 ns and 3.0 ns for both cycles at once; the figure is the shortest passing cycle (resolution
 * 2.7 ns / 2^nbis). Alpha code 3 (the spec rows' code {3}): the cycle time is held with the code that writes;
 * whether every code writes is the pattern bench's and the write benches' question.
-.param tcyc_w=8.4n tcyc_r=5.6n tcyc_v=5.6n
+.param @TIMING_CYCLES@
 [common_head]$stim.csparam tact_w={tact_w} tact_r={tact_r} tstart={tstart} tcyc_v={tcyc_v}
 .control
 set noaskquit
@@ -615,7 +621,7 @@ set e "* energy: energy per column write + read of the low-swing columns and of 
 * The wdrv_alpha pull-down gates sit on VDD: they return charge to VDD when CN rises and take it back when
 * CN is reset, net zero per cycle (their energy is the bitline charge, on VPCL). The read word line comes
 * from the timer's RD input and is drawn from VDD (energy_periph).
-.param tcyc_w=8.4n tcyc_r=5.6n tcyc_v=5.6n
+.param @TIMING_CYCLES@
 [common_head]$stim.csparam tcyc_w={tcyc_w} tcyc_r={tcyc_r} tcyc_v={tcyc_v} tstart={tstart}
 .control
 set noaskquit

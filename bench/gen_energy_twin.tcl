@@ -9,6 +9,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
+source [file join $root bench timing.tcl]
 
 array set opt [list -out [file join $root bench energy_twin.spice]]
 foreach {k v} $argv { if {![info exists opt($k)]} { die "unknown option '$k'" }; set opt($k) $v }
@@ -129,11 +130,11 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 * floating lines); q_*; cv_check_* (self-check of the C x dV method: the supply charge of the precharge that refills
 * the lines after step A, by integration / by the curves; 1 = the curves and the refill bookkeeping agree); twin_errors
 * (flips and selected reads checked; C-curve lookups that failed).
-.param tcyc_w=8.4n tcyc_r=5.5n tcyc_v=5.5n
+.param @TIMING_CYCLES@
 .param base_dl_on=0
 .param isink=15u vclamp=0.12 vcref=0.3 tsinka=10n tsinkb=17n
-.option method=gear cshunt=3e-16
-.param tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tpcw=1.0n tdev=1.2n trd=1.3n tsae=1.0n tedge=50p
+.option method=gear cshunt=@TIMING_CSHUNT@
+.param @TIMING_PARAMS@
 .param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}
 .param t1v={code>1.5 ? vdd : 0}
 .param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
@@ -578,5 +579,7 @@ append c {
 .endc
 }
 append b $c
+# the controller timing of bench/timing.tcl, shared with the tile benches
+set b [string map [list @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $b]
 write_file $opt(-out) $b
 puts "energy twin bench: $opt(-out)"

@@ -1,0 +1,5 @@
+# The tile controller's timing: one place for bench/gen_benches.tcl (pattern, cycle, energy) and
+# bench/gen_energy_twin.tcl (the energy twin runs the energy bench's sequence with the same timing and shunt).
+set TIMING_PARAMS {tstart=0.2n dcode=3 wehold=1 twe=0.6n twen=3.6n tpcw=1.0n tdev=1.3n trd=0.6n tsae=1.0n tedge=50p}
+set TIMING_CYCLES {tcyc_w=8.4n tcyc_r=5.6n tcyc_v=5.6n}
+set TIMING_CSHUNT 1e-15

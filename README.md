@@ -107,7 +107,11 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
 - Energy comparison made fair (issue 14, docs/energy_fair_baseline.md): the baseline column's mux is an even
   low-swing column's twin (tile/README.md), shared control lines are split by gate load per column (one rule,
   bench/energy.spice header, hand analysis 9), and the read word line is bounded (RD 0.6 ns, SAE 1.3 ns after RD,
-  the same in the pattern, cycle and energy benches). The datasheet's energy table predates this change.
+  the same in the pattern, cycle and energy benches; bench/timing.tcl). The bounded read fails a code-0 rewrite at
+  ss 1.6 V -40 C extracted (the sense latch hands its nodes back to the data lines; listed in spec/unmet.tcl until
+  the latch is reset; RD 1.0 ns passes there but stalls the extracted energy run at ff 1.8 V). An independent
+  single-column twin (bench/energy_twin.spice, docs/energy_twin.md) is held against the tile bench
+  within 20 % in CI (scripts/twin_energy.tcl), and a planted twin with the baseline's data line left on must fail it.
 - Known gaps (docs/session_2026-12-16.md, fifth session):
   - A full `make` (every bench over the whole sign-off coverage) has not been run end to end.
   - With its switch held closed, the cell still writes under the code-0 swing at 28 of 30 PVT points, so the

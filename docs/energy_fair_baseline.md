@@ -1,5 +1,13 @@
 # Energy per write-read cycle: a fair baseline and a bounded read (issue 14, parts 1-3)
 
+Landed on main (sixth session) with RD 0.6 ns. The RD 1.0 ns stopgap of section 3 was tried on main: the
+pattern at ss 1.6 V -40 C extracted, code 0, 16 cycles, gave 0 errors, but the extracted energy run at ff 1.8 V
+27 C (a CI point) stalled (no result after 12 min of CPU; the other points take 60-100 s), as it did here. The
+twin (docs/energy_twin.md, regenerated with this timing from bench/timing.tcl) agrees with this bench at the CI
+points: energy_ls within 2.5-5.5 %, energy_base 2.7-12.9 %, ratio 7.3-13.7 % (ext 12.7-13.7 %: the twin's
+baseline reads 10-13 % below the tile's in the extracted view); the planted twin (baseline data line always
+on) differs by more than 20 % at 10 of 18 comparisons.
+
 Branch e14a, 2026-12-17. What changed, why, and the figures before and after. Method and rule texts live where
 they are used: tile/README.md (the baseline mux), bench/energy.spice header and spec/hand_analysis.md section 9
 (billing rule, bounded read), bench/README.md (read timing, the below-ground bitline, bench/column_caps.tcl).
