@@ -197,3 +197,33 @@ cycle ss 1.6 V 85 C 110 s schematic, 260-310 s extracted. Stalled (stopped, no r
 (6.5 min; listed unmet since the fifth session), cycle ss 1.6 V -40 C ext (17 min; listed unmet), energy ff 1.8 V
 ext with the RD 1.0 ns stopgap (4 min). The 14 short-form tile runs: 447 s
 on 4 jobs. bench/column_caps.tcl: ~4 min per view and bias extracted.
+
+## 5. Codes 0 and 3, and the whole tile per bit (sixth session, main at 67cc23e)
+
+Energy bench at the CI points, 27 C; code 3 from the short-form runs above, code 0 from
+`tclsh scripts/sweep.tcl -bench bench/energy.spice -codes 0` at the same points (6 runs, 58-90 s each). The whole
+tile per write-read cycle is derived from the bench's own figures: 16 x energy_ls_total + energy_base_total +
+energy_unbilled (every supply and control line of the tile: 16 low-swing columns with their shares of the control
+lines and periphery, the baseline column, the baseline mux's dummy half). One write-read cycle writes one 8-bit word
+and reads one 8-bit word; the last column divides by those 8 bits. The paper's one-fifth is a comparison only.
+
+| corner | VDD | view | code | ratio (column supply) | ratio (with periphery share) | whole tile per write-read cycle (fJ) | per bit of the 8-bit word (fJ) |
+|---|---|---|---|---|---|---|---|
+| ff | 1.8 | ext | 0 | 0.256 | 0.637 | 8920 | 1115 |
+| ff | 1.8 | ext | 3 | 0.266 | 0.643 | 9020 | 1127 |
+| ff | 1.8 | sch | 0 | 0.271 | 0.683 | 6135 | 767 |
+| ff | 1.8 | sch | 3 | 0.285 | 0.692 | 6234 | 779 |
+| ss | 1.6 | ext | 0 | 0.157 | 0.609 | 5593 | 699 |
+| ss | 1.6 | ext | 3 | 0.165 | 0.614 | 5651 | 706 |
+| ss | 1.6 | sch | 0 | 0.237 | 0.681 | 3910 | 489 |
+| ss | 1.6 | sch | 3 | 0.248 | 0.690 | 3945 | 493 |
+| tt | 1.8 | ext | 0 | 0.247 | 0.640 | 8457 | 1057 |
+| tt | 1.8 | ext | 3 | 0.256 | 0.646 | 8539 | 1067 |
+| tt | 1.8 | sch | 0 | 0.266 | 0.686 | 5648 | 706 |
+| tt | 1.8 | sch | 3 | 0.277 | 0.694 | 5738 | 717 |
+
+
+The trim code moves the column-supply ratio by 0.01 (code 0 vs 3): the reads, not the written swing, dominate both
+columns' budgets even with the bounded read word line (the low-swing bitline still swings 0.67-0.83 V in a read at
+tt and ff extracted). A self-timed read word line that bounds the read swing at every corner (and a sense latch that
+is reset before its transmission gates reopen) is the step that would make alpha matter.
