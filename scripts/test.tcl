@@ -89,7 +89,8 @@ lappend cmuts [list limit_without_reason spec/spec.tcl {figure cell_area op max 
 lappend cmuts [list brief_text_retyped spec/spec.tcl {figure_b "at least 150 mV"} {figure_b "at least 150mV"} {held by no row}]
 lappend cmuts [list short_xtemp_dropped scripts/coverage.tcl {if {$t eq "x"} { set t $x }} {if {$t eq "x"} { set t 27 }} {which no run covers}]
 lappend cmuts [list ext_corner_ignored scripts/sweep.tcl {[ext_corner_dir $corner]} {""} {extraction hrhc} [list "set EXT_CORNER \{tt nom ss nom " "set EXT_CORNER \{tt nom ss hrhc "]]
-lappend cmuts [list tile_view_rc scripts/sweep.tcl {$cell.[pex_job $cell 1].spice} {$cell.pexrc.spice} {not tile.pexc.spice}]
+lappend cmuts [list tile_view_rc scripts/sweep.tcl {$cell.[pex_job $cell [expr {$bname ni $::EXT_CONLY_BENCHES}]].spice} {$cell.pexrc.spice} {not tile.pexc.spice}]
+lappend cmuts [list twin_view_rc scripts/sweep.tcl {[expr {$bname ni $::EXT_CONLY_BENCHES}]} {1} {not bitcell_ls.pexc.spice}]
 foreach mu $cmuts {
     lassign $mu name file old new msg spec2
     set m [mutant c_$name $file $old $new]
