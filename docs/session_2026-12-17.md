@@ -54,3 +54,28 @@
   (docs/energy_twin.md, issue 14).
 - The tile energy bench's `meas integ` reads 6-11 % low in the schematic view (reltol / step on the precharge
   spikes).
+
+## Issue 14: energy - a fair baseline, billing, bounded read, twin - partly resolved (two helpers)
+- Fair baseline (tile/README.md): the baseline mux is an even low-swing column's twin (even channel on BLX under
+  CS/CSB, odd channel on a dummy pair at VPCX). Tile DRC 0 (Magic, KLayout), LVS unique match. Extracted column
+  capacitances agree within 10 % (BL0 / BLX: 77.4 / 71.5-75.2 fF with the data line on, 40.3 / 36.8-37.8 fF off;
+  DL0 / DLX 35.5 / 32.3-34.8 fF).
+- Billing: shared lines (PCHB, CS, CSB, SAE) split by gate load per column, one rule in the bench header and the
+  hand analysis; the baseline mux's dummy half billed to no column. The extracted view had measured no SW-line
+  charge (schematic node names): fixed.
+- Bounded read: RD 0.6 ns, SAE 1.3 ns after RD in the pattern, cycle and energy benches (bench/timing.tcl, shared
+  with the twin): 127 mV at SAE at the worst corner (ss 1.6 V -40 C ext) against 84 mV (offset 33.8 mV + 50 mV).
+  It fails the code-0 rewrite after a read at ss 1.6 V -40 C ext (6 errors in 16 cycles: the latch hands its nodes
+  back to the data lines): listed unmet. RD 1.0 ns passes there (0 errors) but the extracted energy run at ff 1.8 V
+  (a CI point) stalled with it, so it did not land.
+- Energy, code 3 / code 0, column-supply ratio 0.165-0.285 / 0.157-0.271, with the periphery share 0.614-0.694 /
+  0.609-0.686 at the CI points; sign-off: energy_total over 0.7 at tt 1.6 V, sf 1.6 V, sf 1.8 V schematic
+  (0.7034-0.7066, listed unmet). Whole tile per write-read cycle 8.5 pJ (tt 1.8 V ext), 1.07 pJ per bit of the
+  8-bit word; docs/energy_fair_baseline.md section 5. The paper's one-fifth is not reached: reads dominate.
+- Twin (bench/energy_twin.spice, docs/energy_twin.md): one low-swing and one baseline column from the leaves,
+  the same sequence and timing; energy by supply charge and by C x dV x V. In CI: it agrees with the tile bench
+  within 20 % at tt 1.8 V, ss 1.6 V, ff 1.8 V, sch and ext (worst 13.7 %, the extracted ratio), and a planted twin
+  with the baseline data line always on fails 10 of 18 comparisons. Its ext view takes the leaves' C-only
+  netlists (spec.tcl EXT_CONLY_BENCHES), like the tile's C-only view.
+- Open for issue 14: a sense-latch reset (then the 0.6 ns read passes everywhere), a self-timed read word line to
+  bound the swing at every corner and view.
