@@ -1,6 +1,6 @@
 # memwrite-swing-tile datasheet
 
-Generated 2026-12-17 00:52 UTC by `make test (short profile; clean clone of commit 4d6b6bb, 2 cores: 125 passed, 0 failed), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
+Generated 2026-12-17 02:18 UTC by `make test (short profile; clean clone of commit 67cc23e, 4 cores: 145 passed, 1 failed - a checker mutant's pattern, fixed in 509a4fe; every bench, spec row, twin and fault passed), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
 
 ## Specification table (brief figure beside ours)
 
@@ -16,19 +16,19 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | write_nodestroy | Write success | (alpha = 0 keeps data) (implied: writes not destructive) | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 28 results from build/results/bitcell_ls__write_alpha |
 | write_mc | Write success | (Monte Carlo, lowest code) 40 fixed-seed runs keep the window open | >= 1 ok | 1 ok | fs_mm 1.6V 27C ext | 0 ok | 1 | 1 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 160 results from build/results/bitcell_ls__mc_write |
 | cycle_write | Write and read cycle | (write cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 6.04 ns | ss 1.6V 85C ext code 3 | 3.96 ns | 6.04 | 6.04 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
-| cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.14 ns | ss 1.6V 85C ext code 3 | 6.86 ns | 3.14 | 3.14 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
+| cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.24 ns | ss 1.6V 85C ext code 3 | 6.76 ns | 3.24 | 3.24 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
 | sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 26.2 mV | ss_mm 1.6V 27C sch | 26.2 mV | 26.2 | 35.2 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc |
 | hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 614 mV | ss 1.6V 85C ext | 464 mV | 614 | 614 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm |
 | read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 129 mV | ff 1.8V 85C ext | 58.9 mV | 129 | 129 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm |
 | retention | Floating-node retention while the switch is open | no flip over twice the pulse width | >= 2 x pulse | 50.0 x pulse | ff 1.8V 85C ext | 48.0 x pulse | 50.0 | 50.0 | PASS | ff 1.8 V 85 C; sch and ext; 2 results from build/results/bitcell_ls__retention |
-| energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.197 x baseline | ff 1.8V 27C ext code 3 | 0.303 x baseline | 0.195 | 0.197 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
-| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.366 x baseline | ss 1.6V 27C sch code 3 | 0.334 x baseline | 0.366 | 0.333 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.285 x baseline | ff 1.8V 27C sch code 3 | 0.215 x baseline | 0.285 | 0.266 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.694 x baseline | tt 1.8V 27C sch code 3 | 0.00611 x baseline | 0.694 | 0.646 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
 | calibration | (measurement plan) | (alpha from pad readings) (not in the brief table) | <= 10.0 mV | 1.82 mV | ff 1.8V 27C ext code 0 | 8.18 mV | - | 1.82 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 results from build/results/calibration |
 | cell_area | Cell area | at most 9 um2 | <= 9 um2 | 8.93 um2 | ext | 0.072 um2 | - | 8.93 | PASS | layout (no corner, supply or temperature); ext only; 1 result from build/results/bitcell_ls__area |
 
 ## Figures not yet met (spec/unmet.tcl)
 
-8 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
+12 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
 
 | row | point (corner/VDD/T/view/code, * = any) | measured | reason |
 |---|---|---|---|
@@ -36,7 +36,11 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | write_alpha_hi | */*/*/*/1 | 0.380 | code 1 pulls up to 0.380 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
 | write_alpha_hi | */*/*/*/2 | 0.425 | code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
 | write_alpha_hi | */*/*/*/3 | 0.457 | code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
-| energy | ss/1.8/27/ext/3 | none | energy bench on the extracted tile stalled: no result after 23.5 min; issue 19 |
+| energy_total | tt/1.6/27/sch/3 | 0.7035 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
+| energy_total | sf/1.6/27/sch/3 | 0.7034 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
+| energy_total | sf/1.8/27/sch/3 | 0.7066 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
+| supply | ss/1.6/-40/ext/0 | 6 | code-0 rewrite after a bounded read fails: data lines left above the bitlines by the latch hand-back; sense_latch reset next, issue 14 |
+| energy | ss/1.8/27/ext/3 | none | energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min, other points take 75 s); issue 19 |
 | energy_total | ss/1.8/27/ext/3 | none | the same stalled run as the energy row; issue 19 |
 | cycle_write | ss/1.6/-40/ext/3 | none | cycle bench on the extracted tile stalled: no result after 20 min; issue 19 |
 | cycle_read | ss/1.6/-40/ext/3 | none | the same stalled run as the write cycle; issue 19 |
@@ -225,8 +229,8 @@ Profile short: ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/
 
 | corner | VDD | T (C) | view | code 3 (ns) |
 |---|---|---|---|---|
-| ss | 1.6 | 85 | sch | 3.1 |
-| ss | 1.6 | 85 | ext | 3.1 |
+| ss | 1.6 | 85 | sch | 3.2 |
+| ss | 1.6 | 85 | ext | 3.2 |
 
 ## Energy per write-read cycle, low-swing vs baseline column
 
@@ -234,12 +238,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3;
 
 | corner | VDD | T (C) | view | low-swing column (fJ) | baseline column (fJ) | ratio (column supply) | ratio (with periphery share) | paper |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | sch | 68.3 | 368.2 | 0.186 | 0.332 | 0.2 (one-fifth) |
-| tt | 1.8 | 27 | ext | 133.1 | 680.1 | 0.196 | 0.317 | 0.2 (one-fifth) |
-| ss | 1.6 | 27 | sch | 39.5 | 243.6 | 0.162 | 0.366 | 0.2 (one-fifth) |
-| ss | 1.6 | 27 | ext | 90.1 | 489.7 | 0.184 | 0.333 | 0.2 (one-fifth) |
-| ff | 1.8 | 27 | sch | 79.1 | 405.4 | 0.195 | 0.318 | 0.2 (one-fifth) |
-| ff | 1.8 | 27 | ext | 138.2 | 701.4 | 0.197 | 0.308 | 0.2 (one-fifth) |
+| tt | 1.8 | 27 | sch | 72.4 | 261.1 | 0.277 | 0.694 | 0.2 (one-fifth) |
+| tt | 1.8 | 27 | ext | 114.6 | 447.4 | 0.256 | 0.646 | 0.2 (one-fifth) |
+| ss | 1.6 | 27 | sch | 42.7 | 172.0 | 0.248 | 0.69 | 0.2 (one-fifth) |
+| ss | 1.6 | 27 | ext | 49.0 | 296.9 | 0.165 | 0.614 | 0.2 (one-fifth) |
+| ff | 1.8 | 27 | sch | 81.6 | 286.1 | 0.285 | 0.692 | 0.2 (one-fifth) |
+| ff | 1.8 | 27 | ext | 127.8 | 481.0 | 0.266 | 0.643 | 0.2 (one-fifth) |
 
 ## Monte Carlo
 
