@@ -205,12 +205,7 @@ proc common_head {} {
 .option method=gear cshunt=@TIMING_CSHUNT@
 * ---- timing (s): precharge phase = cycle length - active part
 .param @TIMING_PARAMS@
-.param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}
-* ---- trim: alpha code T1 T0 = code (driver), switch-to-word-line delay code DC1 DC0 = dcode
-.param t1v={code>1.5 ? vdd : 0}
-.param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
-.param dc1v={dcode>1.5 ? vdd : 0}
-.param dc0v={(dcode-(dcode>1.5 ? 2 : 0))>0.5 ? vdd : 0}
+@TIMING_DERIVED@
 * ---- supplies, each from its own source: periphery, low-swing array, low-swing precharge loads,
 * baseline array, baseline precharge; analog-mux selects static (all off), pads on 1 GOhm
 VVDD vddp 0 {vdd}
@@ -288,7 +283,7 @@ proc write_bench {name text} {
 
 # timing_map: a bench text with the controller timing of bench/timing.tcl filled in (@TIMING_...@).
 proc timing_map {text} {
-    string map [list @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $text
+    string map [list @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $text
 }
 
 # ---------------------------------------------------------------------------------------------------

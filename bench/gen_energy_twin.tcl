@@ -135,11 +135,7 @@ append b {* energy_twin: single-column energy twin of bench/energy.spice (issue 
 .param isink=15u vclamp=0.12 vcref=0.3 tsinka=10n tsinkb=17n
 .option method=gear cshunt=@TIMING_CSHUNT@
 .param @TIMING_PARAMS@
-.param tact_w={0.2n+twe+twen+tpcw} tact_r={0.1n+tdev+tsae+0.2n}
-.param t1v={code>1.5 ? vdd : 0}
-.param t0v={(code-(code>1.5 ? 2 : 0))>0.5 ? vdd : 0}
-.param dc1v={dcode>1.5 ? vdd : 0}
-.param dc0v={(dcode-(dcode>1.5 ? 2 : 0))>0.5 ? vdd : 0}
+@TIMING_DERIVED@
 .options klu reltol=2e-3 abstol=1e-10 vntol=1e-5
 * ---- supplies
 VVDD vddp 0 {vdd}
@@ -580,6 +576,6 @@ append c {
 }
 append b $c
 # the controller timing of bench/timing.tcl, shared with the tile benches
-set b [string map [list @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $b]
+set b [string map [list @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $b]
 write_file $opt(-out) $b
 puts "energy twin bench: $opt(-out)"
