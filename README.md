@@ -20,7 +20,7 @@ make test     # the CI short form (called by .ci/run); ends with "N passed, N fa
   measured end to end. The full sign-off has 1108 ngspice runs (`tclsh scripts/run_benches.tcl -profile signoff
   -dryrun 1`); the cell-level part alone took 50.5 min on 3 cores, and the ~216 tile runs take 5-16 min each,
   some of which stall (issue 19).
-- `make test` measured: 37 min 40 s on 2 cores, 15 min 20 s with 6 ngspice jobs on 8 cores (see "CI time").
+- `make test` measured: 30 min 6 s on 2 cores, 22 min on 4 (see "CI time").
 - `make help` lists every target; the default goal is `all`. Every target that needs the kit or a tool stops
   with the clear error of `make check-env` (PDK_ROOT unset, no sky130A, a tool not on PATH).
 - `make test` first runs `make setup`, which installs what a fresh machine lacks with apt-get (gnuplot-nox, for
@@ -123,11 +123,12 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
 
 ## CI time
 `make test` on a clean clone prints its own run time ("test time") before the summary line. Sixth session
-(2026-12-17), commit 4d6b6bb, `taskset -c 6,7 bash .ci/run` (nproc 2) while helpers' ngspice jobs loaded the
-machine's other cores: 125 passed, 0 failed, test time 2260 s (37 min 40 s); the bench section (161 runs in one
-pool) took 1763 s, the planted faults 249 s, the spec gates and consistency cases about 2 min. The landed CI of
-the fifth session (97 tests) took 1381 s. Earlier runs are in docs/ci_time.md. The sweep driver runs as many
-ngspice jobs as `nproc` reports (SWEEP_JOBS overrides it); the ngspice runs are most of the time.
+(2026-12-17), commit 40a84ee, `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder), the machine
+otherwise quiet: 147 passed, 0 failed, test time 1806 s (30 min 6 s); the bench section (167 runs in one pool)
+took 1306 s. The same commit on 4 cores: 1318 s. Runs made while other tile simulations shared the machine took
+up to twice as long (each tile run needs ~2.5 GB; ten at once exceed the 24 GB). The landed CI of the fifth
+session (97 tests) took 1381 s. Earlier runs are in docs/ci_time.md. The sweep driver runs as many ngspice jobs
+as `nproc` reports (SWEEP_JOBS overrides it); the ngspice runs are most of the time.
 
 ## Tools
 All named tools are served on this machine; none is substituted. The switch-routing decision (per row) is in

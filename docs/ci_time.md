@@ -1,5 +1,13 @@
 # CI time of `make test`
 
+## 2026-12-17, sixth session, final: 2 cores on a quiet machine
+Clean clone of main at 40a84ee (issue 13, and issue 14's fair baseline, bounded read and energy twin),
+`taskset -c 6,7 bash .ci/run`, nothing else running: 147 passed, 0 failed, test time 1806 s (30 min 6 s); bench
+section 167 runs in 1306 s (the energy twin adds 6 runs, its planted copy 6 more outside the pool; the leaves'
+C-only extractions 12 checks). The same commit on 4 cores (taskset -c 0-3, quiet after the first minutes): 1318 s.
+A 2-core run of 509a4fe made while two other CI runs used the other six cores took 3902 s: ten tile runs at
+once need more than the 24 GB of memory.
+
 ## 2026-12-17, sixth session: 2 cores, with gates, consistency and layout-edge faults
 Clean clone of main at 4d6b6bb, `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder) while two
 helpers ran tile benches on the other cores: 125 passed, 0 failed, test time 2260 s. Bench section: 161 runs in
