@@ -213,13 +213,7 @@ VVDDA vdda 0 {vdd}
 VVPCL vpcl 0 {vdd}
 VVDDAX vddax 0 {vdd}
 VVPCX vpcx 0 {vdd}
-VSELB vselb 0 {vdd}
-VT0 t0 0 {t0v}
-VT1 t1 0 {t1v}
-VDC0 dc0 0 {dc0v}
-VDC1 dc1 0 {dc1v}
-RPADA pad_bl 0 1e9
-RPADB pad_blb 0 1e9
+@TILE_STATIC_PINS@
 }
     append t [tile_instance]
     set ics {}
@@ -283,7 +277,7 @@ proc write_bench {name text} {
 
 # timing_map: a bench text with the controller timing of bench/timing.tcl filled in (@TIMING_...@).
 proc timing_map {text} {
-    string map [list @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $text
+    string map [list @TILE_STATIC_PINS@ $::TILE_STATIC_PINS @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $text
 }
 
 # ---------------------------------------------------------------------------------------------------

@@ -165,13 +165,7 @@ VVNBAX vnbax 0 {vdd}
 VLDBL vldbl 0 {vdd-0.65}
 VVDQ vddq 0 {vdd}
 VVDQX vddqx 0 {vdd}
-VSELB vselb 0 {vdd}
-VT0 t0 0 {t0v}
-VT1 t1 0 {t1v}
-VDC0 dc0 0 {dc0v}
-VDC1 dc1 0 {dc1v}
-RPADA pad_bl 0 1e9
-RPADB pad_blb 0 1e9
+@TILE_STATIC_PINS@
 * ---- word line and switch line: the tile's timer and decoder (row 0 addressed), on the periphery supply. Only row 0
 * is used: rows 1..15 of the columns sit on WL = 0, SW = VDD (the tile's unselected rows), because the decoder's R+C
 * extracted netlist (build/signoff/row_decoder/row_decoder.pexrc.spice) holds WL7, WL9, WL11 high at DC with every
@@ -576,6 +570,6 @@ append c {
 }
 append b $c
 # the controller timing of bench/timing.tcl, shared with the tile benches
-set b [string map [list @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $b]
+set b [string map [list @TILE_STATIC_PINS@ $::TILE_STATIC_PINS @TIMING_DERIVED@ $::TIMING_DERIVED @TIMING_PARAMS@ $::TIMING_PARAMS @TIMING_CYCLES@ $::TIMING_CYCLES @TIMING_CSHUNT@ $::TIMING_CSHUNT] $b]
 write_file $opt(-out) $b
 puts "energy twin bench: $opt(-out)"
