@@ -230,18 +230,20 @@ foreach run 1 2 3 4
   echo "INFO run $run level $l1_s q $&q1 $&q2 slope $&qb bl_before_window $&vbw"
 end
 * ---- the pad side: kit analog pad + 10 pF || 10 MOhm, DC current drawn from the bus at 0.6 and 1.2 V
-echo "* padload: kit analog pad with the instrument load, bus side forced" > $outdir/padload.cir
-echo ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner" >> $outdir/padload.cir
-echo ".include \$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" >> $outdir/padload.cir
-echo ".temp $&tempc" >> $outdir/padload.cir
-echo "VVDD vddp 0 $&vdd" >> $outdir/padload.cir
-echo "VIO vio 0 3.3" >> $outdir/padload.cir
-echo "VBUS bus 0 0.6" >> $outdir/padload.cir
-echo "XPAD1 0 0 pad1 bus vddp vddp vio vio vio 0 0 0 0 vio sky130_fd_io__top_analog_pad" >> $outdir/padload.cir
-echo "CP1 pad1 0 10p" >> $outdir/padload.cir
-echo "RP1 pad1 0 10meg" >> $outdir/padload.cir
-echo ".end" >> $outdir/padload.cir
-source $outdir/padload.cir
+echo "* padload: kit analog pad with the instrument load, bus side forced" > padload.cir
+echo ".lib \$PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice $corner" >> padload.cir
+echo ".include \$PDK_ROOT/sky130A/libs.ref/sky130_fd_io/spice/sky130_fd_io.spice" >> padload.cir
+echo ".temp $&tempc" >> padload.cir
+echo "VVDD vddp 0 $&vdd" >> padload.cir
+echo "VIO vio 0 3.3" >> padload.cir
+echo "VBUS bus 0 0.6" >> padload.cir
+echo "XPAD1 0 0 pad1 bus vddp vddp vio vio vio 0 0 0 0 vio sky130_fd_io__top_analog_pad" >> padload.cir
+echo "CP1 pad1 0 10p" >> padload.cir
+echo "RP1 pad1 0 10meg" >> padload.cir
+echo ".end" >> padload.cir
+* relative: the run folder is the working folder, and ngspice lowercases the paths of echo redirection and source (a checkout
+* path with capitals, e.g. a mktemp folder, was not found)
+source padload.cir
 dc vbus 0.6 1.2 0.6
 let il = -i(vbus)
 let gl = (il[1] - il[0]) / 0.6
