@@ -331,7 +331,7 @@ write_bench pattern.spice "* pattern: transistor-level write-and-read pattern te
 * ff 1.8 V to ss 1.6 V -40 C), so a 0.6 ns RD gives a word-line pulse of ~0.4-0.5 ns that ends just before SAE at
 * ss 1.6 V; the extra 0.1 ns of tdev lets the data lines catch up with the held bitlines through the mux (slow at
 * ss -40 C with the bitlines at ~0.75 V). Target: |DL - DLB| at SAE >= the sense latch's 40-run worst offset
-* (33.8 mV, ss_mm sch) + 50 mV at the worst corner (energy.spice prints read_dl_sae_*; bench/README.md).
+* (45.1 mV, ss_mm sch, seventh session's latch) + 50 mV at the worst corner (energy.spice prints read_dl_sae_*).
 * The precharge starts tpcw = 1.0 ns after WEN falls: the word line falls ~0.65 ns after WEN there, and a
 * precharge that starts under a high word line equalizes the cell's floating nodes (0.6 ns failed). Q<k> and QX are sampled at
 * 95 % of SAE's falling edge and compared bit for bit with the written data by the .control block.

@@ -119,6 +119,13 @@ spec_row sa_offset {
     views {sch ext}
     reason "read differential at sense time minus the worst 40-run latch offset must stay positive"
 }
+spec_row sa_handback {
+    brief "Supply" derived "data lines restored after a read" figure_b "(implied: the pattern test reads back every bit)"
+    figure sa_handback op max limit 0 unit mV scale 1000
+    bench "cells/sense_latch/bench/handback.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
+    views {sch ext}
+    reason "added in issue 14: the nMOS loads only pull a line up, so a data line the sense latch leaves above its bitline after a read keeps that charge into the next write (the code-0 rewrite failed on the extracted tile at ss 1.6 V -40 C with the data lines 40-50 mV high); the mux is weakest cold, so the short form holds it at -40 C"
+}
 spec_row hold_snm {
     brief "Hold SNM" figure_b "at least 150 mV"
     figure hold_snm op min limit 0.150 unit mV scale 1000

@@ -16,27 +16,21 @@ unmet write_alpha_hi {* * * * 1} 0.380 "code 1 pulls up to 0.380 V (ff 1.8 V 85 
 unmet write_alpha_hi {* * * * 2} 0.425 "code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
 unmet write_alpha_hi {* * * * 3} 0.457 "code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16"
 
-# Whole-column energy at sign-off points, schematic view (issue 14, 2026-12-17: run_benches -profile signoff on
-# bench/energy.spice). With the fair baseline (its mux an even low-swing column's twin) and the gate-load split of
-# the shared control lines (PCHB, CS, CSB, SAE), the whole-column ratio is 0.61-0.66 extracted and 0.68-0.71 in the
-# schematic view, where the pin-timed 0.6 ns read word line (set for the extracted ss 1.6 V -40 C margin) still
-# discharges most of the bitline (swing at word-line fall 0.84-1.12 V on the low-swing column). Next step: a
-# self-timed read word line (replica bitline in ssw_delay's RD path) that bounds the read swing at every corner
-# and view; docs/energy_fair_baseline.md.
-unmet energy_total {tt 1.6 27 sch 3} 0.7035 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
-unmet energy_total {sf 1.6 27 sch 3} 0.7034 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
-unmet energy_total {sf 1.8 27 sch 3} 0.7066 "whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14"
-
-# Pattern test at ss 1.6 V -40 C, extracted, code 0 (issue 14, 2026-12-17; first 16 cycles, sweep.tcl nshort=16):
-# 6 errors with the bounded read (RD 0.6 ns): after a read the sense latch hands its regenerated nodes back to the
-# data lines, which end the precharge ~50 mV above their bitlines and weaken the next code-0 write; 0 errors with
-# RD 1.0 ns or the former 1.3 ns (docs/energy_fair_baseline.md). Codes 1-3 at this point and the short-form
-# points pass. Next step: reset the latch nodes before the transmission gates reopen (sense_latch), or RD 1.0 ns.
-unmet supply {ss 1.6 -40 ext 0} 6 "code-0 rewrite after a bounded read fails: data lines left above the bitlines by the latch hand-back; sense_latch reset next, issue 14"
+# Pattern test at ss 1.6 V -40 C, extracted, code 0, sign-off form (40 cycles), 2026-12-17, seventh session. The
+# bounded read (RD 0.6 ns) had failed the code-0 rewrite of the word just read (6 errors in the first 16 cycles, 31 in
+# 40) because the sense latch left its data lines 40-50 mV above their bitlines; the latch's head-node reset and its
+# three-finger equalizer (docs/sense_latch_handback.md) bring that to 0 in 16 cycles and 9 in 40 (3 in a re-run of
+# the same deck with more vectors saved: the write is at its edge), and codes 1-3 at this point pass all 40 cycles.
+# What is left is the code-0 write margin itself: a write of Q = 1 ends the word line with 18-45 mV across the cell
+# (a write of Q = 0 with 65-74 mV), with the bitlines back near their settled level after a bounded read, the
+# write-after-idle weakness of issue 16 (the smallest writing alpha follows the bitline level). Holding WE until the
+# precharge made it worse (43 errors). Next step (issue 16): re-center the trim so that code 0 writes from the
+# settled bitline level with margin.
+unmet supply {ss 1.6 -40 ext 0} 9 "code-0 writes after a bounded read fail 9 of 40 cycles: the code-0 write margin from a settled bitline (18-45 mV across the cell at word-line fall); trim re-centering, issue 16"
 
 # Sign-off points whose tile run never finished (docs/tile_signoff.md, fifth session): no value, so the row
 # cannot pass there. Next step (issue 19): find what pins the time step, bound every run by a count.
-unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min, other points take 75 s); issue 19"
+unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min; on the seventh session's tile stopped after 9 min of CPU, other points take 60-95 s); issue 19"
 unmet energy_total {ss 1.8 27 ext 3}  none "the same stalled run as the energy row; issue 19"
 unmet cycle_write  {ss 1.6 -40 ext 3} none "cycle bench on the extracted tile stalled: no result after 20 min; issue 19"
 unmet cycle_read   {ss 1.6 -40 ext 3} none "the same stalled run as the write cycle; issue 19"

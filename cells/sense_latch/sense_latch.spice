@@ -12,9 +12,20 @@
 * charge into the lowered bitline (extracted tile, ss 1.6 V -40 C: the rewrite after a read failed). XEQD
 * (lvt pMOS, gate PCHB) joins DL and DLB during the precharge, so the pair enters the write equal (a
 * common-mode step only).
+* Head-node reset and a wider equalizer (sixth session, issue 14): after a bounded read (RD 0.6 ns) the data lines
+* still ended the 3.0 ns precharge 40-50 mV above their bitlines at ss 1.6 V -40 C (extracted tile) and the code-0
+* rewrite of the word just read failed. Probed on the extracted tile: the floating head node H (left near 1.06 V
+* when SAE falls) bleeds through the lvt latch pMOS into A/B and so into the data lines during the whole
+* precharge, and the single W=1 equalizer left DLB 40 mV above DL. XHD (gate SAEB) empties H while SAE is low,
+* so the latch pMOS are off while the latch hangs on the data lines, and three equalizer fingers (W=3) pull
+* the pair together; each change alone still left 1 error in 16 cycles, both together none (docs/sense_latch_handback.md).
 .subckt sense_latch DL DLB SAE PCHB Q QB VDD VSS
-* row E (lvt, W=1): data-line equalizer, on while PCHB is low (precharge)
-XEQD DL PCHB DLB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+* row E (lvt, three fingers of W=1): data-line equalizer, on while PCHB is low (precharge)
+XEQD0 DL PCHB DLB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+XEQD1 DLB PCHB DL VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+XEQD2 DL PCHB DLB VDD sky130_fd_pr__pfet_01v8_lvt W=1 L=0.35
+* row R (W=0.42): head-node reset, on while SAE is low
+XHD H SAEB VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.15
 * row N1 (lvt, W=2): transmission-gate nMOS, latch nMOS, tail (two fingers)
 XGNA A SAEB DL VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.15
 XN1 A B S VSS sky130_fd_pr__nfet_01v8_lvt W=2 L=0.35

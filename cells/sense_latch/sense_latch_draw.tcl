@@ -4,7 +4,10 @@
 # Saves sense_latch.mag and sense_latch_ctx.mag.
 #
 # Floorplan (bottom to top; horizontal diffusion rows, vertical poly columns shared between rows,
-# mirror-symmetric about x=2.88, left half = node A / DL / Q, right half = node B / DLB / QB):
+# mirror-symmetric about x=2.88 but for rows R and E, left half = node A / DL / Q, right half = node B / DLB / QB):
+#   row R (y 0-1.40, drawn at absolute y): the head-node reset nMOS XHD (H | SAEB | VSS, W 0.42), its gate
+#   contact below the diffusion on an li run to the SAEB met2 (x 4.80), H on met2 x 2.40 up to the P1 H join,
+#   Q / QB met2 carried down to the bottom edge. Every row above is drawn DY = 1.40 higher (proc R below):
 #   VSS rail + p-tap (y 0-0.48); SAE met1 rail (0.70-0.93) with the SAE poly bar contact under it;
 #   N0 (W=0.6): VSS|SAEB|Q|B|VSS|SAE|SAEB|SAE|VSS|SAE|SAEB|SAE|VSS|A|QB|SAEB|VSS (reset, pull-down, 4-finger
 #   inverter nMOS); the four SAE columns end on a poly bar under the SAE rail (contact x 2.45);
@@ -15,7 +18,8 @@
 #   P1 (W=1.5, lvt): DL|SAE|A|B|H|B|Q  QB|A|H|A|B|SAE|DLB  (gate pMOS, latch pMOS, output pMOS);
 #   SAE li track (y 7.69), SAEB li track (y 8.03) with the head poly bar contact;
 #   P0 (W=1.2): SAEB|SAE|VDD|SAEB|H|SAEB|VDD|SAEB|H|SAEB|VDD|SAE|SAEB  (inverter pMOS, 4-finger head);
-#   VDD rail + n-tap; row E (lvt pMOS, W 1): DL|PCHB|DLB equalizer, PCHB met1 rail (11.80-12.10).
+#   VDD rail + n-tap; row E (lvt pMOS, 3 fingers of W 1): DL|PCHB|DLB|PCHB|DL|PCHB|DLB equalizer, gates on a
+#   poly bar under the PCHB met1 rail (11.80-12.10); DL contacts joined on met1 y 10.72, DLB on met1 y 11.28.
 #   H reaches P0 on met1 verticals x 2.37 / 3.39 from the P1 H join.
 #   met2: DL x=1.92 and DLB x=3.84 enter at the top (as colmux2 leaves them); Q x=0.48 and QB x=5.28
 #   leave at the bottom; SAE x=0.96 (rail up to the SAE track), SAEB x=4.80, VSS x=2.88 (tail source
@@ -25,6 +29,12 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here .. colmux2 rp_layout.tcl]
 cd $here
 
+# every row but R is drawn DY higher than its coordinates below: R (shared with colmux2's rp_layout.tcl) is
+# wrapped here; R0 paints at absolute coordinates (row R, the bottom extensions, the cell outline)
+set DY 1.40
+rename R R0
+# R: paint one rectangle of a layer, DY higher.
+proc R {layer x1 y1 x2 y2} { R0 $layer $x1 [expr {$y1+$::DY}] $x2 [expr {$y2+$::DY}] }
 set Wc 5.76
 set Hc 12.40
 # row diffusion extents (y) and widths
@@ -183,24 +193,52 @@ proc draw_sense_latch {} {
 
     # --- row E above the VDD rail: data-line equalizer (lvt pMOS W 1, L 0.35, gate PCHB), source/drain
     # contacts under the DL / DLB met2 lines (x 1.92 / 3.84), gate contact on the PCHB rail (y 11.80-12.10)
-    strip p h 11.00 1.62 1.00 {{c 0.60} {d 0.485} {g 0.35} {d 0.485} {c 0.60}}
-    col 2.705 3.055 10.37 12.125
+    # three fingers (W 1 each, L 0.35) DL|g|DLB|g|DL|g|DLB from x 1.635: contacts at 1.815 / 3.235 (DL) and
+    # 2.525 / 3.945 (DLB); the gates join on a poly bar (y 11.80-12.10) with its contact on the PCHB rail
+    strip p h 11.00 1.635 1.00 {{c 0.36} {g 0.35} {c 0.36} {g 0.35} {c 0.36} {g 0.35} {c 0.36}}
+    foreach gx {1.995 2.705 3.415} {
+        col $gx [expr {$gx+0.35}] 10.37 12.10
+        R pfetlvt $gx 10.50 [expr {$gx+0.35}] 11.50
+    }
+    R poly 1.995 11.80 3.765 12.10
     pcont 2.88 11.95 v
     mcon 2.88 11.95
-    R pfetlvt 2.705 10.50 3.055 11.50
-    foreach x {1.92 3.84} { mcon $x 11.00 v ; via1 $x 11.00 }
+    foreach x {1.815 3.235} { mcon $x 10.72 }
+    hm1 10.72 1.655 3.395 ; via1 1.92 10.72
+    foreach x {2.525 3.945} { mcon $x 11.28 }
+    hm1 11.28 2.365 4.105 ; via1 3.84 11.28
     R metal1 0 11.80 $Wc 12.10
+
+    # --- row R (absolute y): head-node reset XHD, H contact x 2.40 | SAEB gate 2.58-2.73 | VSS contact 2.91,
+    # diffusion y 0.55-0.97 (W 0.42); the VSS contact reaches the p-tap row (y DY+0.24) on li
+    set ::DY 0
+    strip n h 0.76 2.22 0.42 {{c 0.36} {g 0.15} {c 0.36}}
+    col 2.58 2.73 0.12 1.10
+    pcont 2.655 0.25 h
+    hli 0.25 2.57 4.80
+    mcon 4.80 0.25 ; via1 4.80 0.25
+    vm2 4.80 0.25 [expr {2.05+1.40}]
+    mcon 2.40 0.76 ; via1 2.40 0.76
+    vm2 2.40 0.76 [expr {6.95+1.40}] ; via1 2.40 [expr {6.95+1.40}]
+    vli 2.91 0.76 [expr {0.24+1.40}]
+    foreach x {0.48 5.28} { vm2 $x 0 1.50 }
+    set ::DY 1.40
 
     # ports in schematic order: DL DLB SAE PCHB Q QB VDD VSS
     pin DL 1 metal2 1.77 [expr {$Hc-0.30}] 2.07 $Hc
     pin DLB 2 metal2 3.69 [expr {$Hc-0.30}] 3.99 $Hc
     pin SAE 3 metal1 0 0.70 0.30 0.93
     pin PCHB 4 metal1 0 11.80 0.30 12.10
+    # Q / QB at the cell's bottom edge (absolute y), where the tile takes them
+    set ::DY 0
     pin Q 5 metal2 0.33 0 0.63 0.30
     pin QB 6 metal2 5.13 0 5.43 0.30
+    set ::DY 1.40
     pin VDD 7 metal1 0 9.75 0.30 10.23
     pin VSS 8 metal1 0 0 0.30 0.48
-    R comment 0 0 $Wc $Hc
+    R0 comment 0 0 $Wc [expr {$Hc+$::DY}]
+    # FIXED_BBOX in 1/100 um: this magic (magscale 1 2) doubles the value when it saves (as in wdrv_alpha)
+    property FIXED_BBOX "0 0 [expr {round($Wc*100)}] [expr {round(($Hc+$::DY)*100)}]"
     save sense_latch
 }
 

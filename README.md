@@ -91,11 +91,11 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   benched at both views: bitcell_ls (2.88 x 3.10 um = 8.93 um2), precharge_nload (nMOS loads and a CMOS bitline
   equalizer: nMOS on PCH, low-VT pMOS on PCHB), precharge_pfull, wdrv_alpha (charge-sharing alpha trim, its sink
   sized for the extracted 32 fF column, plus keepers on the unwritten bitline), wdrv_full, colmux2, sense_latch
-  (with a data-line equalizer on PCHB), amux_pad, row_decoder (per-row word line and switch line), ssw_delay
+  (with a three-finger data-line equalizer on PCHB and a head-node reset), amux_pad, row_decoder (per-row word line and switch line), ssw_delay
   (trimmed switch-to-word-line delay, and an RD read strobe that raises the word line with the source switch closed).
   `make area` writes every leaf's size for the datasheet.
-- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column (109.36 x 100.00 um, 3243
-  transistors); DRC (Magic full and the kit's KLayout deck) zero, netgen LVS match against the generated schematic.
+- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column (109.36 x 101.40 um, 3270
+  transistors in the schematic); DRC (Magic full and the kit's KLayout deck) zero, netgen LVS match against the generated schematic.
   The sense latches' PCHB riser runs behind a VSS met2 shield (it coupled 1.55 fF into the last column's BLB and
   cost a write at ss 1.6 V -40 C). The tile's extracted view is a flat netlist with coupling C only: on the whole
   tile Magic's extresist joins VDDA to VSS (a 5 Ohm path that neither the plain extraction nor LVS shows), so R is
@@ -107,9 +107,12 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
 - Energy comparison made fair (issue 14, docs/energy_fair_baseline.md): the baseline column's mux is an even
   low-swing column's twin (tile/README.md), shared control lines are split by gate load per column (one rule,
   bench/energy.spice header, hand analysis 9), and the read word line is bounded (RD 0.6 ns, SAE 1.3 ns after RD,
-  the same in the pattern, cycle and energy benches; bench/timing.tcl). The bounded read fails a code-0 rewrite at
-  ss 1.6 V -40 C extracted (the sense latch hands its nodes back to the data lines; listed in spec/unmet.tcl until
-  the latch is reset; RD 1.0 ns passes there but stalls the extracted energy run at ff 1.8 V). An independent
+  the same in the pattern, cycle and energy benches; bench/timing.tcl). The bounded read had exposed a sense-latch
+  weakness: at ss 1.6 V -40 C extracted the data lines ended the precharge 40-50 mV above their bitlines and the
+  code-0 rewrite of the word just read failed. The latch's head node is now reset while SAE is low and its
+  data-line equalizer has three fingers (docs/sense_latch_handback.md): 0 errors there at every code, and a
+  column-level bench (cells/sense_latch/bench/handback.spice, row sa_handback) holds the data lines at or below
+  their bitlines at every corner. An independent
   single-column twin (bench/energy_twin.spice, docs/energy_twin.md) is held against the tile bench
   within 20 % in CI (scripts/twin_energy.tcl), and a planted twin with the baseline's data line left on must fail it.
 - Known gaps (docs/session_2026-12-16.md, fifth session):

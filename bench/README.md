@@ -42,16 +42,18 @@ bench at tt 1.8 V (extracted) stuck at 36.80 ns (PCH falling before the first re
 1 fF pass: hence 1 fF (below 2 % of any bitline or data line, 40-77 fF extracted).
 
 Bounded read (issue 14). The read word line falls once the sense margin is there: |DL - DLB| at SAE must be at
-least the sense latch's 40-run worst offset (33.8 mV, ss_mm sch, cells/sense_latch/bench/offset_mc.spice) + 50 mV
-= 84 mV at the worst corner (ss 1.6 V -40 C, extracted: the word line rises 0.85-0.9 ns after RD and the mux passes
+least the sense latch's 40-run worst offset (45.1 mV, ss_mm sch, cells/sense_latch/bench/offset_mc.spice, on the
+seventh session's latch; 33.8 mV before) + 50 mV = 95 mV at the worst corner (measured 112.7 mV there on the seventh
+session's tile; ss 1.6 V -40 C, extracted: the word line rises 0.85-0.9 ns after RD and the mux passes
 the bitline's swing to the data line slowly at a ~0.75 V bitline). The pins set the timing (trd, tdev above), the
 same in the three benches; energy.spice prints the differential at SAE and the bitline swing at SAE and at the
 word line's fall for low-swing column 0 and the baseline column (read_dl_sae_*, read_swing_sae_*,
 read_swing_wlf_*). With a full 1.3 ns word line (before) every read discharged the selected bitlines to ground.
-The bounded read exposes a sense-latch weakness: the latch's nodes, handed back to the data lines when SAE falls,
-leave the data lines ~50 mV above their bitlines after the precharge, and at ss 1.6 V -40 C (extracted) the next
-code-0 write fails (pattern: 6 errors in 16 cycles; RD 1.0 ns: 0). Listed in spec/unmet.tcl; details and next
-step in docs/energy_fair_baseline.md.
+The bounded read exposed a sense-latch weakness: the latch's nodes, handed back to the data lines when SAE falls,
+and its floating head node, bleeding into them through the lvt latch pMOS, left the data lines ~40-50 mV above
+their bitlines after the precharge, and at ss 1.6 V -40 C (extracted) the next code-0 write failed (pattern: 6
+errors in 16 cycles). Fixed in the latch (head-node reset, three-finger equalizer; docs/sense_latch_handback.md):
+0 errors there at every code.
 
 Bitlines below ground (issue 14 (c), schematic tt 1.8 V, read of a 0 with the 1.3 ns word line; BL0 and BLX alike):
 three edges couple the discharged bitline down, seen with the data line and the sense latch's nodes A (low), B

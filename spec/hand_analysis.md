@@ -184,6 +184,17 @@ mV) needs >= 150 mV at sense time to keep margin; reached 0.1-0.2 ns after WL is
 Both fit 10 ns at ss 1.6 V. **Verdict: confirmed (read strictly: each cycle at most 10 ns)**; the sweep finds
 the shortest passing cycles.
 
+Added in issue 14 (seventh session; no limit of the brief's rows changes): **the data lines after a read.** The
+nMOS loads only pull a line up, toward VDD - VTn(body) ~ 0.79 V at ss 1.6 V -40 C, and there both halves of the
+2:1 mux are near threshold (nMOS Vgs ~0.8 V against ~0.85 V with body effect; pMOS Vsg ~0.8 V against ~0.95 V),
+so a data line left above its bitline keeps its excess charge. A data line of C_DL ~ 35 fF left dV high shares
+dV x C_DL / (C_DL + C_BL) ~ 0.45 dV into the bitline the next write lowers: 45 mV of excess costs ~20 mV of a
+code-0 swing of ~0.17 V. After a read the isolated latch hands back A = 0 and B = VDD (mean VDD/2 ~ 0.8 V, at or
+below the line level), so by charge alone the pair ends under the bitlines; what lifts it is charge from VDD that
+arrives after the hand-back (the floating head node through the latch pMOS). Derived row sa_handback: at the end
+of the precharge that follows a bounded read, max(DL - BL, DLB - BLB) <= 0 at every corner (limit 0: any
+excess stays; the column bench cells/sense_latch/bench/handback.spice).
+
 ## 7. Hold SNM and read SNM
 
 Hold: two inverters PU/PD with a weak PU (section 4). The switching threshold of an inverter with a PU 8x
@@ -255,7 +266,8 @@ every column has one cell and half a latch: split equally over the 17 columns. B
 its mux hung its data line and latch on BLX in every operation.
 
 **Bounded read (issue 14).** The read word line must fall once the latch's margin is there: |DL - DLB| at SAE
-at least the latch's 40-run worst offset (33.8 mV, ss_mm sch) + 50 mV = 84 mV at the worst corner. With a full
+at least the latch's 40-run worst offset (33.8 mV, ss_mm sch; 45.1 mV on the seventh session's latch) + 50 mV =
+84 mV (95 mV) at the worst corner. With a full
 1.3 ns word line every read discharged the selected bitline to ground (and below: see bench/README.md), so each
 read cost a low-swing column a ~1 V recharge, ~3x the hand estimate of 0.15 V above. The tile's word line lags RD
 by 0.5-0.9 ns rising and 0.4-0.7 ns falling (extracted, ff 1.8 V to ss 1.6 V -40 C), and at ss -40 C the data
@@ -286,7 +298,7 @@ pitch), WL poly + contact 0.5, PU gates (long L 1.0) 1.2, VDD rail 0.17 = ~3.0 u
 
 | row | brief | ours | verdict |
 |---|---|---|---|
-| Supply | 1.8 V, 1.6 V minimum | same, pattern test at 1.6 and 1.8 V | confirmed |
+| Supply | 1.8 V, 1.6 V minimum | same, pattern test at 1.6 and 1.8 V; data lines restored after a read (derived row, issue 14) | confirmed |
 | Precharge level | VDD-VTH within 50 mV of hand analysis | 50 mV at 3.0 ns after precharge rises | confirmed (time stated) |
 | Write success | every code at ss ff sf fs | every code, 5 corners, 1.6/1.8 V, -40/27/85 C; alpha >= 0.15 V; alpha 0 keeps data; 40-run MC | confirmed |
 | Write and read cycle | <= 10 ns at ss 1.6 V | write cycle and read cycle each <= 10 ns | confirmed (strict reading) |
