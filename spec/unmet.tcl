@@ -24,8 +24,9 @@ unmet write_alpha_hi {* * * * 3} 0.457 "code 3 pulls up to 0.457 V (ff 1.8 V 85 
 # What is left is the code-0 write margin itself: a write of Q = 1 ends the word line with 18-45 mV across the cell
 # (a write of Q = 0 with 65-74 mV), with the bitlines back near their settled level after a bounded read, the
 # write-after-idle weakness of issue 16 (the smallest writing alpha follows the bitline level). Holding WE until the
-# precharge made it worse (43 errors). Next step (issue 16): re-center the trim so that code 0 writes from the
-# settled bitline level with margin.
+# precharge made it worse (43 errors); a longer read (RD 1.0 ns, which leaves the read bitline lower after the 3 ns
+# precharge) gives 0 errors in 40 cycles, at the cost of the read bound. Next step (issue 16): re-center the trim so
+# that code 0 writes from the settled bitline level with margin.
 unmet supply {ss 1.6 -40 ext 0} 9 "code-0 writes after a bounded read fail 9 of 40 cycles: the code-0 write margin from a settled bitline (18-45 mV across the cell at word-line fall); trim re-centering, issue 16"
 
 # Sign-off points whose tile run never finished (docs/tile_signoff.md, fifth session): no value, so the row

@@ -227,3 +227,60 @@ The trim code moves the column-supply ratio by 0.01 (code 0 vs 3): the reads, no
 columns' budgets even with the bounded read word line (the low-swing bitline still swings 0.67-0.83 V in a read at
 tt and ff extracted). A self-timed read word line that bounds the read swing at every corner (and a sense latch that
 is reset before its transmission gates reopen) is the step that would make alpha matter.
+
+## 6. The energy rows on the seventh session's latch (head-node reset, three-finger equalizer)
+
+Energy bench (bench/energy.spice as committed, regenerated: the latch's PCHB gate load grew from 0.38 to 1.14 um2, so
+the PCHB shares are now 0.0576 / 0.0543 / 0.0247 per low-swing column / baseline / dummy), code 3, every sign-off
+point (5 corners x 1.6 / 1.8 V x 27 C x sch / ext; `tclsh scripts/sweep.tcl -bench bench/energy.spice ...`, 3 jobs,
+51-95 s per run). ss 1.8 V extracted stalled again (9 min of CPU, killed; spec/unmet.tcl, issue 19). The whole
+tile per write-read cycle is 16 x energy_ls_total + energy_base_total + energy_unbilled; per bit of the 8-bit word.
+DL diff at SAE = |DL - DLB| at SAE's rise (the target is the latch's worst offset + 50 mV = 95 mV); bitline swing =
+the larger drop of a pair from its level at RD's rise. The paper's one-fifth (0.2) is a comparison only.
+
+| corner | VDD | view | code | ratio (column supply) | ratio (with periphery share) | whole tile per write-read cycle (fJ) | per bit (fJ) | DL diff at SAE ls / base (mV) | bitline swing at SAE ls / base (V) | at word-line fall ls / base (V) |
+|---|---|---|---|---|---|---|---|---|---|---|
+| ff | 1.6 | ext | 3 | 0.232 | 0.633 | 7149 | 894 | 512 / 594 | 0.533 / 0.701 | 0.532 / 0.714 |
+| ff | 1.6 | sch | 3 | 0.280 | 0.685 | 5041 | 630 | 681 / 911 | 0.998 / 1.750 | 0.960 / 1.627 |
+| ff | 1.8 | ext | 3 | 0.266 | 0.640 | 9788 | 1224 | 720 / 854 | 0.848 / 1.117 | 0.840 / 1.158 |
+| ff | 1.8 | sch | 3 | 0.289 | 0.677 | 6956 | 869 | 715 / 827 | 1.251 / 2.119 | 1.202 / 2.005 |
+| fs | 1.6 | ext | 3 | 0.194 | 0.608 | 6783 | 848 | 320 / 408 | 0.361 / 0.466 | 0.373 / 0.470 |
+| fs | 1.6 | sch | 3 | 0.258 | 0.673 | 4819 | 602 | 642 / 858 | 0.842 / 1.318 | 0.817 / 1.359 |
+| fs | 1.8 | ext | 3 | 0.236 | 0.620 | 9388 | 1174 | 575 / 665 | 0.615 / 0.827 | 0.611 / 0.830 |
+| fs | 1.8 | sch | 3 | 0.273 | 0.665 | 6655 | 832 | 707 / 925 | 1.096 / 1.905 | 1.057 / 1.793 |
+| sf | 1.6 | ext | 3 | 0.213 | 0.644 | 6355 | 794 | 368 / 459 | 0.392 / 0.484 | 0.400 / 0.488 |
+| sf | 1.6 | sch | 3 | 0.260 | 0.686 | 4319 | 540 | 779 / 1139 | 0.908 / 1.580 | 0.882 / 1.501 |
+| sf | 1.8 | ext | 3 | 0.259 | 0.647 | 8900 | 1113 | 678 / 786 | 0.715 / 0.917 | 0.707 / 0.958 |
+| sf | 1.8 | sch | 3 | 0.285 | 0.691 | 5975 | 747 | 878 / 1112 | 1.181 / 2.050 | 1.143 / 1.918 |
+| ss | 1.6 | ext | 3 | 0.163 | 0.608 | 6013 | 752 | 158 / 280 | 0.258 / 0.285 | 0.266 / 0.300 |
+| ss | 1.6 | sch | 3 | 0.244 | 0.677 | 4182 | 523 | 682 / 1007 | 0.742 / 1.216 | 0.739 / 1.287 |
+| ss | 1.8 | sch | 3 | 0.268 | 0.679 | 5718 | 715 | 832 / 1177 | 1.026 / 1.764 | 0.993 / 1.671 |
+| tt | 1.6 | ext | 3 | 0.205 | 0.625 | 6579 | 822 | 363 / 460 | 0.386 / 0.492 | 0.396 / 0.494 |
+| tt | 1.6 | sch | 3 | 0.264 | 0.689 | 4554 | 569 | 707 / 1015 | 0.875 / 1.488 | 0.852 / 1.441 |
+| tt | 1.8 | ext | 3 | 0.251 | 0.636 | 9159 | 1145 | 641 / 758 | 0.680 / 0.893 | 0.671 / 0.915 |
+| tt | 1.8 | sch | 3 | 0.279 | 0.678 | 6283 | 785 | 790 / 1010 | 1.145 / 2.016 | 1.105 / 1.890 |
+
+Worst: energy_ratio 0.289 (ff 1.8 V sch; limit 0.5, brief's figure 0.5), energy_ratio_total 0.691 (sf 1.8 V sch;
+limit 0.7). Before the latch change the schematic view had three points over 0.7 (0.7034-0.7066, section 4); the
+reset latch no longer lifts the data lines (and, through the mux, the bitlines) with charge from the periphery
+supply, so both columns' supplies now pay their own recharge (tt 1.8 V sch: low-swing column 72 -> 84 fJ, baseline
+261 -> 299 fJ) and the baseline's grows more. The read at ss 1.6 V -40 C extracted (not a sign-off point of the
+energy rows; run for the read bound): DL diff at SAE 112.7 mV low-swing / 227.8 mV baseline, bitline swing at SAE
+0.208 / 0.225 V, at word-line fall 0.212 / 0.236 V; energy_ratio 0.147, total 0.611.
+
+Codes 0 and 3 at the CI points (code 0: 6 more runs):
+
+| corner | VDD | view | code | ratio (column supply) | ratio (with periphery share) | whole tile per write-read cycle (fJ) | per bit (fJ) |
+|---|---|---|---|---|---|---|---
+| ff | 1.8 | ext | 0 | 0.257 | 0.634 | 9668 | 1208 |
+| ff | 1.8 | ext | 3 | 0.266 | 0.640 | 9788 | 1224 |
+| ff | 1.8 | sch | 0 | 0.274 | 0.667 | 6808 | 851 |
+| ff | 1.8 | sch | 3 | 0.289 | 0.677 | 6956 | 869 |
+| ss | 1.6 | ext | 0 | 0.156 | 0.604 | 5961 | 745 |
+| ss | 1.6 | ext | 3 | 0.163 | 0.608 | 6013 | 752 |
+| ss | 1.6 | sch | 0 | 0.234 | 0.669 | 4147 | 518 |
+| ss | 1.6 | sch | 3 | 0.244 | 0.677 | 4182 | 523 |
+| tt | 1.8 | ext | 0 | 0.242 | 0.631 | 9077 | 1135 |
+| tt | 1.8 | ext | 3 | 0.251 | 0.636 | 9159 | 1145 |
+| tt | 1.8 | sch | 0 | 0.270 | 0.674 | 6196 | 775 |
+| tt | 1.8 | sch | 3 | 0.279 | 0.678 | 6283 | 785 |

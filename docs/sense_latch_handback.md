@@ -55,4 +55,19 @@ the SAE gate track of row P1; the two changes chosen fit a new bottom row (R, 1.
   (Magic drc(full), KLayout feol+beol), LVS unique match.
 
 ## Results on the new tile
-See the tables added below by the closing runs of this session.
+Pattern test at ss 1.6 V -40 C (the point of the failure), extracted and schematic:
+
+| form | code | ext errors (before -> after) | sch errors |
+|---|---|---|---|
+| 16 cycles (CI short form) | 0 | 6 -> 0 | 0 |
+| 16 cycles | 1, 2, 3 | - -> 0 | 0 |
+| 40 cycles (sign-off) | 0 | 31 -> 9 (3 in a re-run with more vectors saved) | 0 |
+| 40 cycles | 1, 2, 3 | - -> 0 | - |
+
+What is left at code 0 is the write itself (spec/unmet.tcl, row supply): over the 40 cycles the flipping writes of
+column 0 end the word line with only +18 to +45 mV across the cell when they write Q = 1 (BLB lowered) and -65 to
+-74 mV when they write Q = 0. A bounded read leaves the read bitline higher than a full read did, so after the 3 ns
+precharge the next write starts from a bitline nearer its settled level, where the smallest writing alpha is largest
+(issue 16's finding). Two checks: with RD 1.0 ns (the read bitline left lower) the same 40 cycles give 0 errors;
+holding WE (the driver's keepers and sink) until the precharge instead of 0.1 ns after WEN made it worse (43
+errors). Left for issue 16 (re-centering the trim so that code 0 writes from the settled level).
