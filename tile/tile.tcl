@@ -300,7 +300,7 @@ set Y_PC  [expr {-$GP-$HPC}]
 set Y_WD  [expr {$Y_PC-$HWD}]
 set Y_MX  [expr {$Y_WD-7.44}]
 set GS 0.40                    ;# gap between the sense latch row (n-well at its top) and the mux row (p-tap at its bottom)
-set HSA [leaf_height sense_latch 5.76 12.4]  ;# sense latch height (12.40 with the data-line equalizer row)
+set HSA [leaf_height sense_latch 5.76 13.8]  ;# sense latch height (13.80 with the head-node reset row R; from its FIXED_BBOX)
 set Y_SA  [expr {$Y_MX-$GS-$HSA}]
 set Y_AM  [expr {$YTOP+$GA}]
 
