@@ -191,8 +191,8 @@ proc draw_sense_latch {} {
     # P0 VDD contacts to the tap row
     foreach x {1.86 2.88 3.90} { vli $x [mid $P0] 9.99 }
 
-    # --- row E above the VDD rail: data-line equalizer (lvt pMOS W 1, L 0.35, gate PCHB), source/drain
-    # contacts under the DL / DLB met2 lines (x 1.92 / 3.84), gate contact on the PCHB rail (y 11.80-12.10)
+    # --- row E above the VDD rail: data-line equalizer (lvt pMOS, gate PCHB), DL / DLB onto their met2 lines
+    # (x 1.92 / 3.84), gate contact on the PCHB rail (y 11.80-12.10)
     # three fingers (W 1 each, L 0.35) DL|g|DLB|g|DL|g|DLB from x 1.635: contacts at 1.815 / 3.235 (DL) and
     # 2.525 / 3.945 (DLB); the gates join on a poly bar (y 11.80-12.10) with its contact on the PCHB rail
     strip p h 11.00 1.635 1.00 {{c 0.36} {g 0.35} {c 0.36} {g 0.35} {c 0.36} {g 0.35} {c 0.36}}
@@ -211,18 +211,19 @@ proc draw_sense_latch {} {
 
     # --- row R (absolute y): head-node reset XHD, H contact x 2.40 | SAEB gate 2.58-2.73 | VSS contact 2.91,
     # diffusion y 0.55-0.97 (W 0.42); the VSS contact reaches the p-tap row (y DY+0.24) on li
+    set dy $::DY
     set ::DY 0
     strip n h 0.76 2.22 0.42 {{c 0.36} {g 0.15} {c 0.36}}
     col 2.58 2.73 0.12 1.10
     pcont 2.655 0.25 h
     hli 0.25 2.57 4.80
     mcon 4.80 0.25 ; via1 4.80 0.25
-    vm2 4.80 0.25 [expr {2.05+1.40}]
+    vm2 4.80 0.25 [expr {2.05+$dy}]
     mcon 2.40 0.76 ; via1 2.40 0.76
-    vm2 2.40 0.76 [expr {6.95+1.40}] ; via1 2.40 [expr {6.95+1.40}]
-    vli 2.91 0.76 [expr {0.24+1.40}]
-    foreach x {0.48 5.28} { vm2 $x 0 1.50 }
-    set ::DY 1.40
+    vm2 2.40 0.76 [expr {6.95+$dy}] ; via1 2.40 [expr {6.95+$dy}]
+    vli 2.91 0.76 [expr {0.24+$dy}]
+    foreach x {0.48 5.28} { vm2 $x 0 [expr {0.10+$dy}] }
+    set ::DY $dy
 
     # ports in schematic order: DL DLB SAE PCHB Q QB VDD VSS
     pin DL 1 metal2 1.77 [expr {$Hc-0.30}] 2.07 $Hc
@@ -233,7 +234,7 @@ proc draw_sense_latch {} {
     set ::DY 0
     pin Q 5 metal2 0.33 0 0.63 0.30
     pin QB 6 metal2 5.13 0 5.43 0.30
-    set ::DY 1.40
+    set ::DY $dy
     pin VDD 7 metal1 0 9.75 0.30 10.23
     pin VSS 8 metal1 0 0 0.30 0.48
     R0 comment 0 0 $Wc [expr {$Hc+$::DY}]
