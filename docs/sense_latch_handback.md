@@ -64,6 +64,9 @@ Pattern test at ss 1.6 V -40 C (the point of the failure), extracted and schemat
 | 40 cycles (sign-off) | 0 | 31 -> 9 (3 in a re-run with more vectors saved) | 0 |
 | 40 cycles | 1, 2, 3 | - -> 0 | - |
 
+The same 40 cycles at code 0 on the extracted tile at the other cold points: tt 1.6 V, tt 1.8 V, ss 1.8 V -40 C: 0
+errors each (a re-run of ss 1.6 V -40 C: 9 errors again, the same deck).
+
 What is left at code 0 is the write itself (spec/unmet.tcl, row supply): over the 40 cycles the flipping writes of
 column 0 end the word line with only +18 to +45 mV across the cell when they write Q = 1 (BLB lowered) and -65 to
 -74 mV when they write Q = 0. A bounded read leaves the read bitline higher than a full read did, so after the 3 ns
