@@ -94,8 +94,8 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   (with a three-finger data-line equalizer on PCHB and a head-node reset), amux_pad, row_decoder (per-row word line and switch line), ssw_delay
   (trimmed switch-to-word-line delay, and an RD read strobe that raises the word line with the source switch closed).
   `make area` writes every leaf's size for the datasheet.
-- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column (109.36 x 101.40 um, 3270
-  transistors in the schematic); DRC (Magic full and the kit's KLayout deck) zero, netgen LVS match against the generated schematic.
+- Tile: tile/tile.tcl places them into the 16 x 16 array plus the baseline column (109.36 x 101.40 um, 3279
+  transistors); DRC (Magic full and the kit's KLayout deck) zero, netgen LVS match against the generated schematic.
   The sense latches' PCHB riser runs behind a VSS met2 shield (it coupled 1.55 fF into the last column's BLB and
   cost a write at ss 1.6 V -40 C). The tile's extracted view is a flat netlist with coupling C only: on the whole
   tile Magic's extresist joins VDDA to VSS (a 5 Ohm path that neither the plain extraction nor LVS shows), so R is
@@ -125,7 +125,9 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   a CI run.
 
 ## CI time
-`make test` on a clean clone prints its own run time ("test time") before the summary line. Sixth session
+`make test` on a clean clone prints its own run time ("test time") before the summary line. Seventh session
+(2026-12-17), commit 94c4dd8, 2 cores (taskset) on a machine shared with other tile runs: 150 passed, 0 failed,
+2346 s. Sixth session
 (2026-12-17), commit 40a84ee, `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder), the machine
 otherwise quiet: 147 passed, 0 failed, test time 1806 s (30 min 6 s); the bench section (167 runs in one pool)
 took 1306 s. The same commit on 4 cores: 1318 s. Runs made while other tile simulations shared the machine took

@@ -1,5 +1,12 @@
 # CI time of `make test`
 
+## 2026-12-17, seventh session: 2 cores, shared machine
+Clean clone of main at 94c4dd8 (issue 14: the sense latch's head-node reset and three-finger equalizer, the new
+handback bench and row), `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder) while this session's
+probes and two helpers' runs used up to 6 other cores (up to four extracted tile runs at once): 150 passed, 0
+failed, test time 2346 s (39 min 6 s); bench section 173 runs (the handback bench adds 6 runs of ~7 s). A quiet
+machine gave 1806 s for the previous commit; the difference is the shared machine.
+
 ## 2026-12-17, sixth session, final: 2 cores on a quiet machine
 Clean clone of main at 40a84ee (issue 13, and issue 14's fair baseline, bounded read and energy twin),
 `taskset -c 6,7 bash .ci/run`, nothing else running: 147 passed, 0 failed, test time 1806 s (30 min 6 s); bench

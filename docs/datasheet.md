@@ -1,10 +1,10 @@
 # memwrite-swing-tile datasheet
 
-Generated 2026-12-17 02:18 UTC by `make test (short profile; clean clone of commit 67cc23e, 4 cores: 145 passed, 1 failed - a checker mutant's pattern, fixed in 509a4fe; every bench, spec row, twin and fault passed), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
+Generated 2026-12-17 06:17 UTC by `make test (short profile; clean clone of commit 94c4dd8 on 2 cores, taskset: 150 passed, 0 failed, 2346 s), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
 
 ## Specification table (brief figure beside ours)
 
-Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_short.txt): 16 passed, 0 failed, 1 unmet. Each row's worst case is taken over every result of its figure within its coverage (last column).
+Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_short.txt): 17 passed, 0 failed, 1 unmet. Each row's worst case is taken over every result of its figure within its coverage (last column).
 
 | row | brief row | brief figure | our limit | worst | worst at | margin | worst sch | worst ext | verdict | taken over (profile short) |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -17,18 +17,19 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | write_mc | Write success | (Monte Carlo, lowest code) 40 fixed-seed runs keep the window open | >= 1 ok | 1 ok | fs_mm 1.6V 27C ext | 0 ok | 1 | 1 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 160 results from build/results/bitcell_ls__mc_write |
 | cycle_write | Write and read cycle | (write cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 6.04 ns | ss 1.6V 85C ext code 3 | 3.96 ns | 6.04 | 6.04 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
 | cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.24 ns | ss 1.6V 85C ext code 3 | 6.76 ns | 3.24 | 3.24 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
-| sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 26.2 mV | ss_mm 1.6V 27C sch | 26.2 mV | 26.2 | 35.2 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc |
+| sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 14.9 mV | ss_mm 1.6V 27C sch | 14.9 mV | 14.9 | 35.6 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc |
+| sa_handback | Supply | (data lines restored after a read) (implied: the pattern test reads back every bit) | <= 0 mV | -3.58 mV | tt 1.8V 27C sch | 3.58 mV | -3.58 | -7.48 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/sense_latch__handback |
 | hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 614 mV | ss 1.6V 85C ext | 464 mV | 614 | 614 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm |
 | read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 129 mV | ff 1.8V 85C ext | 58.9 mV | 129 | 129 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm |
 | retention | Floating-node retention while the switch is open | no flip over twice the pulse width | >= 2 x pulse | 50.0 x pulse | ff 1.8V 85C ext | 48.0 x pulse | 50.0 | 50.0 | PASS | ff 1.8 V 85 C; sch and ext; 2 results from build/results/bitcell_ls__retention |
-| energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.285 x baseline | ff 1.8V 27C sch code 3 | 0.215 x baseline | 0.285 | 0.266 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
-| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.694 x baseline | tt 1.8V 27C sch code 3 | 0.00611 x baseline | 0.694 | 0.646 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
-| calibration | (measurement plan) | (alpha from pad readings) (not in the brief table) | <= 10.0 mV | 1.82 mV | ff 1.8V 27C ext code 0 | 8.18 mV | - | 1.82 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 results from build/results/calibration |
+| energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.289 x baseline | ff 1.8V 27C sch code 3 | 0.211 x baseline | 0.289 | 0.266 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.678 x baseline | tt 1.8V 27C sch code 3 | 0.0215 x baseline | 0.678 | 0.64 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
+| calibration | (measurement plan) | (alpha from pad readings) (not in the brief table) | <= 10.0 mV | 1.74 mV | ff 1.8V 27C ext code 0 | 8.26 mV | - | 1.74 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 results from build/results/calibration |
 | cell_area | Cell area | at most 9 um2 | <= 9 um2 | 8.93 um2 | ext | 0.072 um2 | - | 8.93 | PASS | layout (no corner, supply or temperature); ext only; 1 result from build/results/bitcell_ls__area |
 
 ## Figures not yet met (spec/unmet.tcl)
 
-12 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
+9 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
 
 | row | point (corner/VDD/T/view/code, * = any) | measured | reason |
 |---|---|---|---|
@@ -36,11 +37,8 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | write_alpha_hi | */*/*/*/1 | 0.380 | code 1 pulls up to 0.380 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
 | write_alpha_hi | */*/*/*/2 | 0.425 | code 2 pulls up to 0.425 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
 | write_alpha_hi | */*/*/*/3 | 0.457 | code 3 pulls up to 0.457 V (ff 1.8 V 85 C sch): trim placed above the brief's window; issue 16 |
-| energy_total | tt/1.6/27/sch/3 | 0.7035 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
-| energy_total | sf/1.6/27/sch/3 | 0.7034 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
-| energy_total | sf/1.8/27/sch/3 | 0.7066 | whole-column ratio over 0.7 in the schematic view (read swing unbounded there); self-timed read word line next, issue 14 |
-| supply | ss/1.6/-40/ext/0 | 6 | code-0 rewrite after a bounded read fails: data lines left above the bitlines by the latch hand-back; sense_latch reset next, issue 14 |
-| energy | ss/1.8/27/ext/3 | none | energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min, other points take 75 s); issue 19 |
+| supply | ss/1.6/-40/ext/0 | 9 | code-0 writes after a bounded read fail 9 of 40 cycles: the code-0 write margin from a settled bitline (18-45 mV across the cell at word-line fall); trim re-centering, issue 16 |
+| energy | ss/1.8/27/ext/3 | none | energy bench on the extracted tile stalled: no result after 23.5 min (again on the issue-14 tile with cshunt 1 fF: stopped at 6.5 min; on the seventh session's tile stopped after 9 min of CPU, other points take 60-95 s); issue 19 |
 | energy_total | ss/1.8/27/ext/3 | none | the same stalled run as the energy row; issue 19 |
 | cycle_write | ss/1.6/-40/ext/3 | none | cycle bench on the extracted tile stalled: no result after 20 min; issue 19 |
 | cycle_read | ss/1.6/-40/ext/3 | none | the same stalled run as the write cycle; issue 19 |
@@ -49,10 +47,10 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 
 Profile short (the same layout in both profiles): build/tile/tile.info, build/tile/tile.spice, build/signoff/tile/.
 
-- Tile size (16 x 16 array, periphery, baseline column, analog mux): 109.36 x 100.00 um = 10936 um2
+- Tile size (16 x 16 array, periphery, baseline column, analog mux): 109.36 x 101.40 um = 11089 um2
 - Pins (96), in schematic order: `A0 A1 A2 A3 WEN RD DLY0 DLY1 PCH PCHB WE0 WE1 T0 T1 CS CSB SAE D0 D1 D2 D3 D4 D5 D6 D7 DB0 DB1 DB2 DB3 DB4 DB5 DB6 DB7 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 QB0 QB1 QB2 QB3 QB4 QB5 QB6 QB7 DX DBX WEX QX QBX SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14 SEL15 SEL16 SELB0 SELB1 SELB2 SELB3 SELB4 SELB5 SELB6 SELB7 SELB8 SELB9 SELB10 SELB11 SELB12 SELB13 SELB14 SELB15 SELB16 PAD_BL PAD_BLB VDD VSS VDDA VPCL VDDAX VPCX`
-- Transistors in the extracted tile netlist (build/signoff/tile/tile.pexc.spice): 3252
-- Transistors in the generated tile schematic (build/tile/tile.spice): 3252
+- Transistors in the extracted tile netlist (build/signoff/tile/tile.pexc.spice): 3279
+- Transistors in the generated tile schematic (build/tile/tile.spice): 3279
 
 ## Sign-off status and leaf sizes
 
@@ -73,7 +71,7 @@ Profile short (the sign-off is the same in both profiles): DRC of the Makefile's
 | row_decoder | 0 errors | match | 29.80 x 50.21 = 1496.3 um2 |
 | rowdec_inv | 0 errors | match | 2.60 x 3.32 = 8.6 um2 |
 | rowdec_slice | 0 errors | match | 8.40 x 3.32 = 27.9 um2 |
-| sense_latch | - | match | 5.76 x 12.40 = 71.4 um2 |
+| sense_latch | - | match | 5.76 x 13.80 = 79.5 um2 |
 | sense_latch_ctx | 0 errors | - | - |
 | ssw_delay | 0 errors | match | 43.52 x 3.32 = 144.5 um2 |
 | tile | 0 errors | match | - |
@@ -147,12 +145,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; 6 resul
 
 | corner | VDD | T (C) | view | code - (ps) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | sch | 195.4 |
-| tt | 1.8 | 27 | ext | 263.3 |
-| ss | 1.6 | 27 | sch | 310.3 |
-| ss | 1.6 | 27 | ext | 411.4 |
-| ff | 1.8 | 27 | sch | 168.7 |
-| ff | 1.8 | 27 | ext | 231.6 |
+| tt | 1.8 | 27 | sch | 197.2 |
+| tt | 1.8 | 27 | ext | 279.2 |
+| ss | 1.6 | 27 | sch | 314.0 |
+| ss | 1.6 | 27 | ext | 436.8 |
+| ff | 1.8 | 27 | sch | 170.1 |
+| ff | 1.8 | 27 | ext | 244.6 |
 
 ## Switch-to-word-line delay per code
 
@@ -188,9 +186,9 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 
 
 | corner | VDD | T (C) | view | code 0 (mV) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | ext | 216.9 |
-| ss | 1.6 | 27 | ext | 173.3 |
-| ff | 1.8 | 27 | ext | 224.5 |
+| tt | 1.8 | 27 | ext | 215.1 |
+| ss | 1.6 | 27 | ext | 172.1 |
+| ff | 1.8 | 27 | ext | 222.9 |
 
 Alpha inferred from the pad readings by the plan's formula:
 
@@ -198,9 +196,9 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 
 
 | corner | VDD | T (C) | view | code 0 (mV) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | ext | 215.9 |
-| ss | 1.6 | 27 | ext | 172.8 |
-| ff | 1.8 | 27 | ext | 222.7 |
+| tt | 1.8 | 27 | ext | 214.2 |
+| ss | 1.6 | 27 | ext | 172.1 |
+| ff | 1.8 | 27 | ext | 221.2 |
 
 Error |inferred - bitline| (limit 10 mV):
 
@@ -208,9 +206,9 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; ext only; code 0; 3 
 
 | corner | VDD | T (C) | view | code 0 (mV) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | ext | 1.0 |
-| ss | 1.6 | 27 | ext | 0.4 |
-| ff | 1.8 | 27 | ext | 1.8 |
+| tt | 1.8 | 27 | ext | 0.9 |
+| ss | 1.6 | 27 | ext | 0.0 |
+| ff | 1.8 | 27 | ext | 1.7 |
 
 ## Cycle time (shortest passing cycle, bisection of the precharge phase)
 
@@ -238,12 +236,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3;
 
 | corner | VDD | T (C) | view | low-swing column (fJ) | baseline column (fJ) | ratio (column supply) | ratio (with periphery share) | paper |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.8 | 27 | sch | 72.4 | 261.1 | 0.277 | 0.694 | 0.2 (one-fifth) |
-| tt | 1.8 | 27 | ext | 114.6 | 447.4 | 0.256 | 0.646 | 0.2 (one-fifth) |
-| ss | 1.6 | 27 | sch | 42.7 | 172.0 | 0.248 | 0.69 | 0.2 (one-fifth) |
-| ss | 1.6 | 27 | ext | 49.0 | 296.9 | 0.165 | 0.614 | 0.2 (one-fifth) |
-| ff | 1.8 | 27 | sch | 81.6 | 286.1 | 0.285 | 0.692 | 0.2 (one-fifth) |
-| ff | 1.8 | 27 | ext | 127.8 | 481.0 | 0.266 | 0.643 | 0.2 (one-fifth) |
+| tt | 1.8 | 27 | sch | 83.1 | 298.0 | 0.279 | 0.678 | 0.2 (one-fifth) |
+| tt | 1.8 | 27 | ext | 121.8 | 485.5 | 0.251 | 0.636 | 0.2 (one-fifth) |
+| ss | 1.6 | 27 | sch | 45.8 | 187.3 | 0.244 | 0.677 | 0.2 (one-fifth) |
+| ss | 1.6 | 27 | ext | 51.3 | 315.0 | 0.163 | 0.608 | 0.2 (one-fifth) |
+| ff | 1.8 | 27 | sch | 96.5 | 333.8 | 0.289 | 0.677 | 0.2 (one-fifth) |
+| ff | 1.8 | 27 | ext | 139.5 | 524.7 | 0.266 | 0.64 | 0.2 (one-fifth) |
 
 ## Monte Carlo
 
@@ -264,10 +262,10 @@ Profile short: ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 160 runs from bu
 
 | corner | view | runs | mean (mV) | sigma (mV) | min | max |
 |---|---|---|---|---|---|---|
-| fs_mm | ext | 40 | 6.95 | 5.2 | 0.195 | 20.1 |
-| fs_mm | sch | 40 | 7.98 | 5.89 | 0.195 | 24.4 |
-| ss_mm | ext | 40 | 8.78 | 5.57 | 0.586 | 24.8 |
-| ss_mm | sch | 40 | 8.52 | 6.92 | 0.586 | 33.8 |
+| fs_mm | ext | 40 | 7.21 | 5.78 | 0.195 | 24.4 |
+| fs_mm | sch | 40 | 9.17 | 8.28 | 0.195 | 36.1 |
+| ss_mm | ext | 40 | 7.54 | 5.55 | 0.195 | 20.5 |
+| ss_mm | sch | 40 | 10.1 | 9.01 | 0.195 | 45.1 |
 
 ## Plots
 
