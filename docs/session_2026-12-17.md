@@ -79,3 +79,34 @@
   netlists (spec.tcl EXT_CONLY_BENCHES), like the tile's C-only view.
 - Open for issue 14: a sense-latch reset (then the 0.6 ns read passes everywhere), a self-timed read word line to
   bound the swing at every corner and view.
+
+# Seventh session (2026-12-17)
+
+## Issue 13 - resolved (checked again on a clean clone)
+`make -n | head` starts the sign-off (check-env, tile schematic, tile layout, LVS, PEX); `env -u PDK_ROOT make` stops
+with check-env's message; `make datasheet` on a fresh clone exits non-zero naming the missing results and leaves
+docs/ untouched; `make help` names the default goal `all`. The gates now count 18 rows (the new sa_handback row got
+its 23 cases without any hand-written case).
+
+## Issue 14 - resolved: the sense latch's hand-back after a bounded read (docs/sense_latch_handback.md)
+- Cause of the listed failure (code-0 rewrite after a bounded read, ss 1.6 V -40 C extracted), from waveform probes of
+  the flat extracted tile: the latch's floating head node H (left near 1.06 V) bled through the lvt latch pMOS into
+  the data lines over the whole precharge, and the W 1 equalizer left DLB above DL: the data lines ended 40-50 mV over
+  their bitlines, which the nMOS loads cannot pull down and the mux hardly passes at ss -40 C.
+- Nine candidate edits tried on the flat extracted tile; chosen: XHD (nMOS W 0.42, H -> VSS, gate SAEB, a new row R)
+  and the equalizer as three W 1 fingers. Leaf and tile DRC 0 (Magic full, KLayout), LVS unique match; latch
+  5.76 x 13.80 um, tile 109.36 x 101.40 um, 3279 transistors.
+- Pattern at ss 1.6 V -40 C: 16 cycles, every code, both views: 0 errors (was 6 at code 0 ext). 40 cycles: codes 1-3
+  ext 0 errors; code 0 ext 9 errors (31 with the old latch); tt 1.6/1.8 V and ss 1.8 V -40 C code 0 ext: 0. The
+  remaining code-0 errors are the write margin from a settled bitline (RD 1.0 ns gives 0 errors; holding WE longer,
+  43): listed in spec/unmet.tcl under issue 16.
+- New bench cells/sense_latch/bench/handback.spice and derived row sa_handback (<= 0 mV): worst -1.6 mV (ff 1.8 V
+  85 C sch), -3.6 mV at the CI points; the previous latch gave +2.0 mV at ss 1.6 V -40 C sch.
+- Energy rows at every sign-off point (19 of 20; ss 1.8 V ext stalls, issue 19): energy_ratio worst 0.289 (ff 1.8 V
+  sch), energy_ratio_total worst 0.691 (sf 1.8 V sch): the three schematic points over 0.7 leave the unmet list.
+  Whole tile 9.16 pJ per write-read cycle, 1.15 pJ per bit (tt 1.8 V ext, code 3); 6.28 pJ / 0.79 pJ sch. Read at
+  ss 1.6 V -40 C ext: 112.7 mV at SAE against the 95 mV target (worst offset 45.1 mV + 50 mV). Tables:
+  docs/energy_fair_baseline.md section 6.
+- Latch figures: sa_delay ss 1.6 V 27 C 0.314 / 0.437 ns sch / ext (+1.5 % / +6 %); offset_mc ss_mm worst 45.1 / 20.5
+  mV (the three new devices shift the fixed-seed draws: a different 40-run sample), sa_margin 14.9 mV (sch).
+- CI-style run of 94c4dd8 on 2 cores (shared machine): 150 passed, 0 failed, 2346 s.
