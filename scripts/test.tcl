@@ -179,6 +179,38 @@ check "planted twin written (base_dl_on=1)" 0 [list tclsh scripts/twin_energy.tc
 check "planted twin runs at the CI points" 0 [list tclsh scripts/run_benches.tcl -profile short -benches build/twin/energy_twin_dlon.spice] {BENCH .*: OK}
 check "the twin comparison catches the planted mis-billing" 0 [list tclsh scripts/twin_energy.tcl -twin build/results/energy_twin_dlon.txt -expect fail] {expected FAIL}
 
+puts "== views: every bench's ext view runs the extracted netlists it names (scripts/viewcheck.tcl, docs/viewcheck.md)"
+# per bench, a planted copy of one extracted netlist it includes (one device's W scaled, tests/cases/viewcheck.tcl)
+# must move its ext figure and leave its sch deck and figures unchanged; the normal runs come from the bench section
+# above when their decks are byte-identical. Benches of VIEWCHECK_KNOWN_FAIL that fail are printed, not counted.
+set t [clock seconds]
+set h [open [list |tclsh scripts/viewcheck.tcl 2>@1] r]
+set vlines {}
+while {[gets $h l] >= 0} {
+    lappend vlines $l
+    if {[string match "run * of *" $l] || [string match "viewcheck: *" $l]} { puts "      $l"; flush stdout }
+}
+catch {close $h}
+set nv 0
+foreach l $vlines {
+    if {![regexp {^VIEWCHECK (\S+): (PASS|FAIL|KNOWN-FAIL) \((.*)\)$} $l -> b v detail]} continue
+    incr nv
+    switch $v {
+        PASS { incr PASS; puts "PASS  views $b ($detail)" }
+        KNOWN-FAIL { puts "KNOWN-FAIL  views $b (not counted; tests/cases/viewcheck.tcl VIEWCHECK_KNOWN_FAIL): $detail" }
+        FAIL { incr FAIL; puts "FAIL  views $b"; puts "      $detail" }
+    }
+}
+if {!$nv} { incr FAIL; puts "FAIL  views: no bench judged"; foreach l [lrange $vlines end-10 end] { puts "      $l" } }
+puts "views: [expr {[clock seconds]-$t}] s wall"
+# the check must be able to fail: a bench measuring its own schematic copy of its cell, and an ext view pointed at the
+# schematic by a planted driver bug
+check "views check catches a bench that measures its own schematic copy of its cell" 0 [list tclsh scripts/viewcheck.tcl -mustfail owncopy -schruns 0] {must-fail owncopy: caught}
+set m [mutant v_ext_is_sch scripts/sweep.tcl {if {$view eq "sch"} { return $sch }} {if {$view in {sch ext}} { return $sch }}]
+if {$m ne ""} {
+    check "views check catches an ext view pointed at the schematic" 1 [list tclsh $m/scripts/viewcheck.tcl -benches cells/precharge_nload/bench/precharge_level.spice -schruns 0] {not an extracted netlist}
+}
+
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
     set out [check "planted faults are all caught, must-pass controls pass" 0 [list tclsh scripts/faults.tcl] {all caught}]
