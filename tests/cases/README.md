@@ -26,6 +26,9 @@
   (0.135 um: fails met1.2 only); all four in bitcell_ls_2x2 beside its right column's WL contact. pu_width_step:
   the bitcell pull-up one grid step wider (W 0.42 -> 0.425) fails LVS for property errors only; netgen's kit setup
   tolerates 1 % on W, so a one-step change shows only on W < 0.4975 um devices (see the recipe).
+- viewcheck.tcl: the table of scripts/viewcheck.tcl (docs/viewcheck.md): per bench, the device of an extracted netlist
+  it includes whose planted W change must move its ext figure, the point and the figure; VIEWCHECK_KNOWN_FAIL (benches
+  that fail today, not counted, must leave the list once they pass) and the must-fail bench.
 
 Files taken from elsewhere are in tests/fixtures/: BRIEF.md, copied by command from ../shared/BRIEF.md
 (`cp ../shared/BRIEF.md tests/fixtures/`); the consistency test reads the brief's table from it and checks it
