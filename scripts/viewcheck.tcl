@@ -204,6 +204,7 @@ proc prepare {bench} {
     # decks: sch byte-identical; ext differs in the cell's include only, normal -> src, planted -> dst
     set dn [deck $bench sch $point $params $normal]; set dp [deck $bench sch $point $params $planted]
     set d [deck_diff $dn $dp]
+    dict set ::schdeck $bench [expr {[llength $d] ? "differs" : "identical"}]
     if {[llength $d]} { dict lappend ::why $bench "the sch deck changes with the planted copy: [lindex $d 0 0] -> [lindex $d 0 1]" }
     set en [deck $bench ext $point $params $normal]; set ep [deck $bench ext $point $params $planted]
     set d [deck_diff $en $ep]
@@ -242,6 +243,7 @@ proc judge {bench} {
     set name [bench_name $bench]
     set why [dict get $::why $bench]
     set detail ""
+    set sd [expr {[dict exists $::schdeck $bench] ? [dict get $::schdeck $bench] : "not compared"}]
     if {[dict exists $::plan $bench]} {
         set fig [dict get $row figure]
         foreach {view dn dp} [dict get $::plan $bench] {
@@ -274,9 +276,9 @@ proc judge {bench} {
                 if {[llength $bad]} { lappend why "sch figures changed with the planted copy: [join [lrange $bad 0 3] {, }]" }
             }
         }
-        set detail "$detail; sch deck identical[expr {[lsearch -exact [dict get $::plan $bench] sch] < 0 ? " (no sch run)" : ""}]"
+        set detail "$detail; sch deck $sd[expr {[lsearch -exact [dict get $::plan $bench] sch] < 0 ? " (no sch run)" : ""}]"
     } elseif {[dict get $row via] ne ""} {
-        set detail "deck only: ext deck takes [bench_name [dict get $row via]]'s planted tile, sch deck identical"
+        set detail "deck only: ext deck takes [bench_name [dict get $row via]]'s planted tile, sch deck $sd"
         # the via bench must itself pass
         set via [dict get $row via]
         if {[dict exists $::verdicts $via] && [lindex [dict get $::verdicts $via] 0] ne "PASS"} { lappend why "its via bench [bench_name $via] did not pass" }
@@ -339,7 +341,7 @@ foreach b $benches {
 set order [concat [lmap b $order { if {[dict get $ROWS $b via] eq ""} { set b } else continue }] \
                   [lmap b $order { if {[dict get $ROWS $b via] ne ""} { set b } else continue }]]
 set T0 [clock milliseconds]
-set queue {}; set why {}; set plan {}; set reuse {}; set kitsub {}; set plantline {}; set verdicts {}
+set queue {}; set why {}; set plan {}; set schdeck {}; set reuse {}; set kitsub {}; set plantline {}; set verdicts {}
 foreach b $order { prepare $b }
 set queue [lmap q [lsort -integer -decreasing -index 0 $queue] { lindex $q 1 }]
 set nreuse 0
