@@ -8,6 +8,8 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root scripts common.tcl]
+# scripts/snm_cell.tcl gives split_cell, for the derived cell of a bench's `*@split CELL` line (the SNM benches)
+source [file join $root scripts snm_cell.tcl]
 # a dry run (run_benches -dryrun 1) writes the decks under build/dryrun and runs nothing
 if {![info exists ::DRYRUN]} { set ::DRYRUN 0 }
 
@@ -72,6 +74,13 @@ proc write_deck {root bench run corner vdd temp view code params} {
     set plist "vdd=$vdd code=$c tempc=$temp"
     append d ".param $plist\n.csparam $plist\n"
     foreach cell [bench_header $bench] { append d ".include [cell_netlist $root $cell $view $corner [bench_name $bench]]\n" }
+    # `*@split CELL`: CELL_split, derived into the run's folder from the very netlist this run includes (scripts/snm_cell.tcl)
+    foreach cell [bench_header $bench split] {
+        if {$cell ni [bench_header $bench]} { die "bench [file tail $bench] splits '$cell', which its *@cells line does not name" }
+        set f [file join $dir ${cell}_split.spice]
+        if {!$::DRYRUN} { split_cell [cell_netlist $root $cell $view $corner [bench_name $bench]] $cell $f }
+        append d ".include $f\n"
+    }
     append d ".include [file normalize $bench]\n"
     # -params come after the bench, so they override the bench's own defaults (the last .param wins)
     if {[llength $params]} { append d ".param [join $params]\n.csparam [join $params]\n" }
