@@ -16,7 +16,7 @@
 # -twin folder's file of the same name (default: the same folder). With -profile short (default) every CI point of
 # the bench's spec row (spec.tcl SHORT_POINTS, both views) must be compared, with signoff every sign-off point; any
 # takes the points both files hold. Exit 0 when every comparison is within -tol (V); with -expect fail, exit 0 only
-# when at least one comparison is beyond it (the planted case). Exit 2 on bad input.
+# when every comparison is beyond it (the planted case: the comparison must fail at each point). Exit 2 on bad input.
 # The split is exact at DC: a moved gate carries no DC current, so the gate poly left on the Q or QB network of an
 # R+C extraction (a dangling resistor branch) changes nothing; its wiring C stays on Q or QB.
 
@@ -171,7 +171,7 @@ switch -- $cmd {
         if {$n == 0} { puts stderr "error: no point compared"; exit 2 }
         set verdict [expr {$bad + $miss ? "FAIL" : "PASS"}]
         puts "snm twin: $n comparisons, $bad beyond [expr {1e3*$opt(-tol)}] mV, $miss missing -> $verdict (expected [string toupper $opt(-expect)])"
-        if {$opt(-expect) eq "fail"} { exit [expr {$bad > 0 ? 0 : 1}] }
+        if {$opt(-expect) eq "fail"} { exit [expr {$bad == $n ? 0 : 1}] }
         exit [expr {$verdict eq "PASS" ? 0 : 1}]
     }
     default { die "usage: snm_cell.tcl split|plant|compare ..." }

@@ -179,6 +179,18 @@ check "planted twin written (base_dl_on=1)" 0 [list tclsh scripts/twin_energy.tc
 check "planted twin runs at the CI points" 0 [list tclsh scripts/run_benches.tcl -profile short -benches build/twin/energy_twin_dlon.spice] {BENCH .*: OK}
 check "the twin comparison catches the planted mis-billing" 0 [list tclsh scripts/twin_energy.tcl -twin build/results/energy_twin_dlon.txt -expect fail] {expected FAIL}
 
+puts "== SNM twin: whole-cell butterfly against the noise-source bisection on the same split cell (scripts/snm_cell.tcl, 10 mV)"
+# issue 15: hold_snm and read_snm print both figures per run (cells/bitcell_ls/bench/snm_core.inc); the bench section
+# above ran them at the CI points of their rows, both views
+set out [check "hold and read SNM: butterfly and twin agree within 10 mV at the CI points (sch and ext)" 0 [list tclsh scripts/snm_cell.tcl compare -profile short] {-> PASS}]
+foreach l [split $out \n] { if {[regexp { mV } $l]} { puts "      $l" } }
+# the comparison must be able to fail: the twin of a planted cell copy (the pull-down of Q at W 0.5, not 1.0, in the
+# schematic and in the R+C extraction) against the healthy butterfly, at every CI point of the read row, both views
+set snmf [file normalize build/snm_fault]
+check "planted bitcell_ls copies written (pull-down of Q W 1.0 -> 0.5, sch and ext)" 0 [list tclsh scripts/snm_cell.tcl plant $snmf] {planted:}
+check "read SNM bench runs on the planted copies at the CI points" 0 [list env FAULT_DIR=$snmf tclsh scripts/run_benches.tcl -profile short -benches cells/bitcell_ls/bench/read_snm.spice] {BENCH .*: OK}
+check "the SNM twin comparison fails at every CI point with the planted pull-down" 0 [list tclsh scripts/snm_cell.tcl compare -benches read_snm -twin $snmf/results -expect fail] {expected FAIL}
+
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
     set out [check "planted faults are all caught, must-pass controls pass" 0 [list tclsh scripts/faults.tcl] {all caught}]

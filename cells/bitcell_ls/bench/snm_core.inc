@@ -1,6 +1,6 @@
 * snm_core.inc: the whole-cell static noise margin of bitcell_ls, shared by hold_snm.spice and read_snm.spice.
 * The bench sets .param wlon (0 hold, 1 read) and, in a .control block before this include, the string
-* variables snmfig, snmtwin and snmvbl (its three figure names). Needs bitcell_ls_split (the bench's *@split
+* variables snmfig, snmtied, snmfixerr, snmtwin and snmvbl (its figure names). Needs bitcell_ls_split (the bench's *@split
 * line: scripts/sweep.tcl derives it from the cell netlist of the run's view, the schematic or the R+C extraction,
 * or a planted FAULT_DIR copy) and precharge_nload (for the bitline level). Method, results and history: cells/bitcell_ls/README.md.
 *
@@ -9,11 +9,20 @@
 * 1. Bitline level: column_precharge.inc (the column precharge_level.spice measures: precharge_nload on its
 *    column load, 3.0 ns after PCH rises, same corner/supply/temperature/view); BL and BLB of every SNM instance
 *    are then held at v(bl) and v(blb) of that run by ideal sources (probes of the bench, not part of the cell).
-* 2. Butterfly (Seevinck, rotated axes u = (Q-QB)/sqrt2, v = (Q+QB)/sqrt2): curve 1 = inverter A with QI tied to
-*    Q (0 V source), QBI set by a B source on the rotated axis u; curve 2 = inverter B with QBI tied to QB, QI set
-*    on u. One DC sweep of u gives both curves at the same u; each lobe's SNM is the largest v-distance between the
-*    curves over that lobe / sqrt2 (the side of the largest square), lobe 1 (u > 0) holds Q = 1, lobe 2 Q = 0.
-*    RESULT <snmfig> = min of the two lobes.
+* 2. Butterfly (Seevinck, rotated axes u = (Q-QB)/sqrt2, v = (Q+QB)/sqrt2): curve 1 = inverter A (QBI set by a
+*    B source on the axis u) with QI tied to Q through a source of value t; curve 2 = inverter B (QI set on u)
+*    with QBI tied to QB through a source of value t. One DC sweep of u gives both curves at the same u; a lobe's
+*    SNM is the largest v-distance between its curves / sqrt2 (the side of the largest square). Lobe 1 (u > 0)
+*    holds Q = 1, lobe 2 (u < 0) Q = 0; each lobe has its own pair of instances (lobe 2's on the mirrored
+*    axis, so the sweeps after the first cover u >= 0 only).
+*    t = 0 (QI tied to Q and QBI to QB by 0 V sources) is the plain butterfly, printed as <snmfig>_tied. With the
+*    shared S it is not the noise margin: the other inverter's input moves the S node, and a static noise n in
+*    series with both inputs moves that input by n (the twin below). So each lobe's curves are taken again with
+*    the ties at the noise the lobe tolerates (lobe 1: QI = Q - t, QBI = QB + t; lobe 2: QI = Q + t,
+*    QBI = QB - t; t = that lobe's SNM of the previous sweep), nfix = 4 sweeps in all (a count; the change
+*    per sweep shrinks 7- to 30-fold, alternating in sign: read ff 1.8 V 85 C ext -22.5, +3.1 mV); then the square's corners are the cell's own state at noise t and the figure is the
+*    static noise margin of the whole cell. RESULT <snmfig> = min of the two lobes of the last sweep; the last
+*    sweep's change is printed (<snmfig>_fixerr). For two independent inverters t changes nothing.
 * 3. Twin (<snmfig>_twin): DC noise sources n in series with both inverter inputs, opposite sense, each lobe in
 *    the polarity that destroys its state: lobe 1 (Q = 1) QI = Q - n, QBI = QB + n; lobe 2 (Q = 0) QI = Q + n,
 *    QBI = QB - n. The flip voltage is bisected (nbis = 12 steps on [0, VDD/2], 0.2 mV at 1.8 V). Each trial is
@@ -32,22 +41,29 @@
 * two, tt 1.8 V 27 C read sch: 182.16 vs 182.26 mV). On the whole cell the shared S couples them: the other
 * inverter's input is Q (tied) in the butterfly but Q - n in the twin, so they part where n is large (read at
 * the CI points: twin 10-20 mV below the butterfly); see docs/snm_whole_cell.md.
-.param nbis=12 tramp=10n thold=100n
-.csparam nbisect={nbis} ttwin={tramp+thold}
+.param nfix=4 nbis=12 tramp=10n thold=100n
+.csparam nfixed={nfix} nbisect={nbis} ttwin={tramp+thold}
 .include ../../precharge_nload/bench/column_precharge.inc
 VDD vdd 0 {vdd}
 VWL wl 0 {wlon*vdd}
 VSW sw 0 {vdd}
 VBLH blh 0 0
 VBLBH blbh 0 0
-* butterfly: curve 1 (inverter A), curve 2 (inverter B)
+* butterfly: lobe 1 = curves 1 and 2 of XC1, XC2 (ties VTC1, VTC2); lobe 2 = XC3, XC4 (VTC3, VTC4), on the
+* mirrored axis (-u), so that u > 0 covers both lobes
 VU u 0 0
-XB1 blh blbh wl sw vdd 0 q1 qb1 qi1 qbi1 bitcell_ls_split
-VTIE1 qi1 q1 0
+XC1 blh blbh wl sw vdd 0 q1 qb1 qi1 qbi1 bitcell_ls_split
+VTC1 qi1 q1 0
 BU1 qbi1 0 V=v(q1)-1.41421356*v(u)
-XB2 blh blbh wl sw vdd 0 q2 qb2 qi2 qbi2 bitcell_ls_split
-VTIE2 qbi2 qb2 0
+XC2 blh blbh wl sw vdd 0 q2 qb2 qi2 qbi2 bitcell_ls_split
+VTC2 qbi2 qb2 0
 BU2 qi2 0 V=v(qb2)+1.41421356*v(u)
+XC3 blh blbh wl sw vdd 0 q5 qb5 qi5 qbi5 bitcell_ls_split
+VTC3 qi5 q5 0
+BU3 qbi5 0 V=v(q5)+1.41421356*v(u)
+XC4 blh blbh wl sw vdd 0 q6 qb6 qi6 qbi6 bitcell_ls_split
+VTC4 qbi6 qb6 0
+BU4 qi6 0 V=v(qb6)-1.41421356*v(u)
 * twin: n1 (lobe 1) and n2 (lobe 2) ramp from -VDD to the trial values VT1, VT2 (r: 0 -> 1 over tramp)
 VR r 0 PWL(0 0 {tramp} 1)
 VT1 t1 0 0
@@ -61,7 +77,7 @@ XT2 blh blbh wl sw vdd 0 q4 qb4 qi4 qbi4 bitcell_ls_split
 EQI4 qi4 q4 n2 0 1
 EQBI4 qbi4 qb4 n2 0 -1
 .control
-save v(bl) v(blb) v(u) v(q1) v(qbi1) v(qi2) v(qb2) v(q3) v(qb3) v(q4) v(qb4)
+save v(bl) v(blb) v(u) v(q1) v(qbi1) v(qi2) v(qb2) v(q5) v(qbi5) v(qi6) v(qb6) v(q3) v(qb3) v(q4) v(qb4)
 * 1. the bitline level
 let tstop = tread + 50p
 tran 5p $&tstop uic
@@ -70,27 +86,55 @@ meas tran vblb find v(blb) at=$&tread
 alter VBLH dc = $&vbl
 alter VBLBH dc = $&vblb
 echo "RESULT $snmvbl $&vbl"
-* 2. butterfly
+* 2. butterfly: sweep j = 0 with the ties at 0 V (the plain butterfly), then the ties at each lobe's last SNM
 let vmax = vdd/1.41421356
 let vmin = -vmax
 set vm = "$&vmax"
 set vn = "$&vmin"
-dc VU $vn $vm 0.002
-let v1 = (v(q1)+v(qbi1))/1.41421356
-let v2 = (v(qi2)+v(qb2))/1.41421356
-let d = v1 - v2
-let inb = (v(qbi1) ge -0.001)*(v(qbi1) le vdd+0.001)*(v(qi2) ge -0.001)*(v(qi2) le vdd+0.001)
-let pos = (v(u) gt 0)*inb
-let neg = (v(u) lt 0)*inb
-let lobe1 = vecmax(d*pos)/1.41421356
-let lobe2 = vecmax(-d*neg)/1.41421356
-let snm = lobe1
-if lobe2 lt lobe1
-  let snm = lobe2
+set nf = "$&nfixed"
+set t1 = 0
+set t2 = 0
+set fixerr = 0
+set jj = 0
+while $jj < $nf
+  alter VTC1 dc = -$t1
+  alter VTC2 dc = $t1
+  alter VTC3 dc = $t2
+  alter VTC4 dc = -$t2
+  if $jj eq 0
+    dc VU $vn $vm 0.002
+  else
+    dc VU 0 $vm 0.002
+  end
+  let d1 = (v(q1)+v(qbi1))/1.41421356 - (v(qi2)+v(qb2))/1.41421356
+  let d2 = (v(q5)+v(qbi5))/1.41421356 - (v(qi6)+v(qb6))/1.41421356
+  let inb1 = (v(qbi1) ge -0.001)*(v(qbi1) le vdd+0.001)*(v(qi2) ge -0.001)*(v(qi2) le vdd+0.001)
+  let inb2 = (v(qbi5) ge -0.001)*(v(qbi5) le vdd+0.001)*(v(qi6) ge -0.001)*(v(qi6) le vdd+0.001)
+  let lobe1 = vecmax(d1*(v(u) gt 0)*inb1)/1.41421356
+  let lobe2 = vecmax(-d2*(v(u) gt 0)*inb2)/1.41421356
+  let ch = abs(lobe1 - $t1)
+  if abs(lobe2 - $t2) gt ch
+    let ch = abs(lobe2 - $t2)
+  end
+  let snm = lobe1
+  if lobe2 lt lobe1
+    let snm = lobe2
+  end
+  echo "butterfly sweep $jj (ties $t1 / $t2 V): lobes Q=1 $&lobe1 V, Q=0 $&lobe2 V"
+  if $jj eq 0
+    echo "RESULT $snmtied $&snm"
+    wrdata {$outdir}/butterfly.txt v(q1) v(qbi1) v(qi2) v(qb2)
+  end
+  set t1 = "$&lobe1"
+  set t2 = "$&lobe2"
+  set fixerr = "$&ch"
+  set snmv = "$&snm"
+  let j1 = $jj + 1
+  set jj = "$&j1"
+  destroy
 end
-echo "butterfly lobes: Q=1 $&lobe1 V, Q=0 $&lobe2 V"
-echo "RESULT $snmfig $&snm"
-wrdata {$outdir}/butterfly.txt v(q1) v(qbi1) v(qi2) v(qb2)
+echo "RESULT $snmfig $snmv"
+echo "RESULT $snmfixerr $fixerr"
 * 3. twin: bisection of the flip voltage of each lobe, one slow transient per step (string variables only: each
 * analysis makes a new current plot). Step k = -1 is the check at VDD/2.
 let half = vdd/2
