@@ -35,3 +35,16 @@ unmet energy       {ss 1.8 27 ext 3}  none "energy bench on the extracted tile s
 unmet energy_total {ss 1.8 27 ext 3}  none "the same stalled run as the energy row; issue 19"
 unmet cycle_write  {ss 1.6 -40 ext 3} none "cycle bench on the extracted tile stalled: no result after 20 min; issue 19"
 unmet cycle_read   {ss 1.6 -40 ext 3} none "the same stalled run as the write cycle; issue 19"
+
+# Read SNM on the whole cell (issue 15, part A, docs/snm_whole_cell.md; sign-off sweep of
+# cells/bitcell_ls/bench/read_snm.spice, 2026-12-17, 60 runs). The benches now take the whole cell of each view with
+# its shared switch node and hold the bitlines at the level precharge_nload reaches on the 77.4 fF column (the
+# selected column, data line on) 3.0 ns after PCH rises. That level is near VDD - VTH, and in a read the access
+# device pulls the cell's '1' node down towards it against the weak pull-up (0.42/0.5): the lower the level, the
+# smaller the margin (sf 1.6 V -40 C ext: 75.0 mV at 30 fF, 59.2 mV at 40.3 fF, 14.3 mV at 77.4 fF). The twin
+# (noise-source bisection) agrees within 0.3 mV at these points. Next step (lead, with issue 16's trim work): raise
+# the bitline level a read starts from (a longer precharge, or the data line joined only after it) or strengthen the
+# pull-up against the access device, re-checked against the code-0 write.
+unmet read_snm {sf 1.6 -40 sch -} 0.0391 "read SNM 39.1 mV on the schematic cell at sf 1.6 V -40 C: the '1' node droops towards the 0.853 V bitline; raise the read's bitline level or the pull-up (issue 15 note above)"
+unmet read_snm {sf 1.6 -40 ext -} 0.0143 "read SNM 14.3 mV on the extracted cell at sf 1.6 V -40 C: the '1' node droops towards the 0.849 V bitline; raise the read's bitline level or the pull-up (issue 15 note above)"
+unmet read_snm {sf 1.6 27 ext -} 0.0641 "read SNM 64.1 mV on the extracted cell at sf 1.6 V 27 C, the same droop of the '1' node; raise the read's bitline level or the pull-up (issue 15 note above)"

@@ -7,7 +7,7 @@
 * The column (precharge_nload on its load ccol, the PCH/PCHB clocks, the start state, the read time tread) is
 * column_precharge.inc, shared with the bitcell SNM benches, which hold their bitlines at this level.
 * Cycle: bitlines start from a write state (BL at 0.45 V, BLB at 0.65 V, both below VDD-VTH at every corner:
-* the level is ~0.77 V at ss 1.6 V -40 C; the earlier BLB start at 0.9 V lay above it there, a state no write
+* the level is ~0.76 V at ss 1.6 V -40 C on the 77.4 fF column; the earlier BLB start at 0.9 V lay above it there, a state no write
 * leaves, and with the CMOS equalizer its excess charge lifted BL 80 mV over the level);
 * PCH rises at 0.2 ns (50 ps edge) and stays high for a 3 ns precharge phase.
 * LEVEL IS READ AT t = tread = 3.2 ns (the end of the 3 ns precharge phase), because an nMOS load never settles.

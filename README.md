@@ -117,6 +117,9 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   within 20 % in CI (scripts/twin_energy.tcl), and a planted twin with the baseline's data line left on must fail it.
 - Known gaps (docs/session_2026-12-16.md, fifth session):
   - A full `make` (every bench over the whole sign-off coverage) has not been run end to end.
+  - Hold and read SNM are measured on the whole cell of each view with the bitlines at the precharge level of the
+    77.4 fF column (issue 15, docs/snm_whole_cell.md): read SNM is under 70 mV at sf 1.6 V -40 C (39.1 mV sch,
+    14.3 mV ext) and sf 1.6 V 27 C ext (64.1 mV), in spec/unmet.tcl; hold SNM worst 528.5 mV.
   - With its switch held closed, the cell still writes under the code-0 swing at 28 of 30 PVT points, so the
     planted switch fault is caught by the write row only at fs 85 C.
   - At tt the alpha codes span 0.26-0.35 V extracted: above the brief's 0.15-0.30 V window at codes 2-3, in steps

@@ -2,7 +2,9 @@
 
 STATUS (2026-12-16): schematic, layout (hand-painted, bitcell_ls_draw.tcl), DRC/LVS/area/PEX signed off,
 benches run at both views. **OPEN: the write at the lowest trim codes fails with cbl = 20 fF when the unwritten
-bitline floats (see "Write: open problem").** Read/hold SNM, retention, area and alpha = 0 pass.
+bitline floats (see "Write: open problem").** **OPEN (issue 15): read SNM on the whole cell with the bitlines at the
+precharge level of the 77.4 fF column fails at the cold sf corners (spec/unmet.tcl).** Hold SNM, retention, area and
+alpha = 0 pass.
 
 ## Schematic (bitcell_ls.spice, pins BL BLB WL SW VDD VSS)
 | device | W/L (um) | why |
@@ -40,12 +42,16 @@ PEX bitcell_ls: build/signoff/bitcell_ls/bitcell_ls.pexrc.spice
 ```
 
 ## Benches (cbl = 20 fF .param default, twl = 2.5 ns)
-- hold_snm / read_snm: Seevinck butterfly on two half cells (each its own closed switch: conservative). The
-  half-cell sizes are NOT hand-copied: the bench loads a real instance XREF and, at the schematic view, reads
-  W/L of its devices (@m.xref.xpdl...[w]) and sets the half-cell params by alterparam + reset. The extracted
-  netlist names devices X0..Xn, so there a .param fallback (= schematic, tied to the layout by LVS) is used.
-  Driving Q of a real full instance by its flattened name (x1.q) was tried: the shared S then helps and gives
-  ~2.6x higher values (0.234 vs 0.089 V) because the forced node also feeds the other PD's drain; not used.
+- hold_snm / read_snm (issue 15, docs/snm_whole_cell.md): the WHOLE cell of the run's view (schematic, or the R+C
+  extraction for ext), with its one shared switch node S. The driver derives `bitcell_ls_split` from that netlist
+  (bench line `*@split bitcell_ls`, scripts/snm_cell.tcl: gates driven by Q moved to port QI, by QB to QBI).
+  Bitlines held at the level precharge_nload of the same view reaches on the 77.4 fF column 3.0 ns after PCH
+  rises (cells/precharge_nload/bench/column_precharge.inc, shared with precharge_level.spice). Method
+  (bench/snm_core.inc): Seevinck butterfly, each lobe's ties swept at its own margin (the plain 0 V-tie
+  butterfly is printed as `*_tied`), and a twin (`*_twin`): series noise sources, 12-step bisection, each trial a
+  100 ns slow transient. `make test` holds butterfly and twin within 10 mV at the CI points and shows that a
+  planted W 0.5 pull-down breaks the comparison. (Before issue 15: two half cells from schematic devices, each with
+  its own switch, bitlines at a bare nMOS's 20 fF / 5 ns level; ext equalled sch.)
 - write_alpha (`*@codes 0 1 2 3`): write at alpha(code), at alpha = 0, bisection of alpha_min.
 - mc_write: 40 runs, seed 17, alpha 0.15 V; write_ok_mc = 1 only if X1 wrote AND X2 (alpha = 0) kept its data in
   the same run; write_margin_mc per run. ~7 s per corner (tran step 20 ps).
@@ -56,10 +62,13 @@ PEX bitcell_ls: build/signoff/bitcell_ls/bitcell_ls.pexrc.spice
   WL falls, an idealised keeper). It must be edited in the bench (the wrapper's .param is overridden by the bench's).
 
 ## Results
-Schematic, full corners (build/bitcell_ls/rsnm_full.txt, hsnm_full.txt; 5 corners x 1.6/1.8 V x -40/27/85 C):
-read SNM worst 0.088 V (sf 1.8 V 85 C), next 0.112 (sf 1.6 85), 0.118 (sf 1.8 27); hold SNM worst 0.529 V (sf 1.6 -40).
-Short profile (build/results, both views; ext uses the fallback sizes): hold 614 mV worst, read 129 mV worst at the
-short points, retention ratio 50 (no flip in 200 ns), nowrite_alpha0 = 1 everywhere.
+Hold and read SNM, whole cell, sign-off coverage (5 corners x 1.6/1.8 V x -40/27/85 C, both views), 77.4 fF column
+(2026-12-17, build/results/bitcell_ls__{hold,read}_snm.txt): hold SNM worst 528.6 mV sch / 528.5 mV ext (sf 1.6 V -40 C); read SNM worst 39.1 mV sch / 14.3 mV ext
+(sf 1.6 V -40 C), under 70 mV also at sf 1.6 V 27 C ext (64.1 mV): spec/unmet.tcl. The twin agrees within 0.17 mV
+(read) and 5.1 mV (hold) at all 60 points. A lower bitline level is the harder read (the '1' node droops towards it
+against the weak pull-up): read SNM at sf 1.6 V -40 C ext 75.0 / 59.2 / 14.3 mV on a 30 / 40.3 / 77.4 fF column.
+Before issue 15 (half cells, schematic only): read SNM worst 0.088 V (sf 1.8 V 85 C), hold SNM worst 0.529 V (sf 1.6 -40).
+Retention ratio 50 (no flip in 200 ns), nowrite_alpha0 = 1 everywhere (short profile).
 
 ### Write: open problem
 alpha_min (bisection, V), default bench (BLB floating, cbl 20 fF):
@@ -78,5 +87,6 @@ So the write window at code 0 needs the unwritten bitline held (keeper/precharge
 less ext capacitance on S/QB, or a larger column capacitance, or the lowest code moved up; this is a column/
 periphery decision for the lead.
 
-Bench run times (tclsh scripts/run_benches.tcl -profile short, both views, 8 cores): hold_snm 13 s, read_snm 13 s,
-retention 4.5 s, write_alpha 81 s, mc_write 15 s.
+Bench run times (tclsh scripts/run_benches.tcl -profile short, both views, 8 cores): retention 4.5 s, write_alpha
+81 s, mc_write 15 s. hold_snm and read_snm (issue 15, 2 cores): 6 runs each at the CI points: hold 137 s, read 83 s of
+ngspice (the 100 ns twin trials dominate; before: about 6 s a run).
