@@ -38,9 +38,10 @@
 *    cell leaves its vanished state slowly: at sf 1.6 V -40 C extracted (read) the flip took 13, 21, 38 and
 *    80 ns at 25, 10, 3 and 1 mV past it. With thold = 100 ns the twin reads at most about 1 mV high there.
 * Butterfly and twin are one quantity for two independent inverters (checked with a second switch, S split in
-* two, tt 1.8 V 27 C read sch: 182.16 vs 182.26 mV). On the whole cell the shared S couples them: the other
-* inverter's input is Q (tied) in the butterfly but Q - n in the twin, so they part where n is large (read at
-* the CI points: twin 10-20 mV below the butterfly); see docs/snm_whole_cell.md.
+* two, tt 1.8 V 27 C read sch: 182.16 vs 182.26 mV). On the whole cell the shared S couples them: with 0 V ties
+* the other inverter's input is Q in the butterfly but Q - n in the twin, so they part where n is large (read at
+* the CI points, 30 fF column: the tied butterfly 10-20 mV above the twin); with the ties at t (part 2) they agree
+* within 0.3 mV over the sign-off coverage. See docs/snm_whole_cell.md.
 .param nfix=4 nbis=12 tramp=10n thold=100n
 .csparam nfixed={nfix} nbisect={nbis} ttwin={tramp+thold}
 .include ../../precharge_nload/bench/column_precharge.inc

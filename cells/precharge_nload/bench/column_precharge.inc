@@ -7,7 +7,7 @@
 * the level).
 * Column load ccol, per bitline: 77.4 fF, the heaviest real column. bench/column_caps.tcl measured BL0 of the
 * extracted tile at 40.3 fF with its data line off (the other mux channel selected) and 77.4 fF with it on (the
-* selected column: the mux joins the data line, which has no precharge of its own, to the bitline);
+* selected column: the mux joins the data line to the bitline; taken as charged only through it);
 * docs/energy_fair_baseline.md. A heavier column charges less in the same 3.0 ns, and in a read a LOWER bitline
 * level is the harder case for this cell: the access device pulls the '1' node down towards the bitline against
 * the weak pull-up (read SNM at sf 1.6 V -40 C, extracted: 75.0 mV at 30 fF, 59.2 mV at 40.3 fF, 14.3 mV at

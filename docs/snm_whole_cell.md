@@ -22,8 +22,8 @@ Now (cells/bitcell_ls/bench/snm_core.inc, shared by hold_snm.spice and read_snm.
   `*_tied`) is not the noise margin: a static noise n in series with both inputs also moves the *other*
   inverter's input by n, and through S that moves the curve. So each lobe's curves are swept again with the ties
   at the noise that lobe tolerates (lobe Q=1: QI = Q - t, QBI = QB + t; t = the lobe's last SNM), 4 sweeps in all
-  (a count; the change per sweep shrinks 7- to 30-fold; last change printed as `*_fixerr`, at most 0.7 mV over the
-  sign-off). The square's corners are then the cell's own state at noise t: `hold_snm` / `read_snm` is the whole
+  (a count; the change per sweep shrinks 7- to 30-fold; last change printed as `*_fixerr`, at most 0.43 mV over
+  the sign-off). The square's corners are then the cell's own state at noise t: `hold_snm` / `read_snm` is the whole
   cell's static noise margin.
 - **Twin** (`*_twin`): DC noise sources in series with both inverter inputs of the same split cell, opposite
   sense, each lobe in its destroying polarity; 12-step bisection of the flip voltage on [0, VDD/2]. Each trial is
@@ -37,8 +37,8 @@ Now (cells/bitcell_ls/bench/snm_core.inc, shared by hold_snm.spice and read_snm.
 
 Checks of the method:
 - With the switch split in two (each inverter its own S), tied butterfly and twin agree: 182.16 vs 182.26 mV (tt 1.8
-  V 27 C read sch, 30 fF). With the shared S the tied butterfly sits up to 27 mV above the twin (read, fs 1.8 V 85 C
-  ext, 30 fF), the tie-corrected butterfly within 0.3 mV of it.
+  V 27 C read sch, 30 fF). With the shared S the tied butterfly sits up to 27.3 mV above the tie-corrected one (read,
+  fs 1.8 V 85 C ext, 30 fF column; 22.7 mV with 77.4 fF), which is within 0.3 mV of the twin (read).
 - `make test` (scripts/test.tcl, section "SNM twin") holds butterfly and twin within 10 mV at the CI points of both
   rows, both views (scripts/snm_cell.tcl compare), and plants a copy of the cell with the pull-down of Q at W 0.5
   (not 1.0) in the schematic and in the R+C extraction (scripts/snm_cell.tcl plant, FAULT_DIR): the read twin on
@@ -48,8 +48,9 @@ Checks of the method:
 bench/column_caps.tcl measured BL0 of the extracted tile at 40.3 fF with its data line off and 77.4 fF with it on;
 precharge_level used 30 fF. The brief expected the lightest load to be the conservative one (it charges highest).
 For this cell it is the other way round: the bitline sits near VDD - VTH, far below VDD, and in a read the access
-device pulls the '1' node down towards it against the weak pull-up (0.42/0.5); a lower level pulls harder. Read SNM,
-sf 1.6 V -40 C, at the three loads (butterfly, mV):
+device pulls the '1' node down towards it against the weak pull-up (0.42/0.5); a lower level pulls harder (the
+'1' level on the read butterfly with the other input at 0.05 V, sf 1.6 V -40 C ext: 1.586, 1.582, 1.566 V at 30,
+40.3, 77.4 fF). Read SNM, sf 1.6 V -40 C, at the three loads (butterfly, mV):
 
 | column load | level sch / ext (V) | read SNM sch | read SNM ext |
 |---|---|---|---|
@@ -58,8 +59,9 @@ sf 1.6 V -40 C, at the three loads (butterfly, mV):
 | 77.4 fF (data line on: the selected column) | 0.8529 / 0.8486 | 39.1 | 14.3 |
 
 Over all 60 points the 77.4 fF column gives 14-69 mV less read SNM than 30 fF. The include now holds 77.4 fF (the
-selected column: the mux joins its data line, which has no precharge of its own, to the bitline during the
-precharge). This changes precharge_level's figures: level 31-48 mV lower at 3.0 ns, precharge_err changes by -8.9
+selected column: the mux joins its data line to the bitline; taken here as charged only through it during the
+precharge, which the tile's precharge timing should confirm; if the data line is joined only after the precharge,
+the column is 40.3 fF and the worst read SNM 59.2 mV ext, still under 70 mV). This changes precharge_level's figures: level 31-48 mV lower at 3.0 ns, precharge_err changes by -8.9
 to +44.1 mV, at most 46.3 mV (ss 1.8 V 85 C ext), still under its 50 mV limit; precharge_eq_diff at most 0.1 mV.
 Before the change the 16 points run with the include at 30 fF gave precharge_level's 80 figures identical to the
 old bench.
@@ -101,7 +103,7 @@ at the CI points, tried with the 30 fF column), so the must-fail case runs the r
 Hold passes everywhere (limit 150 mV). Read SNM is under 70 mV at three points, now in spec/unmet.tcl (the read
 row is UNMET, not moved): sf 1.6 V -40 C sch 39.1 mV, sf 1.6 V -40 C ext 14.3 mV, sf 1.6 V 27 C ext 64.1 mV.
 Next lowest read: sf 1.6 V 27 C sch 86.5 mV, ss 1.6 V -40 C ext 94.7 mV, tt 1.6 V -40 C ext 100.7 mV.
-ext - sch: read -30.0 to -2.4 mV (every point differs), hold -1.4 to 0 mV. Sign-off run: 120 runs in 1084 s on
+ext - sch: read -30.0 to -2.4 mV (every point differs), hold -1.4 to -0.02 mV. Sign-off run: 120 runs in 1084 s on
 2 cores (hold 1309 s, read 848 s of ngspice).
 
 ## Half cell vs whole cell
