@@ -210,6 +210,17 @@ set m [mutant v_ext_is_sch scripts/sweep.tcl {if {$view eq "sch"} { return $sch 
 if {$m ne ""} {
     check "views check catches an ext view pointed at the schematic" 1 [list tclsh $m/scripts/viewcheck.tcl -benches cells/precharge_nload/bench/precharge_level.spice -schruns 0] {not an extracted netlist}
 }
+puts "== SNM twin: whole-cell butterfly against the noise-source bisection on the same split cell (scripts/snm_cell.tcl, 10 mV)"
+# issue 15: hold_snm and read_snm print both figures per run (cells/bitcell_ls/bench/snm_core.inc); the bench section
+# above ran them at the CI points of their rows, both views
+set out [check "hold and read SNM: butterfly and twin agree within 10 mV at the CI points (sch and ext)" 0 [list tclsh scripts/snm_cell.tcl compare -profile short] {-> PASS}]
+foreach l [split $out \n] { if {[regexp { mV } $l]} { puts "      $l" } }
+# the comparison must be able to fail: the twin of a planted cell copy (the pull-down of Q at W 0.5, not 1.0, in the
+# schematic and in the R+C extraction) against the healthy butterfly, at every CI point of the read row, both views
+set snmf [file normalize build/snm_fault]
+check "planted bitcell_ls copies written (pull-down of Q W 1.0 -> 0.5, sch and ext)" 0 [list tclsh scripts/snm_cell.tcl plant $snmf] {planted:}
+check "read SNM bench runs on the planted copies at the CI points" 0 [list env FAULT_DIR=$snmf tclsh scripts/run_benches.tcl -profile short -benches cells/bitcell_ls/bench/read_snm.spice] {BENCH .*: OK}
+check "the SNM twin comparison fails at every CI point with the planted pull-down" 0 [list tclsh scripts/snm_cell.tcl compare -benches read_snm -twin $snmf/results -expect fail] {expected FAIL}
 
 if {[file exists scripts/faults.tcl] && [llength [glob -nocomplain tests/cases/faults/*.tcl]]} {
     puts "== planted faults"
