@@ -139,7 +139,8 @@ proc wave_runs {name file {codes -}} {
     return $out
 }
 
-# plot_butterflies: hold and read butterfly curves (Seevinck half-cells, wrdata columns u x1 u y1 u x2 u y2).
+# plot_butterflies: hold and read butterfly curves of the whole cell, ties at 0 V (snm_core.inc's first sweep; wrdata
+# columns t Q t QBI t QI t QB: curve 1 Q against its input QBI, curve 2 QB against its input QI).
 proc plot_butterflies {} {
     foreach kind {hold read} {
         set runs [wave_runs bitcell_ls__${kind}_snm butterfly.txt]
@@ -150,7 +151,7 @@ proc plot_butterflies {} {
             lappend plots "'$f' using 2:4 with lines lc [incr i] title '$label', '$f' using 6:8 with lines lc $i notitle"
         }
         set gp "set terminal pngcairo size 560,560\nset output '[file join $::plotdir butterfly_$kind.png]'\n"
-        append gp "set size square\nset grid\nset key bottom left font ',8'\nset title \"$kind butterfly, bitcell_ls\\n(switch closed, bitlines at the nMOS precharge level)\"\n"
+        append gp "set size square\nset grid\nset key bottom left font ',8'\nset title \"$kind butterfly, bitcell_ls\\n(whole cell, switch closed, bitlines at the column precharge level, 0 V ties)\"\n"
         append gp "set xlabel 'V(Q) (V)'\nset ylabel 'V(QB) (V)'\nplot [join $plots {, }]\n"
         run_gnuplot $gp butterfly_$kind
     }

@@ -92,13 +92,35 @@ proc includes {dir} {
     return $out
 }
 
+# deck_lines: a deck's lines, each include of a file the driver derived into the run's own folder (e.g. the SNM
+# benches' bitcell_ls_split, scripts/snm_cell.tcl) replaced by its name and its whole text: two run folders differ in
+# path, so such a file is compared by what it holds.
+proc deck_lines {dir} {
+    set out {}
+    foreach l [split [read_file [file join $dir deck.spice]] \n] {
+        if {[regexp {^\.include\s+(\S+)} $l -> f] && [file dirname $f] eq $dir} {
+            set l ".include (derived) [file tail $f]: [read_file $f]"
+        }
+        lappend out $l
+    }
+    return $out
+}
+
 # deck_diff: the lines in which two decks differ, as {a b} pairs (the decks must have the same number of lines).
 proc deck_diff {da db} {
-    set a [split [read_file [file join $da deck.spice]] \n]; set b [split [read_file [file join $db deck.spice]] \n]
+    set a [deck_lines $da]; set b [deck_lines $db]
     if {[llength $a] != [llength $b]} { return [list [list "[llength $a] lines" "[llength $b] lines"]] }
     set out {}
     foreach x $a y $b { if {$x ne $y} { lappend out [list $x $y] } }
     return $out
+}
+
+# derived_from: 1 when a deck_diff pair is a derived file whose header names src on the normal side and dst on the
+# planted side (the driver derived it from the very netlist the planted copy replaces)
+proc derived_from {pair src dst} {
+    lassign $pair a b
+    expr {[string match ".include (derived) *" $a] && [string match ".include (derived) *" $b]
+          && [string first $src [lindex [split $a \n] 0]] >= 0 && [string first $dst [lindex [split $b \n] 0]] >= 0}
 }
 
 # reused: the figures {fig value ...} of the bench section's run of this deck (build/results), or "" when that run
@@ -208,6 +230,8 @@ proc prepare {bench} {
     if {[llength $d]} { dict lappend ::why $bench "the sch deck changes with the planted copy: [lindex $d 0 0] -> [lindex $d 0 1]" }
     set en [deck $bench ext $point $params $normal]; set ep [deck $bench ext $point $params $planted]
     set d [deck_diff $en $ep]
+    # a file derived from the cell's netlist (*@split) follows the planted copy: that difference is the planted one
+    set d [lmap p $d { if {[derived_from $p $src $dst]} continue; set p }]
     if {$d ne [list [list ".include $src" ".include $dst"]]} {
         dict lappend ::why $bench "the ext deck does not take the planted copy in place of [file tail $src] alone (differences: [llength $d])"
     }

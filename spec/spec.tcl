@@ -135,8 +135,9 @@ spec_row hold_snm {
 spec_row read_snm {
     brief "Read SNM, switch closed" figure_b "at least 70 mV"
     figure read_snm op min limit 0.070 unit mV scale 1000
-    bench "cells/bitcell_ls/bench/read_snm.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp 85
+    bench "cells/bitcell_ls/bench/read_snm.spice" corners $ALLC vdds $ALLV temps $ALLT xtemp -40
     views {sch ext}
+    reason "short form held cold from issue 15 on: on the whole cell with the bitlines at the column's precharge level the access device pulls the '1' node down against the weak pull-up, worst at -40 C (sf 1.6 V -40 C); the half-cell bench of milestone 1 was worst hot"
 }
 spec_row retention {
     brief "Floating-node retention while the switch is open" figure_b "no flip over twice the pulse width"

@@ -24,13 +24,9 @@
 set VIEWCHECK_TOL 0.01
 
 # Benches known to fail the check, listed until the fix lands: a listed bench that fails is reported KNOWN-FAIL and not
-# counted; a listed bench that passes fails the check (remove it from this list). The two SNM benches build half cells
-# from schematic devices, so their ext figure ignores the extracted netlist (issue 15, deliverable 2; the branch that
-# rewrites them empties this list).
-set VIEWCHECK_KNOWN_FAIL {
-    cells/bitcell_ls/bench/hold_snm.spice
-    cells/bitcell_ls/bench/read_snm.spice
-}
+# counted; a listed bench that passes fails the check (remove it from this list). Empty since issue 15's whole-cell SNM
+# benches (the two SNM benches had built half cells from schematic devices, so their ext figure ignored the extraction).
+set VIEWCHECK_KNOWN_FAIL {}
 
 # The must-fail case of the check itself (scripts/viewcheck.tcl -mustfail owncopy): a planted copy of this bench whose
 # instance of the row's cell is replaced by a bench-local copy of the cell's schematic (the cell's extracted netlist is
