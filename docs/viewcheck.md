@@ -76,16 +76,16 @@ Trials that moved their figure too little to be the row (kept out of the table):
 retention_min_diff (+0.34 %), and on sa_delay a tail finger x2 (-0.18 %), either cross-coupled nMOS x2 (-0.3 %, -0.4 %), a head pMOS
 finger x2 (-2.3 %).
 
-## Known failures today
-cells/bitcell_ls/bench/hold_snm.spice and read_snm.spice fail: with a pull-down (hold) or an access device (read) of
-the extracted bitcell doubled, hold_snm and read_snm stay the same to the last digit (0.65871, 0.184739 at tt 1.8 V
-27 C), because both benches measure two half cells (`.subckt bitcell_ls_half`) built from kit devices with the
-schematic sizes; the real instance XREF of the included netlist only supplies sizes in the sch view. This is the
-issue's finding, seen again by the check.
-
-VIEWCHECK_KNOWN_FAIL in tests/cases/viewcheck.tcl lists these two benches, so `make test` prints them as KNOWN-FAIL
-and does not count them; a listed bench that passes fails the check, so the branch that rewrites the SNM benches
-(issue 15, deliverable 2) must empty the list when it lands.
+## Known failures: none since the whole-cell SNM benches
+When this check was written, cells/bitcell_ls/bench/hold_snm.spice and read_snm.spice failed it: with a pull-down
+(hold) or an access device (read) of the extracted bitcell doubled, their figures stayed the same to the last digit
+(0.65871, 0.184739 at tt 1.8 V 27 C), because both measured two half cells built from kit devices with the schematic
+sizes. Issue 15's rewrite (docs/snm_whole_cell.md) measures the cell of the run's view through a split copy the
+driver derives into the run folder (`*@split`); the check compares such a derived include by its content (the sch
+decks' derived files must be identical; on the ext side the derived file must name the planted copy as its source).
+Now, same planted devices, tt 1.8 V 27 C: hold_snm 0.657022 -> 0.619588 (-5.70 %), read_snm 0.218841 -> 0.103306
+(-52.79 %), sch decks identical, 5 sch figures equal. VIEWCHECK_KNOWN_FAIL is empty; a bench listed there that
+passes fails the check.
 
 ## The check can fail (must-fail cases in `make test`)
 - `tclsh scripts/viewcheck.tcl -mustfail owncopy -schruns 0`: a copy of cells/precharge_nload/bench/precharge_level.spice
