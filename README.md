@@ -75,6 +75,14 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
   ../shared/BRIEF.md) is in spec.tcl word for word, each limit equals the brief's or differs by at most 2x with a
   reason, the decks a dry run writes cover exactly the rows' points, and each deck's extracted netlist is the one
   spec.tcl pairs with its device corner (EXT_CORNER; the tile C-only by PEX_C_ONLY).
+- Views check (scripts/viewcheck.tcl, table tests/cases/viewcheck.tcl, docs/viewcheck.md): for every bench, a planted
+  copy of one extracted netlist it includes (one device's W scaled) must move its ext figure at one point, while its
+  sch deck stays byte-identical and its sch figures equal; the tile benches whose runs cost minutes are proven on
+  their decks through the energy bench's run. Two must-fail cases (a bench measuring its own schematic copy, an ext
+  view pointed at the schematic) prove it can fail. A bench without a row stops the check.
+- SNM twin (scripts/snm_cell.tcl compare): the whole-cell butterfly and a noise-source bisection on the same split
+  cell agree within 10 mV at the CI points, both views; the twin of a planted cell (pull-down of Q at W 0.5) must
+  disagree at every read CI point.
 - The short CI form holds each row at spec.tcl's SHORT_POINTS: tt 1.8 V 27 C, ss 1.6 V and ff 1.8 V at the row's
   extreme temperature (and the mismatch corners' points for the Monte Carlo rows), at the row's `shortcode` and
   `shortviews` where it names fewer codes or views than the sign-off. `make` holds every point.
