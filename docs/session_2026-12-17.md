@@ -110,3 +110,23 @@ its 23 cases without any hand-written case).
 - Latch figures: sa_delay ss 1.6 V 27 C 0.314 / 0.437 ns sch / ext (+1.5 % / +6 %); offset_mc ss_mm worst 45.1 / 20.5
   mV (the three new devices shift the fixed-seed draws: a different 40-run sample), sa_margin 14.9 mV (sch).
 - CI-style run of 94c4dd8 on 2 cores (shared machine): 150 passed, 0 failed, 2346 s.
+
+## Issue 15 - resolved (two helpers: docs/snm_whole_cell.md, docs/viewcheck.md)
+- Views check for every bench (scripts/viewcheck.tcl): a planted copy of one extracted netlist per bench (one device's
+  W scaled) must move the ext figure by more than 1 % at one point, the sch deck must stay byte-identical and the sch
+  figures equal. 21 benches: the 16 cell benches, the energy bench and its twin by runs, pattern / cycle /
+  calibration on their decks through the energy run. It found the SNM benches' half cells (their figures stayed the
+  same to the last digit); after their rewrite they pass (tt 1.8 V 27 C: hold -5.7 %, read -52.8 %). Must-fail cases:
+  a bench measuring its own schematic copy, an ext view pointed at the schematic: both caught.
+- Hold and read SNM on the whole cell of the run's view, one shared S: the driver derives a split copy (gates moved
+  to QI / QBI) from the very netlist the run includes (`*@split`, scripts/snm_cell.tcl); butterfly with each lobe's
+  ties at its own margin (the plain 0 V-tie butterfly over-reads by up to 27 mV with the shared S; printed as
+  *_tied); twin: series noise sources and a 12-step bisection of slow transients. Butterfly vs twin at the CI points:
+  within 0.2 mV; over the 60 points within 0.17 mV (read) and 5.1 mV (hold). A planted pull-down at W 0.5 moves the
+  read twin 75.6-134.7 mV away: the comparison fails as it must.
+- Bitlines at the level precharge_nload reaches 3.0 ns after PCH on the selected column (77.4 fF with its data line,
+  the heaviest and for this cell the harder case), from one include shared with precharge_level
+  (cells/precharge_nload/bench/column_precharge.inc); precharge_err now up to 46.3 mV (ss 1.8 V 85 C ext, limit 50).
+- Worst over 30 points x 2 views: hold 528.6 mV sch / 528.5 mV ext (sf 1.6 V -40 C); read 39.1 mV sch / 14.3 mV ext
+  (sf 1.6 V -40 C): under 70 mV there and at sf 1.6 V 27 C ext (64.1 mV), listed in spec/unmet.tcl. ext differs from
+  sch at every point (read -30.0 to -2.4 mV). The read row's short form moved to -40 C, where its worst now is.
