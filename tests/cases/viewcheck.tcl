@@ -31,7 +31,7 @@ set VIEWCHECK_KNOWN_FAIL {}
 # The must-fail case of the check itself (scripts/viewcheck.tcl -mustfail owncopy): a planted copy of this bench whose
 # instance of the row's cell is replaced by a bench-local copy of the cell's schematic (the cell's extracted netlist is
 # still included, as the SNM benches do) must fail on its ext figure.
-set VIEWCHECK_MUSTFAIL cells/precharge_nload/bench/precharge_level.spice
+set VIEWCHECK_MUSTFAIL cells/colmux2/bench/colmux_pass.spice
 
 viewcheck_row cells/amux_pad/bench/amux_pad_meas.spice {
     cell amux_pad device {model pfet_01v8 g SELB sd {BL PAD_BL} nth 1} scale 2 point {tt 1.8 27 -} figure amux_ron

@@ -88,10 +88,12 @@ Now, same planted devices, tt 1.8 V 27 C: hold_snm 0.657022 -> 0.619588 (-5.70 %
 passes fails the check.
 
 ## The check can fail (must-fail cases in `make test`)
-- `tclsh scripts/viewcheck.tcl -mustfail owncopy -schruns 0`: a copy of cells/precharge_nload/bench/precharge_level.spice
-  (VIEWCHECK_MUSTFAIL) whose instance uses a bench-local copy of precharge_nload's schematic while the extracted netlist
-  is still included (what the SNM benches do): the decks pass, the simulation must catch it. Result: precharge_err 0.016677 in both runs (the
-  bench's own schematic copy; the extracted netlist's 0.007963 is not seen), "did not move", caught.
+- `tclsh scripts/viewcheck.tcl -mustfail owncopy -schruns 0`: a copy of cells/colmux2/bench/colmux_pass.spice
+  (VIEWCHECK_MUSTFAIL) whose instances use a bench-local copy of colmux2's schematic while the extracted netlist is
+  still included (what the SNM benches did): the decks pass, the simulation must catch it. Result: colmux_ron 2181.28
+  Ohm in both runs (the bench's own schematic copy), "did not move", caught. (It was precharge_level.spice until issue
+  15 moved that bench's precharge_nload instance into the shared column_precharge.inc, where the planted bench copy
+  cannot replace it.)
 - A planted driver bug (test.tcl mutant v_ext_is_sch: cell_netlist returns the schematic for the ext view): caught on
   the decks, "the ext view includes cells/precharge_nload/precharge_nload.spice for precharge_nload, not an extracted
   netlist", no run.
