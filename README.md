@@ -137,8 +137,10 @@ tclsh scripts/sweep.tcl -bench cells/precharge_nload/bench/precharge_level.spice
 
 ## CI time
 `make test` on a clean clone prints its own run time ("test time") before the summary line. Seventh session
-(2026-12-17), commit 94c4dd8, 2 cores (taskset) on a machine shared with other tile runs: 150 passed, 0 failed,
-2346 s. Sixth session
+(2026-12-17): commit 94c4dd8 (issue 14), 2 cores (taskset) on a machine shared with other tile runs: 150 passed,
+0 failed, 2346 s; commit 75f9c16 (with issue 15's views check and whole-cell SNM benches), 2 cores, the machine
+1.5-1.9x slower per run than two hours before: 176 passed, 1 failed (fixed in be88862), 4458 s (docs/ci_time.md).
+Sixth session
 (2026-12-17), commit 40a84ee, `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder), the machine
 otherwise quiet: 147 passed, 0 failed, test time 1806 s (30 min 6 s); the bench section (167 runs in one pool)
 took 1306 s. The same commit on 4 cores: 1318 s. Runs made while other tile simulations shared the machine took

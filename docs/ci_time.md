@@ -1,5 +1,16 @@
 # CI time of `make test`
 
+## 2026-12-17, seventh session, with issue 15 (views check, whole-cell SNM, SNM twin): 2 cores
+Clean clone of main at 75f9c16, `taskset -c 6,7 bash .ci/run`, nothing else running but the session's shell: 176
+passed, 1 failed (the views check's must-fail 'own copy' case, which could not plant its copy in precharge_level.spice
+after issue 15 moved that bench's precharge_nload into a shared include; fixed in be88862, checked alone: caught, 7 s),
+test time 4458 s (74 min). The same kinds of runs took 1.5-1.9x as long as in the run of 94c4dd8 two hours earlier
+on the same cores (energy sch 85-91 s against 48 s; calibration ext 220-244 s against 184 s): the machine itself was
+slower. Scaled by that factor the run is about 2500 s; the issue-15 additions are the views check (43 runs, 27 of
+the normal runs reused; ~5 min on 2 cores), the SNM benches (whole cell, 4 butterfly sweeps and a 12-step transient
+bisection: hold ~84 s and read ~40 s per extracted run, were ~6 s) and the SNM twin's planted read runs (6, ~54 s).
+The landed CI of the sixth session took 785 s on the CI machine for a run that took 1806 s here.
+
 ## 2026-12-17, seventh session: 2 cores, shared machine
 Clean clone of main at 94c4dd8 (issue 14: the sense latch's head-node reset and three-finger equalizer, the new
 handback bench and row), `taskset -c 6,7 bash .ci/run` (nproc 2, HOME a new empty folder) while this session's
