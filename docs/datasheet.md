@@ -1,6 +1,6 @@
 # memwrite-swing-tile datasheet
 
-Generated 2026-12-17 06:17 UTC by `make test (short profile; clean clone of commit 94c4dd8 on 2 cores, taskset: 150 passed, 0 failed, 2346 s), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
+Generated 2026-12-17 08:58 UTC by `make test (short profile; clean clone of commit be88862 on 6 cores, taskset: 177 passed, 0 failed, 1803 s), then make area, then make datasheet PROFILE=short` (scripts/datasheet.tcl, profile short) from the results under build/. Every figure below comes from a bench or sign-off run.
 
 ## Specification table (brief figure beside ours)
 
@@ -9,7 +9,7 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | row | brief row | brief figure | our limit | worst | worst at | margin | worst sch | worst ext | verdict | taken over (profile short) |
 |---|---|---|---|---|---|---|---|---|---|---|
 | supply | Supply | 1.8 V, 1.6 V minimum | <= 0 errors | 0 errors | ff 1.8V 85C ext code 0 | 0 errors | 0 | 0 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; code 0; 6 results from build/results/pattern |
-| precharge | Precharge level | VDD-VTH within 50 mV of hand analysis | <= 50.0 mV | 24.8 mV | ss 1.6V -40C sch | 25.2 mV | 24.8 | 16.2 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/precharge_nload__precharge_level |
+| precharge | Precharge level | VDD-VTH within 50 mV of hand analysis | <= 50.0 mV | 34.5 mV | tt 1.8V 27C ext | 15.5 mV | 28.4 | 34.5 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/precharge_nload__precharge_level |
 | write | Write success | every trim code at ss, ff, sf and fs | >= 1 ok | 1 ok | ff 1.8V -40C ext code 0 | 0 ok | 1 | 1 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; codes 0 1 2 3; 24 results from build/results/bitcell_ls__write_alpha |
 | write_alpha_lo | Write success | (alpha window) alpha 0.15 to 0.30 V | >= 150 mV | 189 mV | ss 1.6V -40C ext code 0 | 38.7 mV | 244 | 189 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/wdrv_alpha__write_alpha |
 | write_alpha_hi | Write success | (alpha window, upper edge) alpha 0.15 to 0.30 V | <= 300 mV | 457 mV | ff 1.8V 85C sch code 3 | -157 mV | 457 | 377 | UNMET (23 point(s), all listed in spec/unmet.tcl) | tt 1.8 V 27 C, ss 1.6 V -40 C, ss 1.6 V 85 C, ff 1.8 V -40 C, ff 1.8 V 85 C; sch and ext; codes 0 1 2 3; 40 results from build/results/wdrv_alpha__write_alpha |
@@ -19,8 +19,8 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | cycle_read | Write and read cycle | (read cycle) at most 10 ns at ss, 1.6 V | <= 10.0 ns | 3.24 ns | ss 1.6V 85C ext code 3 | 6.76 ns | 3.24 | 3.24 | PASS | ss 1.6 V 85 C; sch and ext; code 3; 2 results from build/results/cycle |
 | sa_offset | Write and read cycle | (sense margin) (implied by the read cycle) | >= 0 mV | 14.9 mV | ss_mm 1.6V 27C sch | 14.9 mV | 14.9 | 35.6 | PASS | ss_mm 1.6 V 27 C, fs_mm 1.6 V 27 C; sch and ext; 4 results from build/results/sense_latch__offset_mc |
 | sa_handback | Supply | (data lines restored after a read) (implied: the pattern test reads back every bit) | <= 0 mV | -3.58 mV | tt 1.8V 27C sch | 3.58 mV | -3.58 | -7.48 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/sense_latch__handback |
-| hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 614 mV | ss 1.6V 85C ext | 464 mV | 614 | 614 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm |
-| read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 129 mV | ff 1.8V 85C ext | 58.9 mV | 129 | 129 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm |
+| hold_snm | Hold SNM | at least 150 mV | >= 150 mV | 615 mV | ss 1.6V 85C ext | 465 mV | 615 | 615 | PASS | tt 1.8 V 27 C, ss 1.6 V 85 C, ff 1.8 V 85 C; sch and ext; 6 results from build/results/bitcell_ls__hold_snm |
+| read_snm | Read SNM, switch closed | at least 70 mV | >= 70.0 mV | 94.7 mV | ss 1.6V -40C ext | 24.7 mV | 114 | 94.7 | PASS | tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 results from build/results/bitcell_ls__read_snm |
 | retention | Floating-node retention while the switch is open | no flip over twice the pulse width | >= 2 x pulse | 50.0 x pulse | ff 1.8V 85C ext | 48.0 x pulse | 50.0 | 50.0 | PASS | ff 1.8 V 85 C; sch and ext; 2 results from build/results/bitcell_ls__retention |
 | energy | Energy per write-read cycle | at most half of the baseline column, measured in the same bench | <= 0.5 x baseline | 0.289 x baseline | ff 1.8V 27C sch code 3 | 0.211 x baseline | 0.289 | 0.266 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
 | energy_total | Energy per write-read cycle | (whole column with periphery share) at most half of the baseline column, measured in the same bench | <= 0.7 x baseline | 0.678 x baseline | tt 1.8V 27C sch code 3 | 0.0215 x baseline | 0.678 | 0.64 | PASS | tt 1.8 V 27 C, ss 1.6 V 27 C, ff 1.8 V 27 C; sch and ext; code 3; 6 results from build/results/energy |
@@ -29,7 +29,7 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 
 ## Figures not yet met (spec/unmet.tcl)
 
-9 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
+12 entries; a row whose every failing point is listed here is UNMET in the table above. No release is tagged while this list holds a row.
 
 | row | point (corner/VDD/T/view/code, * = any) | measured | reason |
 |---|---|---|---|
@@ -42,6 +42,9 @@ Profile short: `tclsh scripts/spec_check.tcl -profile short` (build/spec_check_s
 | energy_total | ss/1.8/27/ext/3 | none | the same stalled run as the energy row; issue 19 |
 | cycle_write | ss/1.6/-40/ext/3 | none | cycle bench on the extracted tile stalled: no result after 20 min; issue 19 |
 | cycle_read | ss/1.6/-40/ext/3 | none | the same stalled run as the write cycle; issue 19 |
+| read_snm | sf/1.6/-40/sch/- | 0.0391 | read SNM 39.1 mV on the schematic cell at sf 1.6 V -40 C: the '1' node droops towards the 0.853 V bitline; raise the read's bitline level or the pull-up (issue 15 note above) |
+| read_snm | sf/1.6/-40/ext/- | 0.0143 | read SNM 14.3 mV on the extracted cell at sf 1.6 V -40 C: the '1' node droops towards the 0.849 V bitline; raise the read's bitline level or the pull-up (issue 15 note above) |
+| read_snm | sf/1.6/27/ext/- | 0.0641 | read SNM 64.1 mV on the extracted cell at sf 1.6 V 27 C, the same droop of the '1' node; raise the read's bitline level or the pull-up (issue 15 note above) |
 
 ## Tile
 
@@ -106,12 +109,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 res
 
 | corner | VDD | T (C) | view | code - (mV) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | sch | 1061.3 |
-| tt | 1.8 | 27 | ext | 1053.2 |
-| ss | 1.6 | -40 | sch | 794.8 |
-| ss | 1.6 | -40 | ext | 787.0 |
-| ff | 1.8 | -40 | sch | 1069.9 |
-| ff | 1.8 | -40 | ext | 1063.6 |
+| tt | 1.8 | 27 | sch | 1019.4 |
+| tt | 1.8 | 27 | ext | 1013.8 |
+| ss | 1.6 | -40 | sch | 757.9 |
+| ss | 1.6 | -40 | ext | 753.3 |
+| ff | 1.8 | -40 | sch | 1034.8 |
+| ff | 1.8 | -40 | ext | 1030.2 |
 
 Its distance from the hand-analysis VDD-VTH(body):
 
@@ -119,12 +122,12 @@ Profile short: tt 1.8 V 27 C, ss 1.6 V -40 C, ff 1.8 V -40 C; sch and ext; 6 res
 
 | corner | VDD | T (C) | view | code - (mV) |
 |---|---|---|---|---|
-| tt | 1.8 | 27 | sch | 16.7 |
-| tt | 1.8 | 27 | ext | 8.0 |
-| ss | 1.6 | -40 | sch | 24.8 |
-| ss | 1.6 | -40 | ext | 16.2 |
-| ff | 1.8 | -40 | sch | 20.1 |
-| ff | 1.8 | -40 | ext | 13.4 |
+| tt | 1.8 | 27 | sch | 28.4 |
+| tt | 1.8 | 27 | ext | 34.5 |
+| ss | 1.6 | -40 | sch | 15.8 |
+| ss | 1.6 | -40 | ext | 21.0 |
+| ff | 1.8 | -40 | sch | 17.1 |
+| ff | 1.8 | -40 | ext | 22.0 |
 
 Baseline column (pMOS, precharge_pfull):
 
